@@ -24,12 +24,12 @@ cpad_rext rext 0 300f         $ rext bond pad and ESD
 * ARRAY
 * dummy gates held low, since they carry no DC current
 xarray pad
-+ gm0 gm1 gm2 gm3 gm4 gm5 gm6 gm7 gm8 gm9
-+ gt1_0 gt1_1 gt1_2 gt1_3 gt1_4 gt1_5 gt1_6 gt1_7 gt1_8 gt1_9
-+ gt2_0 gt2_1 gt2_2 gt2_3 gt2_4 gt2_5 gt2_6 gt2_7 gt2_8 gt2_9
-+ 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0
++ gm0 gm1 gm2 gm3 gm5 gm6 gm7 gm8 gm9
++ gt1_0 gt1_1 gt1_2 gt1_3 gt1_5 gt1_6 gt1_7 gt1_8 gt1_9
++ gt2_0 gt2_1 gt2_2 gt2_3 gt2_5 gt2_6 gt2_7 gt2_8 gt2_9
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0
 + vreg rep rep_source 0 unit_array
 
 * LAST PREDRIVER STAGE
@@ -42,7 +42,6 @@ xmain0 am0 gm0 vreg 0 bench_inverter
 xmain1 am1 gm1 vreg 0 bench_inverter
 xmain2 am2 gm2 vreg 0 bench_inverter
 xmain3 am3 gm3 vreg 0 bench_inverter
-xmain4 am4 gm4 vreg 0 bench_inverter
 xmain5 am5 gm5 vreg 0 bench_inverter
 xmain6 am6 gm6 vreg 0 bench_inverter
 xmain7 am7 gm7 vreg 0 bench_inverter
@@ -52,7 +51,6 @@ xtap1_0 at0 gt1_0 vreg 0 bench_inverter
 xtap1_1 at1 gt1_1 vreg 0 bench_inverter
 xtap1_2 at2 gt1_2 vreg 0 bench_inverter
 xtap1_3 at3 gt1_3 vreg 0 bench_inverter
-xtap1_4 at4 gt1_4 vreg 0 bench_inverter
 xtap1_5 at5 gt1_5 vreg 0 bench_inverter
 xtap1_6 at6 gt1_6 vreg 0 bench_inverter
 xtap1_7 at7 gt1_7 vreg 0 bench_inverter
@@ -62,7 +60,6 @@ xtap2_0 at0 gt2_0 vreg 0 bench_inverter
 xtap2_1 at1 gt2_1 vreg 0 bench_inverter
 xtap2_2 at2 gt2_2 vreg 0 bench_inverter
 xtap2_3 at3 gt2_3 vreg 0 bench_inverter
-xtap2_4 at4 gt2_4 vreg 0 bench_inverter
 xtap2_5 at5 gt2_5 vreg 0 bench_inverter
 xtap2_6 at6 gt2_6 vreg 0 bench_inverter
 xtap2_7 at7 gt2_7 vreg 0 bench_inverter

@@ -43,8 +43,14 @@ def latency(period):
     return CABLE_DELAY + (RESET_CYCLES + 3) * period
 
 
-def lanes():
+def outputs():
+    """The encoder's output word, lowest bit first."""
     return [f"{kind}{k}" for kind in ("main", "tap1_", "tap2_") for k in range(10)]
+
+
+def lanes():
+    """Outputs that have a lane; group 4 is empty."""
+    return [name for name in outputs() if not name.endswith("4")]
 
 
 def deck(setup, corner, stop, hold=None, load=None, analysis=None):
@@ -53,7 +59,8 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
     period = setup["period"]
     names = lanes()
     # d_cosim maps its port list onto the vector most significant bit first: out[29] is tap2_9
-    vector = " ".join(f"dn_{name}" for name in reversed(names))
+    vector = " ".join(f"dn_{name}" for name in reversed(outputs()))
+    digital = " ".join(f"dn_{name}" for name in reversed(names))
     bridged = " ".join(f"an_{name}" for name in reversed(names))
     lines = [
         f"* link_{setup['bits']}b at {corner['name']}",
@@ -89,7 +96,7 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
         f"asource [d_ck d_rst d_mode] [{vector}] null source",
         # ngspice lowers the case of a path in sim_args, so the source is named from the run folder
         f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=250p',
-        f"adac [{vector}] [{bridged}] to_analog",
+        f"adac [{digital}] [{bridged}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]
     lines += [f"xdrv_{name} an_{name} {name} bench 0 bench_inv" for name in names]

@@ -14,9 +14,9 @@ xinv_lo low vdd vdd 0 bench_inverter
 * SERVO AND ARRAY
 xota ibias enable rep rext gate clamp vdd 0 servo_ota
 xpass gate enable clamp vreg vdd 0 servo_pass
-xarr pad low low low low low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low low low low low
-+ low low low low low low low low low low low low low low low low low low low low
+xarr pad low low low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low low low
++ low low low low low low low low low low low low low low low low low low
 + vreg rep 0 0 unit_array
 rpad pad vterm 61.25
 

@@ -1,4 +1,4 @@
-.subckt clomod main0 main1 main2 main3 main4 main5 main6 main7 main8 main9 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap1_6 tap1_7 tap1_8 tap1_9 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2_6 tap2_7 tap2_8 tap2_9
+.subckt clomod main0 main1 main2 main3 main5 main6 main7 main8 main9 tap1_0 tap1_1 tap1_2 tap1_3 tap1_5 tap1_6 tap1_7 tap1_8 tap1_9 tap2_0 tap2_1 tap2_2 tap2_3 tap2_5 tap2_6 tap2_7 tap2_8 tap2_9
 + clk ck_enc enable mode ibias rext pad vdd vss
 
 * CLOCK
@@ -10,7 +10,6 @@ xlmain0 main0 ck vss g_main0 gd_main0 vdd vreg vss predriver
 xlmain1 main1 ck vss g_main1 gd_main1 vdd vreg vss predriver
 xlmain2 main2 ck vss g_main2 gd_main2 vdd vreg vss predriver
 xlmain3 main3 ck vss g_main3 gd_main3 vdd vreg vss predriver
-xlmain4 main4 ck vss g_main4 gd_main4 vdd vreg vss predriver
 xlmain5 main5 ck_hi clr_hi g_main5 gd_main5 vdd vreg vss predriver
 xlmain6 main6 ck_hi clr_hi g_main6 gd_main6 vdd vreg vss predriver
 xlmain7 main7 ck_hi clr_hi g_main7 gd_main7 vdd vreg vss predriver
@@ -20,7 +19,6 @@ xltap1_0 tap1_0 ck vss g_tap1_0 gd_tap1_0 vdd vreg vss predriver
 xltap1_1 tap1_1 ck vss g_tap1_1 gd_tap1_1 vdd vreg vss predriver
 xltap1_2 tap1_2 ck vss g_tap1_2 gd_tap1_2 vdd vreg vss predriver
 xltap1_3 tap1_3 ck vss g_tap1_3 gd_tap1_3 vdd vreg vss predriver
-xltap1_4 tap1_4 ck vss g_tap1_4 gd_tap1_4 vdd vreg vss predriver
 xltap1_5 tap1_5 ck_hi clr_hi g_tap1_5 gd_tap1_5 vdd vreg vss predriver
 xltap1_6 tap1_6 ck_hi clr_hi g_tap1_6 gd_tap1_6 vdd vreg vss predriver
 xltap1_7 tap1_7 ck_hi clr_hi g_tap1_7 gd_tap1_7 vdd vreg vss predriver
@@ -30,7 +28,6 @@ xltap2_0 tap2_0 ck vss g_tap2_0 gd_tap2_0 vdd vreg vss predriver
 xltap2_1 tap2_1 ck vss g_tap2_1 gd_tap2_1 vdd vreg vss predriver
 xltap2_2 tap2_2 ck vss g_tap2_2 gd_tap2_2 vdd vreg vss predriver
 xltap2_3 tap2_3 ck vss g_tap2_3 gd_tap2_3 vdd vreg vss predriver
-xltap2_4 tap2_4 ck vss g_tap2_4 gd_tap2_4 vdd vreg vss predriver
 xltap2_5 tap2_5 ck_hi clr_hi g_tap2_5 gd_tap2_5 vdd vreg vss predriver
 xltap2_6 tap2_6 ck_hi clr_hi g_tap2_6 gd_tap2_6 vdd vreg vss predriver
 xltap2_7 tap2_7 ck_hi clr_hi g_tap2_7 gd_tap2_7 vdd vreg vss predriver
@@ -42,7 +39,6 @@ cw_main0 g_main0 vss 10f
 cw_main1 g_main1 vss 10f
 cw_main2 g_main2 vss 10f
 cw_main3 g_main3 vss 10f
-cw_main4 g_main4 vss 10f
 cw_main5 g_main5 vss 10f
 cw_main6 g_main6 vss 10f
 cw_main7 g_main7 vss 10f
@@ -52,7 +48,6 @@ cw_tap1_0 g_tap1_0 vss 10f
 cw_tap1_1 g_tap1_1 vss 10f
 cw_tap1_2 g_tap1_2 vss 10f
 cw_tap1_3 g_tap1_3 vss 10f
-cw_tap1_4 g_tap1_4 vss 10f
 cw_tap1_5 g_tap1_5 vss 10f
 cw_tap1_6 g_tap1_6 vss 10f
 cw_tap1_7 g_tap1_7 vss 10f
@@ -62,7 +57,6 @@ cw_tap2_0 g_tap2_0 vss 10f
 cw_tap2_1 g_tap2_1 vss 10f
 cw_tap2_2 g_tap2_2 vss 10f
 cw_tap2_3 g_tap2_3 vss 10f
-cw_tap2_4 g_tap2_4 vss 10f
 cw_tap2_5 g_tap2_5 vss 10f
 cw_tap2_6 g_tap2_6 vss 10f
 cw_tap2_7 g_tap2_7 vss 10f
@@ -70,8 +64,8 @@ cw_tap2_8 g_tap2_8 vss 10f
 cw_tap2_9 g_tap2_9 vss 10f
 
 * ARRAY
-xarray drain g_main0 g_main1 g_main2 g_main3 g_main4 g_main5 g_main6 g_main7 g_main8 g_main9 g_tap1_0 g_tap1_1 g_tap1_2 g_tap1_3 g_tap1_4 g_tap1_5 g_tap1_6 g_tap1_7 g_tap1_8 g_tap1_9 g_tap2_0 g_tap2_1 g_tap2_2 g_tap2_3 g_tap2_4 g_tap2_5 g_tap2_6 g_tap2_7 g_tap2_8 g_tap2_9
-+ gd_main0 gd_main1 gd_main2 gd_main3 gd_main4 gd_main5 gd_main6 gd_main7 gd_main8 gd_main9 gd_tap1_0 gd_tap1_1 gd_tap1_2 gd_tap1_3 gd_tap1_4 gd_tap1_5 gd_tap1_6 gd_tap1_7 gd_tap1_8 gd_tap1_9 gd_tap2_0 gd_tap2_1 gd_tap2_2 gd_tap2_3 gd_tap2_4 gd_tap2_5 gd_tap2_6 gd_tap2_7 gd_tap2_8 gd_tap2_9
+xarray drain g_main0 g_main1 g_main2 g_main3 g_main5 g_main6 g_main7 g_main8 g_main9 g_tap1_0 g_tap1_1 g_tap1_2 g_tap1_3 g_tap1_5 g_tap1_6 g_tap1_7 g_tap1_8 g_tap1_9 g_tap2_0 g_tap2_1 g_tap2_2 g_tap2_3 g_tap2_5 g_tap2_6 g_tap2_7 g_tap2_8 g_tap2_9
++ gd_main0 gd_main1 gd_main2 gd_main3 gd_main5 gd_main6 gd_main7 gd_main8 gd_main9 gd_tap1_0 gd_tap1_1 gd_tap1_2 gd_tap1_3 gd_tap1_5 gd_tap1_6 gd_tap1_7 gd_tap1_8 gd_tap1_9 gd_tap2_0 gd_tap2_1 gd_tap2_2 gd_tap2_3 gd_tap2_5 gd_tap2_6 gd_tap2_7 gd_tap2_8 gd_tap2_9
 + vreg rep rep_source vss_array unit_array
 
 * Drain bus to the pad and the array's shared source return, both estimated from the

@@ -9,7 +9,6 @@ C {ipin.sym} -400 40 0 0 {name=p1 lab=main0}
 C {ipin.sym} -400 80 0 0 {name=p2 lab=main1}
 C {ipin.sym} -400 120 0 0 {name=p3 lab=main2}
 C {ipin.sym} -400 160 0 0 {name=p4 lab=main3}
-C {ipin.sym} -400 200 0 0 {name=p5 lab=main4}
 C {ipin.sym} -400 240 0 0 {name=p6 lab=main5}
 C {ipin.sym} -400 280 0 0 {name=p7 lab=main6}
 C {ipin.sym} -400 320 0 0 {name=p8 lab=main7}
@@ -19,7 +18,6 @@ C {ipin.sym} -400 440 0 0 {name=p11 lab=tap1_0}
 C {ipin.sym} -400 480 0 0 {name=p12 lab=tap1_1}
 C {ipin.sym} -400 520 0 0 {name=p13 lab=tap1_2}
 C {ipin.sym} -400 560 0 0 {name=p14 lab=tap1_3}
-C {ipin.sym} -400 600 0 0 {name=p15 lab=tap1_4}
 C {ipin.sym} -400 640 0 0 {name=p16 lab=tap1_5}
 C {ipin.sym} -400 680 0 0 {name=p17 lab=tap1_6}
 C {ipin.sym} -400 720 0 0 {name=p18 lab=tap1_7}
@@ -29,7 +27,6 @@ C {ipin.sym} -400 840 0 0 {name=p21 lab=tap2_0}
 C {ipin.sym} -400 880 0 0 {name=p22 lab=tap2_1}
 C {ipin.sym} -400 920 0 0 {name=p23 lab=tap2_2}
 C {ipin.sym} -400 960 0 0 {name=p24 lab=tap2_3}
-C {ipin.sym} -400 1000 0 0 {name=p25 lab=tap2_4}
 C {ipin.sym} -400 1040 0 0 {name=p26 lab=tap2_5}
 C {ipin.sym} -400 1080 0 0 {name=p27 lab=tap2_6}
 C {ipin.sym} -400 1120 0 0 {name=p28 lab=tap2_7}
@@ -39,7 +36,6 @@ C {ipin.sym} -400 1240 0 0 {name=p31 lab=dmain0}
 C {ipin.sym} -400 1280 0 0 {name=p32 lab=dmain1}
 C {ipin.sym} -400 1320 0 0 {name=p33 lab=dmain2}
 C {ipin.sym} -400 1360 0 0 {name=p34 lab=dmain3}
-C {ipin.sym} -400 1400 0 0 {name=p35 lab=dmain4}
 C {ipin.sym} -400 1440 0 0 {name=p36 lab=dmain5}
 C {ipin.sym} -400 1480 0 0 {name=p37 lab=dmain6}
 C {ipin.sym} -400 1520 0 0 {name=p38 lab=dmain7}
@@ -49,7 +45,6 @@ C {ipin.sym} -400 1640 0 0 {name=p41 lab=dtap1_0}
 C {ipin.sym} -400 1680 0 0 {name=p42 lab=dtap1_1}
 C {ipin.sym} -400 1720 0 0 {name=p43 lab=dtap1_2}
 C {ipin.sym} -400 1760 0 0 {name=p44 lab=dtap1_3}
-C {ipin.sym} -400 1800 0 0 {name=p45 lab=dtap1_4}
 C {ipin.sym} -400 1840 0 0 {name=p46 lab=dtap1_5}
 C {ipin.sym} -400 1880 0 0 {name=p47 lab=dtap1_6}
 C {ipin.sym} -400 1920 0 0 {name=p48 lab=dtap1_7}
@@ -59,7 +54,6 @@ C {ipin.sym} -400 2040 0 0 {name=p51 lab=dtap2_0}
 C {ipin.sym} -400 2080 0 0 {name=p52 lab=dtap2_1}
 C {ipin.sym} -400 2120 0 0 {name=p53 lab=dtap2_2}
 C {ipin.sym} -400 2160 0 0 {name=p54 lab=dtap2_3}
-C {ipin.sym} -400 2200 0 0 {name=p55 lab=dtap2_4}
 C {ipin.sym} -400 2240 0 0 {name=p56 lab=dtap2_5}
 C {ipin.sym} -400 2280 0 0 {name=p57 lab=dtap2_6}
 C {ipin.sym} -400 2320 0 0 {name=p58 lab=dtap2_7}
@@ -150,14 +144,6 @@ C {lab_pin.sym} 690 830 0 0 {name=lmain3fm lab=vss}
 T {wire est.} 705 790 0 0 0.2 0.2 {}
 T {3-bit step 2 less g2} 580 110 0 0 0.2 0.2 {}
 T {dummy} 580 670 0 0 0.2 0.2 {}
-C {capa.sym} 890 400 0 0 {name=CM4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 890 370 0 0 {name=lmain4cp lab=main4}
-C {lab_pin.sym} 890 430 0 0 {name=lmain4cm lab=vss}
-T {wire est.} 905 390 0 0 0.2 0.2 {}
-C {capa.sym} 890 800 0 0 {name=CDM4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 890 770 0 0 {name=lmain4fp lab=dmain4}
-C {lab_pin.sym} 890 830 0 0 {name=lmain4fm lab=vss}
-T {wire est.} 905 790 0 0 0.2 0.2 {}
 T {empty, see below} 780 110 0 0 0.2 0.2 {}
 T {dummy} 780 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MM5 l=0.2u w=0.6u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
@@ -337,14 +323,6 @@ C {lab_pin.sym} 690 1670 0 0 {name=ltap13fp lab=dtap1_3}
 C {lab_pin.sym} 690 1730 0 0 {name=ltap13fm lab=vss}
 T {wire est.} 705 1690 0 0 0.2 0.2 {}
 T {dummy} 580 1570 0 0 0.2 0.2 {}
-C {capa.sym} 890 1300 0 0 {name=CT1_4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 890 1270 0 0 {name=ltap14cp lab=tap1_4}
-C {lab_pin.sym} 890 1330 0 0 {name=ltap14cm lab=vss}
-T {wire est.} 905 1290 0 0 0.2 0.2 {}
-C {capa.sym} 890 1700 0 0 {name=CDT1_4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 890 1670 0 0 {name=ltap14fp lab=dtap1_4}
-C {lab_pin.sym} 890 1730 0 0 {name=ltap14fm lab=vss}
-T {wire est.} 905 1690 0 0 0.2 0.2 {}
 T {empty} 780 1010 0 0 0.2 0.2 {}
 T {dummy} 780 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MT1_5 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
@@ -519,14 +497,6 @@ C {lab_pin.sym} 690 2570 0 0 {name=ltap23fp lab=dtap2_3}
 C {lab_pin.sym} 690 2630 0 0 {name=ltap23fm lab=vss}
 T {wire est.} 705 2590 0 0 0.2 0.2 {}
 T {dummy} 580 2470 0 0 0.2 0.2 {}
-C {capa.sym} 890 2200 0 0 {name=CT2_4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 890 2170 0 0 {name=ltap24cp lab=tap2_4}
-C {lab_pin.sym} 890 2230 0 0 {name=ltap24cm lab=vss}
-T {wire est.} 905 2190 0 0 0.2 0.2 {}
-C {capa.sym} 890 2600 0 0 {name=CDT2_4 m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 890 2570 0 0 {name=ltap24fp lab=dtap2_4}
-C {lab_pin.sym} 890 2630 0 0 {name=ltap24fm lab=vss}
-T {wire est.} 905 2590 0 0 0.2 0.2 {}
 T {empty} 780 1910 0 0 0.2 0.2 {}
 T {dummy} 780 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2000 0 0 {name=MT2_5 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
