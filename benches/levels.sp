@@ -164,6 +164,39 @@ let rail = v(vreg)
 let replica = i(vrepsense) * 1e6
 echo vreg = $&rail
 echo replica_ua = $&replica
+
+* TAP STRENGTH
+* 3-bit level 3 (groups 0 to 5 on) with the taps of groups 6 to 9 off, then on as in a steady
+* symbol. Their design share is 4 x (0.22 + 0.08) x 70 mV = 84 mV at the far end.
+foreach k 0 1 2 3 4 5 6 7 8 9
+  if $k < 6
+    alter vam$k dc = 0
+  else
+    alter vam$k dc = $high
+  end
+  alter vat$k dc = $high
+end
+destroy all
+op
+let ok = v(far) * 0 + 1
+if ok = 0
+  echo levels: operating point failed with the taps off
+  quit 1
+end
+let untapped = v(far)
+set untapped = $&untapped
+foreach k 6 7 8 9
+  alter vat$k dc = 0
+end
+destroy all
+op
+let ok = v(far) * 0 + 1
+if ok = 0
+  echo levels: operating point failed with the taps on
+  quit 1
+end
+let strength = ($untapped - v(far)) / 0.084 * 100
+echo tap_strength_pct = $&strength
 .endc
 
 .end

@@ -146,7 +146,7 @@ T {3-bit step 2 less g2} 580 110 0 0 0.2 0.2 {}
 T {dummy} 580 670 0 0 0.2 0.2 {}
 T {empty, see below} 780 110 0 0 0.2 0.2 {}
 T {dummy} 780 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MM5 l=0.2u w=0.6u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MM5 l=0.2u w=0.6u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=lmain5ag lab=main5}
 C {lab_pin.sym} 1020 170 0 0 {name=lmain5ad lab=pad}
 C {lab_pin.sym} 1020 230 0 0 {name=lmain5as lab=vss}
@@ -155,7 +155,7 @@ C {capa.sym} 1090 400 0 0 {name=CM5 m=1 value=11.0f footprint=1206 device="wire 
 C {lab_pin.sym} 1090 370 0 0 {name=lmain5cp lab=main5}
 C {lab_pin.sym} 1090 430 0 0 {name=lmain5cm lab=vss}
 T {wire est.} 1105 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MDM5 l=0.2u w=0.6u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MDM5 l=0.2u w=0.6u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 600 0 0 {name=lmain5eg lab=dmain5}
 C {lab_pin.sym} 1020 570 0 0 {name=lmain5ed lab=vss}
 C {lab_pin.sym} 1020 630 0 0 {name=lmain5es lab=vss}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1090 830 0 0 {name=lmain5fm lab=vss}
 T {wire est.} 1105 790 0 0 0.2 0.2 {}
 T {3-bit step 3} 980 110 0 0 0.2 0.2 {}
 T {dummy} 980 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MM6 l=0.2u w=0.6u ng=1 m=43 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MM6 l=0.2u w=0.6u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=lmain6ag lab=main6}
 C {lab_pin.sym} 1220 170 0 0 {name=lmain6ad lab=pad}
 C {lab_pin.sym} 1220 230 0 0 {name=lmain6as lab=vss}
@@ -175,7 +175,7 @@ C {capa.sym} 1290 400 0 0 {name=CM6 m=1 value=11.4f footprint=1206 device="wire 
 C {lab_pin.sym} 1290 370 0 0 {name=lmain6cp lab=main6}
 C {lab_pin.sym} 1290 430 0 0 {name=lmain6cm lab=vss}
 T {wire est.} 1305 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MDM6 l=0.2u w=0.6u ng=1 m=43 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MDM6 l=0.2u w=0.6u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=lmain6eg lab=dmain6}
 C {lab_pin.sym} 1220 570 0 0 {name=lmain6ed lab=vss}
 C {lab_pin.sym} 1220 630 0 0 {name=lmain6es lab=vss}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 1290 830 0 0 {name=lmain6fm lab=vss}
 T {wire est.} 1305 790 0 0 0.2 0.2 {}
 T {3-bit step 4} 1180 110 0 0 0.2 0.2 {}
 T {dummy} 1180 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MM7 l=0.2u w=0.6u ng=1 m=46 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MM7 l=0.2u w=0.6u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=lmain7ag lab=main7}
 C {lab_pin.sym} 1420 170 0 0 {name=lmain7ad lab=pad}
 C {lab_pin.sym} 1420 230 0 0 {name=lmain7as lab=vss}
@@ -195,7 +195,7 @@ C {capa.sym} 1490 400 0 0 {name=CM7 m=1 value=11.9f footprint=1206 device="wire 
 C {lab_pin.sym} 1490 370 0 0 {name=lmain7cp lab=main7}
 C {lab_pin.sym} 1490 430 0 0 {name=lmain7cm lab=vss}
 T {wire est.} 1505 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MDM7 l=0.2u w=0.6u ng=1 m=46 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MDM7 l=0.2u w=0.6u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 600 0 0 {name=lmain7eg lab=dmain7}
 C {lab_pin.sym} 1420 570 0 0 {name=lmain7ed lab=vss}
 C {lab_pin.sym} 1420 630 0 0 {name=lmain7es lab=vss}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1490 830 0 0 {name=lmain7fm lab=vss}
 T {wire est.} 1505 790 0 0 0.2 0.2 {}
 T {3-bit step 5} 1380 110 0 0 0.2 0.2 {}
 T {dummy} 1380 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MM8 l=0.2u w=0.6u ng=1 m=51 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MM8 l=0.2u w=0.6u ng=1 m=47 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=lmain8ag lab=main8}
 C {lab_pin.sym} 1620 170 0 0 {name=lmain8ad lab=pad}
 C {lab_pin.sym} 1620 230 0 0 {name=lmain8as lab=vss}
@@ -215,7 +215,7 @@ C {capa.sym} 1690 400 0 0 {name=CM8 m=1 value=12.6f footprint=1206 device="wire 
 C {lab_pin.sym} 1690 370 0 0 {name=lmain8cp lab=main8}
 C {lab_pin.sym} 1690 430 0 0 {name=lmain8cm lab=vss}
 T {wire est.} 1705 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MDM8 l=0.2u w=0.6u ng=1 m=51 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MDM8 l=0.2u w=0.6u ng=1 m=47 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=lmain8eg lab=dmain8}
 C {lab_pin.sym} 1620 570 0 0 {name=lmain8ed lab=vss}
 C {lab_pin.sym} 1620 630 0 0 {name=lmain8es lab=vss}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 1690 830 0 0 {name=lmain8fm lab=vss}
 T {wire est.} 1705 790 0 0 0.2 0.2 {}
 T {3-bit step 6} 1580 110 0 0 0.2 0.2 {}
 T {dummy} 1580 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MM9 l=0.2u w=0.6u ng=1 m=59 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MM9 l=0.2u w=0.6u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 200 0 0 {name=lmain9ag lab=main9}
 C {lab_pin.sym} 1820 170 0 0 {name=lmain9ad lab=pad}
 C {lab_pin.sym} 1820 230 0 0 {name=lmain9as lab=vss}
@@ -235,7 +235,7 @@ C {capa.sym} 1890 400 0 0 {name=CM9 m=1 value=13.8f footprint=1206 device="wire 
 C {lab_pin.sym} 1890 370 0 0 {name=lmain9cp lab=main9}
 C {lab_pin.sym} 1890 430 0 0 {name=lmain9cm lab=vss}
 T {wire est.} 1905 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MDM9 l=0.2u w=0.6u ng=1 m=59 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MDM9 l=0.2u w=0.6u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 600 0 0 {name=lmain9eg lab=dmain9}
 C {lab_pin.sym} 1820 570 0 0 {name=lmain9ed lab=vss}
 C {lab_pin.sym} 1820 630 0 0 {name=lmain9es lab=vss}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 1290 1670 0 0 {name=ltap16fp lab=dtap1_6}
 C {lab_pin.sym} 1290 1730 0 0 {name=ltap16fm lab=vss}
 T {wire est.} 1305 1690 0 0 0.2 0.2 {}
 T {dummy} 1180 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MT1_7 l=0.2u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MT1_7 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1100 0 0 {name=ltap17ag lab=tap1_7}
 C {lab_pin.sym} 1420 1070 0 0 {name=ltap17ad lab=pad}
 C {lab_pin.sym} 1420 1130 0 0 {name=ltap17as lab=vss}
@@ -372,7 +372,7 @@ C {capa.sym} 1490 1300 0 0 {name=CT1_7 m=1 value=6.2f footprint=1206 device="wir
 C {lab_pin.sym} 1490 1270 0 0 {name=ltap17cp lab=tap1_7}
 C {lab_pin.sym} 1490 1330 0 0 {name=ltap17cm lab=vss}
 T {wire est.} 1505 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MDT1_7 l=0.2u w=0.6u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MDT1_7 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1500 0 0 {name=ltap17eg lab=dtap1_7}
 C {lab_pin.sym} 1420 1470 0 0 {name=ltap17ed lab=vss}
 C {lab_pin.sym} 1420 1530 0 0 {name=ltap17es lab=vss}
@@ -382,7 +382,7 @@ C {lab_pin.sym} 1490 1670 0 0 {name=ltap17fp lab=dtap1_7}
 C {lab_pin.sym} 1490 1730 0 0 {name=ltap17fm lab=vss}
 T {wire est.} 1505 1690 0 0 0.2 0.2 {}
 T {dummy} 1380 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MT1_8 l=0.2u w=0.6u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MT1_8 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=ltap18ag lab=tap1_8}
 C {lab_pin.sym} 1620 1070 0 0 {name=ltap18ad lab=pad}
 C {lab_pin.sym} 1620 1130 0 0 {name=ltap18as lab=vss}
@@ -391,7 +391,7 @@ C {capa.sym} 1690 1300 0 0 {name=CT1_8 m=1 value=6.3f footprint=1206 device="wir
 C {lab_pin.sym} 1690 1270 0 0 {name=ltap18cp lab=tap1_8}
 C {lab_pin.sym} 1690 1330 0 0 {name=ltap18cm lab=vss}
 T {wire est.} 1705 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MDT1_8 l=0.2u w=0.6u ng=1 m=9 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MDT1_8 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=ltap18eg lab=dtap1_8}
 C {lab_pin.sym} 1620 1470 0 0 {name=ltap18ed lab=vss}
 C {lab_pin.sym} 1620 1530 0 0 {name=ltap18es lab=vss}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 1690 1670 0 0 {name=ltap18fp lab=dtap1_8}
 C {lab_pin.sym} 1690 1730 0 0 {name=ltap18fm lab=vss}
 T {wire est.} 1705 1690 0 0 0.2 0.2 {}
 T {dummy} 1580 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MT1_9 l=0.2u w=0.6u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MT1_9 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1100 0 0 {name=ltap19ag lab=tap1_9}
 C {lab_pin.sym} 1820 1070 0 0 {name=ltap19ad lab=pad}
 C {lab_pin.sym} 1820 1130 0 0 {name=ltap19as lab=vss}
@@ -410,7 +410,7 @@ C {capa.sym} 1890 1300 0 0 {name=CT1_9 m=1 value=6.5f footprint=1206 device="wir
 C {lab_pin.sym} 1890 1270 0 0 {name=ltap19cp lab=tap1_9}
 C {lab_pin.sym} 1890 1330 0 0 {name=ltap19cm lab=vss}
 T {wire est.} 1905 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MDT1_9 l=0.2u w=0.6u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MDT1_9 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1500 0 0 {name=ltap19eg lab=dtap1_9}
 C {lab_pin.sym} 1820 1470 0 0 {name=ltap19ed lab=vss}
 C {lab_pin.sym} 1820 1530 0 0 {name=ltap19es lab=vss}
@@ -518,7 +518,7 @@ C {lab_pin.sym} 1090 2570 0 0 {name=ltap25fp lab=dtap2_5}
 C {lab_pin.sym} 1090 2630 0 0 {name=ltap25fm lab=vss}
 T {wire est.} 1105 2590 0 0 0.2 0.2 {}
 T {dummy} 980 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MT2_6 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MT2_6 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2000 0 0 {name=ltap26ag lab=tap2_6}
 C {lab_pin.sym} 1220 1970 0 0 {name=ltap26ad lab=pad}
 C {lab_pin.sym} 1220 2030 0 0 {name=ltap26as lab=vss}
@@ -527,7 +527,7 @@ C {capa.sym} 1290 2200 0 0 {name=CT2_6 m=1 value=5.5f footprint=1206 device="wir
 C {lab_pin.sym} 1290 2170 0 0 {name=ltap26cp lab=tap2_6}
 C {lab_pin.sym} 1290 2230 0 0 {name=ltap26cm lab=vss}
 T {wire est.} 1305 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MDT2_6 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MDT2_6 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2400 0 0 {name=ltap26eg lab=dtap2_6}
 C {lab_pin.sym} 1220 2370 0 0 {name=ltap26ed lab=vss}
 C {lab_pin.sym} 1220 2430 0 0 {name=ltap26es lab=vss}
@@ -537,7 +537,7 @@ C {lab_pin.sym} 1290 2570 0 0 {name=ltap26fp lab=dtap2_6}
 C {lab_pin.sym} 1290 2630 0 0 {name=ltap26fm lab=vss}
 T {wire est.} 1305 2590 0 0 0.2 0.2 {}
 T {dummy} 1180 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MT2_7 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MT2_7 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2000 0 0 {name=ltap27ag lab=tap2_7}
 C {lab_pin.sym} 1420 1970 0 0 {name=ltap27ad lab=pad}
 C {lab_pin.sym} 1420 2030 0 0 {name=ltap27as lab=vss}
@@ -546,7 +546,7 @@ C {capa.sym} 1490 2200 0 0 {name=CT2_7 m=1 value=5.5f footprint=1206 device="wir
 C {lab_pin.sym} 1490 2170 0 0 {name=ltap27cp lab=tap2_7}
 C {lab_pin.sym} 1490 2230 0 0 {name=ltap27cm lab=vss}
 T {wire est.} 1505 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MDT2_7 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MDT2_7 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2400 0 0 {name=ltap27eg lab=dtap2_7}
 C {lab_pin.sym} 1420 2370 0 0 {name=ltap27ed lab=vss}
 C {lab_pin.sym} 1420 2430 0 0 {name=ltap27es lab=vss}
@@ -556,7 +556,7 @@ C {lab_pin.sym} 1490 2570 0 0 {name=ltap27fp lab=dtap2_7}
 C {lab_pin.sym} 1490 2630 0 0 {name=ltap27fm lab=vss}
 T {wire est.} 1505 2590 0 0 0.2 0.2 {}
 T {dummy} 1380 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MT2_8 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MT2_8 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2000 0 0 {name=ltap28ag lab=tap2_8}
 C {lab_pin.sym} 1620 1970 0 0 {name=ltap28ad lab=pad}
 C {lab_pin.sym} 1620 2030 0 0 {name=ltap28as lab=vss}
@@ -565,7 +565,7 @@ C {capa.sym} 1690 2200 0 0 {name=CT2_8 m=1 value=5.5f footprint=1206 device="wir
 C {lab_pin.sym} 1690 2170 0 0 {name=ltap28cp lab=tap2_8}
 C {lab_pin.sym} 1690 2230 0 0 {name=ltap28cm lab=vss}
 T {wire est.} 1705 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MDT2_8 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MDT2_8 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2400 0 0 {name=ltap28eg lab=dtap2_8}
 C {lab_pin.sym} 1620 2370 0 0 {name=ltap28ed lab=vss}
 C {lab_pin.sym} 1620 2430 0 0 {name=ltap28es lab=vss}
@@ -575,7 +575,7 @@ C {lab_pin.sym} 1690 2570 0 0 {name=ltap28fp lab=dtap2_8}
 C {lab_pin.sym} 1690 2630 0 0 {name=ltap28fm lab=vss}
 T {wire est.} 1705 2590 0 0 0.2 0.2 {}
 T {dummy} 1580 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MT2_9 l=0.2u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MT2_9 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2000 0 0 {name=ltap29ag lab=tap2_9}
 C {lab_pin.sym} 1820 1970 0 0 {name=ltap29ad lab=pad}
 C {lab_pin.sym} 1820 2030 0 0 {name=ltap29as lab=vss}
@@ -584,7 +584,7 @@ C {capa.sym} 1890 2200 0 0 {name=CT2_9 m=1 value=5.6f footprint=1206 device="wir
 C {lab_pin.sym} 1890 2170 0 0 {name=ltap29cp lab=tap2_9}
 C {lab_pin.sym} 1890 2230 0 0 {name=ltap29cm lab=vss}
 T {wire est.} 1905 2190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MDT2_9 l=0.2u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MDT2_9 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2400 0 0 {name=ltap29eg lab=dtap2_9}
 C {lab_pin.sym} 1820 2370 0 0 {name=ltap29ed lab=vss}
 C {lab_pin.sym} 1820 2430 0 0 {name=ltap29es lab=vss}
