@@ -14,12 +14,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from clomod import eye, prbs, wave  # noqa: E402
+from clomod import eye, netlist, prbs, rail, wave  # noqa: E402
 
+# link_2b passes through the deepest 3-bit symbol (hazard) before its 2-bit record: tb/link_source.sv
 MODES = {
-    "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "preroll": 100e-9},
-    "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "preroll": 180e-9},
+    "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 100e-9},
+    "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "hazard": 0, "preroll": 180e-9},
 }
+DEEP_FROM, DEEP_COUNT = 2, 4    # sent symbols 2 to 5 are the deepest 3-bit symbol when hazard is set
+DEEP_DEPTH = 0.245      # V below the lowest 2-bit level, half the way to the deepest 3-bit level
+# Flop node that holds a lane's data (low turns g on); lanes 5 to 9 start from it in link_2b.
+PRESET = "stored"
 SCORED = 127            # one whole PRBS-7 period of symbols
 RESET_CYCLES = 4
 SETTLE_BAND = 1e-3      # vreg within 0.1% of its running value
@@ -58,10 +63,10 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
     current, carried by the operating point until the clock starts."""
     period = setup["period"]
     names = lanes()
-    # d_cosim maps its port list onto the vector most significant bit first: out[29] is tap2_9
-    vector = " ".join(f"dn_{name}" for name in reversed(outputs()))
-    digital = " ".join(f"dn_{name}" for name in reversed(names))
-    bridged = " ".join(f"an_{name}" for name in reversed(names))
+    # d_cosim maps its port list onto the vector most significant bit first: out[30] is mode_q
+    vector = " ".join(["dn_mode_q"] + [f"dn_{name}" for name in reversed(outputs())])
+    digital = " ".join(["dn_mode_q"] + [f"dn_{name}" for name in reversed(names)])
+    bridged = " ".join(["an_mode_q"] + [f"an_{name}" for name in reversed(names)])
     lines = [
         f"* link_{setup['bits']}b at {corner['name']}",
         f".include {corner['header']}",
@@ -83,31 +88,35 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
         # enabled from the operating point on; servo_start covers the start from enable
         "ven en_src 0 0",
         "xendrv en_src enable bench 0 bench_inv",
-        f"vmode mode_src 0 {0 if setup['mode'] else corner['vdd']}",
-        "xmodedrv mode_src mode bench 0 bench_inv",
+        # the clock buffer takes the encoder's registered mode (mode_q), driven below
+        f"vmode mode_in 0 {corner['vdd'] if setup['mode'] else 0}",
+        f"vhazard hazard_in 0 {corner['vdd'] if setup['hazard'] else 0}",
         f"ibias ibias 0 {IBIAS}",
         f"rext rext 0 {REXT * corner['rext_scale']}",
         "cpad_rext rext 0 300f",
         "",
         "* ENCODER AND PRBS SOURCE IN ICARUS",
         f"vrst rst 0 pwl(0 0 {RESET_CYCLES * period} 0 {RESET_CYCLES * period + 50e-12} {corner['vdd']})",
-        f"aadc [ck_enc rst mode] [d_ck d_rst d_mode] to_digital",
+        f"aadc [ck_enc rst mode_in hazard_in] [d_ck d_rst d_mode d_hazard] to_digital",
         f".model to_digital adc_bridge(in_low={corner['vdd'] / 2} in_high={corner['vdd'] / 2} rise_delay=10p fall_delay=10p)",
-        f"asource [d_ck d_rst d_mode] [{vector}] null source",
+        f"asource [d_ck d_rst d_mode d_hazard] [{vector}] null source",
         # ngspice lowers the case of a path in sim_args, so the source is named from the run folder
         f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=250p',
         f"adac [{digital}] [{bridged}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]
-    lines += [f"xdrv_{name} an_{name} {name} bench 0 bench_inv" for name in names]
+    lines += [f"xdrv_{name} an_{name} {name} bench 0 bench_inv" for name in names + ["mode_q"]]
     lines += [
         "",
         "* TRANSMITTER, CABLE, TERMINATION",
-        f"xdut {' '.join(names)} clk ck_enc enable mode ibias rext pad vdd 0 clomod",
+        f"xdut {' '.join(names)} clk ck_enc enable mode_q ibias rext pad vdd 0 clomod",
         "xcable pad far 0 awg42",
         "rterm far term 50",
         "",
     ]
+    if setup["hazard"]:
+        # as after a power-up in 2-bit mode: the gated lanes' flops hold a 1 until their static clear acts
+        lines += [f".ic v(xdut.xl{name}.{PRESET})=0" for name in names if name[-1] in "56789"]
     if hold is not None:
         lines += [f"vhold xdut.vreg 0 {hold}"]
     if load is not None:
@@ -156,9 +165,9 @@ def encoder_deck(corner, cycles):
             points += [f"{at:.4e} {points[-1].split()[1]}", f"{at + edge:.4e} {level}"]
         lines += [f"vdata{bit} data{bit}_src 0 pwl({' '.join(points)})",
                   f"xdata{bit}drv data{bit}_src data_{bit} bench 0 bench_inv"]
-    outputs = [f"{kind}_{k}" for kind in ("main", "tap1", "tap2") for k in range(9, -1, -1)]
-    lines += [f"xenc clk rst_n mode data_2 data_1 data_0 {' '.join(outputs)} vdd_enc 0 encoder_gates"]
-    lines += [f"cload_{name} {name} 0 {LANE_INPUT}" for name in outputs]
+    pins = [f"{kind}_{k}" for kind in ("main", "tap1", "tap2") for k in range(9, -1, -1)] + ["mode_q"]
+    lines += [f"xenc clk rst_n mode data_2 data_1 data_0 {' '.join(pins)} vdd_enc 0 encoder_gates"]
+    lines += [f"cload_{name} {name} 0 {LANE_INPUT}" for name in pins]
     start, stop = 4 * period, cycles * period
     lines += [
         ".control",
@@ -206,6 +215,33 @@ def settled(time, vreg, period, symbols):
     return (grid[outside[-1] + 1] if outside.size else grid[0]), running, high - low
 
 
+def sent_levels(setup, count):
+    """Levels in the order sent; in a hazard run the deepest 3-bit symbols (marked -1) sit in the PRBS."""
+    levels = prbs.levels(setup["bits"], count)
+    if not setup["hazard"]:
+        return levels
+    return np.concatenate((levels[:DEEP_FROM], np.full(DEEP_COUNT, -1), levels[DEEP_FROM:]))[:count]
+
+
+def deep_errors(time, far, setup, start, found):
+    """The deepest 3-bit symbols sent before the 2-bit record, sampled at the record's phase.
+
+    A lane of groups 5 to 9 cleared before the last of them left it shows up as a symbol well above
+    the deepest level. Each must lie more than DEEP_DEPTH below the mean of the lowest 2-bit level.
+    """
+    period = setup["period"]
+    at = start + found.phase + period * (np.arange(DEEP_FROM, DEEP_FROM + DEEP_COUNT) - found.lag)
+    if at[0] < time[0]:
+        sys.exit("link: the record does not reach back to the deep 3-bit symbols")
+    values = np.interp(at, time, far)
+    limit = found.means[-1] - DEEP_DEPTH
+    for index, value in enumerate(values):
+        print(f"deep_{index}_v = {value:.4f}")
+    errors = int(np.count_nonzero(values >= limit))
+    print(f"mode_switch_errors = {errors}")
+    return errors
+
+
 def score(folder, setup, stop, vdd, scored):
     """Figures of a finished run from its wave.txt: pre-roll, errors, eye, levels, vreg, core power."""
     period, bits = setup["period"], setup["bits"]
@@ -223,10 +259,13 @@ def score(folder, setup, stop, vdd, scored):
         sys.exit(f"link: vreg settled at {settle * 1e9:.1f} ns, which leaves {count} of {scored} symbols to score")
     count = scored
 
-    sent = prbs.levels(bits, count + int(stop / period) + 20)
+    sent = sent_levels(setup, count + int(stop / period) + 20)
     nominal = int(round((start - delay) / period)) - RESET_CYCLES
-    found = eye.measure(time, far, sent, 2 ** bits, period, start, count, range(max(0, nominal - 16), nominal + 16))
-    print(f"symbol_errors = {found.errors}")
+    first = DEEP_FROM + DEEP_COUNT if setup["hazard"] else 0
+    found = eye.measure(time, far, sent, 2 ** bits, period, start, count, range(max(first, nominal - 16), nominal + 16))
+    switch_errors = deep_errors(time, far, setup, start, found) if setup["hazard"] else 0
+    print(f"symbol_errors = {found.errors + switch_errors}")
+    print(f"record_errors = {found.errors}")
     print(f"eye_mv = {found.eye * 1e3:.2f}")
     print(f"phase_ps = {found.phase * 1e12:.0f}")
     for level, mean in enumerate(found.means):
@@ -235,12 +274,14 @@ def score(folder, setup, stop, vdd, scored):
         "period": period, "start": start, "count": count, "phase": found.phase, "lag": found.lag,
         "thresholds": found.thresholds.tolist(), "eye_mv": found.eye * 1e3, "errors": found.errors}))
 
+    # RAIL
+    # vreg is read over the same symbols at the near end, one cable delay earlier.
+    means = rail.symbol_means(time, vreg, start - CABLE_DELAY, period, count)
+    print(f"vreg_symbol_ptp_mv = {np.ptp(means) * 1e3:.2f}")
+    print(f"vreg_ripple_mv = {rail.ripple(time, vreg, start - CABLE_DELAY, period, count) * 1e3:.2f}")
+
     window = (time >= start) & (time <= start + count * period)
-    grid, average = smooth(time, vreg, 2 * period)
-    inside = (grid >= start) & (grid <= start + count * period)
-    excursion = np.ptp(average[inside]) / running * 100
     print(f"vreg_v = {running:.4f}")
-    print(f"vreg_excursion_pct = {excursion:.4f}")
     current = np.sum((supply[window][1:] + supply[window][:-1]) / 2 * np.diff(time[window])) / np.ptp(time[window])
     power = -current * vdd
     print(f"core_power_mw = {power * 1e3:.4f}")
@@ -276,7 +317,9 @@ def main():
     # from an operating point that carries this current, so the servo has almost nothing to correct.
     idle = float(measure(folder, "idle", deck(setup, corner, 0, analysis=[
         ".control", "op", "let idle_vreg = v(xdut.vreg)", 'echo "idle_vreg = $&idle_vreg"', ".endc"]), "idle_vreg"))
-    window = (RESET_CYCLES + 4) * period, (RESET_CYCLES + 12) * period
+    # after the deep 3-bit symbols of a hazard run
+    first = RESET_CYCLES + 4 + (DEEP_FROM + DEEP_COUNT if setup["hazard"] else 0)
+    window = first * period, (first + 8) * period
     load = -float(measure(folder, "load", deck(setup, corner, 0, hold=idle, analysis=[
         ".save i(vhold)", ".control", f"tran 5p {window[1]} 0 20p",
         f"meas tran lane_load avg i(vhold) from={window[0]} to={window[1]}", ".endc"]), "lane_load"))
@@ -284,6 +327,9 @@ def main():
     print(f"lane_load_ua = {load * 1e6:.2f}")
 
     (folder / "link.sp").write_text(deck(setup, corner, stop, load=load))
+    kinds = netlist.tally(folder / "link.sp")
+    print(f"devices = {sum(kinds.values())}")
+    print(f"transistors = {sum(number for kind, number in kinds.items() if kind.startswith('sg13_lv_'))}")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     run = subprocess.run(["ngspice", "-b", "link.sp"], cwd=folder, stdout=open(folder / "link.log", "w"),
                          stderr=subprocess.STDOUT)

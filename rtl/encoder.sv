@@ -6,7 +6,8 @@ module encoder (
     input  logic [2:0] data,
     output logic [9:0] main,
     output logic [9:0] tap1,
-    output logic [9:0] tap2
+    output logic [9:0] tap2,
+    output logic       mode_q       // registered mode, for the clock buffer
 );
 
     // GROUP THERMOMETERS
@@ -62,5 +63,8 @@ module encoder (
     assign main = groups(three_bit, current);
     assign tap1 = mask & ~groups(three_bit, previous);
     assign tap2 = mask & ~groups(three_bit, earlier);
+
+    // The clock buffer gates lanes 5 to 9 on this, so they stop only once the last 3-bit symbol has left them.
+    assign mode_q = three_bit;
 
 endmodule

@@ -1,21 +1,29 @@
 // PRBS-7 symbol source and encoder, one input and one output vector for ngspice's d_cosim.
 `timescale 1ps/1ps
 module link_source (
-    input  logic [2:0]  in,     // {clk, rst_n, mode}
-    output logic [29:0] out     // active low {tap2, tap1, main}, for the bench's inverting drivers
+    input  logic [3:0]  in,     // {clk, rst_n, mode, hazard}
+    output logic [30:0] out     // active low {mode_q, tap2, tap1, main}, for the bench's inverting drivers
 );
 
-    logic clk, rst_n, mode;
-    assign {clk, rst_n, mode} = in;
+    logic clk, rst_n, mode, hazard;
+    assign {clk, rst_n, mode, hazard} = in;
 
     // PRBS-7, x^7 + x^6 + 1, seed all ones, bits sent most significant first
     logic [6:0] lfsr;
     logic [2:0] data;
+    logic       mode_sent;
+    logic [3:0] count;          // symbols since reset, up to 15
 
-    function automatic logic [9:0] advance(input logic [6:0] state, input int count);
+    // MODE HAZARD
+    // With hazard high, symbols 2 to 5 after reset are the deepest 3-bit symbol in 3-bit mode,
+    // and the PRBS waits meanwhile, so a 2-bit record passes through a switch from 3-bit mode.
+    logic deep;
+    assign deep = hazard && count >= 4'd2 && count < 4'd6;
+
+    function automatic logic [9:0] advance(input logic [6:0] state, input int steps);
         logic [2:0] bits;
         bits = 3'b000;
-        for (int i = 0; i < count; i++) begin
+        for (int i = 0; i < steps; i++) begin
             bits  = {bits[1:0], state[6] ^ state[5]};
             state = {state[5:0], state[6] ^ state[5]};
         end
@@ -24,20 +32,31 @@ module link_source (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lfsr <= 7'h7f;
-            data <= 3'b000;
+            lfsr      <= 7'h7f;
+            data      <= 3'b000;
+            mode_sent <= 1'b0;
+            count     <= 4'd0;
         end else begin
-            {data, lfsr} <= advance(lfsr, mode ? 3 : 2);
+            if (count != 4'd15)
+                count <= count + 4'd1;
+            if (deep) begin
+                data      <= 3'b100;
+                mode_sent <= 1'b1;
+            end else begin
+                {data, lfsr} <= advance(lfsr, mode ? 3 : 2);
+                mode_sent    <= mode;
+            end
         end
     end
 
     logic [9:0] main, tap1, tap2;
+    logic       mode_q;
 
     encoder dut (
-        .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
-        .main(main), .tap1(tap1), .tap2(tap2)
+        .clk(clk), .rst_n(rst_n), .mode(mode_sent), .data(data),
+        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
     );
 
-    assign out = ~{tap2, tap1, main};
+    assign out = ~{mode_q, tap2, tap1, main};
 
 endmodule
