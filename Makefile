@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := unit_array predriver servo_ota servo_pass clock_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists encoder clean test demo taps
+.PHONY: all setup netlists encoder clean test demo taps crossings ibias
 
 all: netlists encoder
 
@@ -50,6 +50,18 @@ demo: setup all
 # TAP WEIGHTS (about a minute of ngspice)
 taps: setup
 	$(PYTHON) -m clomod.taps
+
+# LONGER RUNS, OUTSIDE CI
+# Results, failures too, are recorded in doc/crossings.md.
+CROSSINGS := ss_0C_1v32,ff_85C_1v08,ss_27C_1v20_rcfast,ff_27C_1v20_rcslow
+
+crossings: all
+	signoff sim benches/crossings.toml levels servo_loop servo_start lane --corner $(CROSSINGS) \
+	  --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.txt
+
+ibias: all
+	signoff sim signoff/clomod.toml levels --corner tt_27C_1v20 --samples 0 --at ibias_scale=0.95,1.05 \
+	  --out build/ibias 2>&1 | tee build/ibias.txt
 
 # SET-UP
 setup: build/.setup

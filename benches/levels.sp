@@ -8,7 +8,9 @@ rterm term far 50
 xcable pad far 0 awg42
 
 * SERVO
-ibias ibias 0 10u
+* ibias is the level reference, moved by ibias_scale in the sensitivity run
+.param ibias_scale=1
+ibias ibias 0 {10u*ibias_scale}
 rext rext 0 {17.5k*rext_scale}
 xenable 0 enable vdd 0 bench_inverter
 xota ibias enable rep rext gate clamp vdd 0 servo_ota

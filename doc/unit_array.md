@@ -13,18 +13,19 @@ The servo holds each replica unit at 50 uA with 0.7 V on its drain. The array un
 | g2 | 12 | 2 | 1 | 12, 2, 1 | 2-bit step 2 with g1 |
 | g3 | 26 | 4 | 2 | 26, 4, 2 | 3-bit step 2 with g2 |
 | g4 | 0 | 0 | 0 | none | empty (see below) |
-| g5 | 40 | 7 | 2 | 40, 7, 2 | 3-bit step 3 |
-| g6 | 43 | 7 | 3 | 43, 7, 3 | 3-bit step 4 |
-| g7 | 46 | 8 | 3 | 46, 8, 3 | 3-bit step 5 |
-| g8 | 51 | 9 | 3 | 51, 9, 3 | 3-bit step 6 |
-| g9 | 59 | 10 | 4 | 59, 10, 4 | 3-bit step 7 |
+| g5 | 39 | 7 | 2 | 39, 7, 2 | 3-bit step 3 |
+| g6 | 41 | 7 | 2 | 41, 7, 2 | 3-bit step 4 |
+| g7 | 44 | 7 | 2 | 44, 7, 2 | 3-bit step 5 |
+| g8 | 47 | 7 | 2 | 47, 7, 2 | 3-bit step 6 |
+| g9 | 53 | 7 | 3 | 53, 7, 3 | 3-bit step 7 |
 
-The array holds 386 active units, 386 dummy units and 8 replica units, in 62 transistor instances and 62 wire capacitors. The edge ring of layout dummies is not in the schematic.
+The array holds 361 active units, 361 dummy units and the replica units, in 56 group instances and 54 gate-line wire capacitors. Group 4 has no units, no ports and no lane. The edge ring of layout dummies is not in the schematic.
 
-We sized the groups in three passes:
+We sized the groups in four passes:
 - The ten steps were solved for real unit counts, with every group's tap1 and tap2 held at 0.22/1.30 and 0.08/1.30 of its main count and the unit current taken from the bench at each level. The deep 3-bit groups came out at up to 1.6 times their nominal count.
 - Groups g0 to g5 form one chain, since 2-bit mode switches g0, g1+g2 and g3+g4 as steps and 3-bit mode switches g0+g1, g2+g3 and g4+g5. The exact solution asked for -0.8 units in g4, so g4 was left empty and its shortfall was shared by the five other steps of the chain.
 - Tap counts were rounded per step and not per group, because the encoder only ever switches whole steps. The main counts were then rounded so that each step's net count (main less both taps) is within half a unit of its target, and a search of one unit either way picked the smallest worst step error.
+- The taps of g5 to g9 had grown with their main groups, but a tap conducts only while its group is off, at a shallower level where each unit sinks more. With the taps of g6 to g9 switched on at 3-bit level 3 the far end fell 107.5 mV against the 84 mV of the design weights (tap_strength_pct 128). Each of these tap groups was therefore sized for its design share (tap1 15.4 mV and tap2 5.6 mV at the far end) at the mean unit current over the levels where it conducts, taken from the bench, and the main groups g5 to g9 were solved again for nominal DC steps. tap_strength_pct is now 101.9 at tt_27C_1v20. Groups g0 to g3 serve both modes and kept their taps.
 
 The weights of each step after rounding are below, against 1.30, 0.22 and 0.08. The tap2 weight cannot get closer with whole units, because a 2-bit step holds only 1.5 units of tap2.
 
