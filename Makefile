@@ -64,3 +64,23 @@ test: setup
 
 clean:
 	rm -rf build
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice
+
+# Magic waits at its prompt after a Tcl error, so stdin is closed and the GDS checked.
+build/layout/unit_array.gds: layout/unit_array.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+	@grep "^unit_array:" $(@D)/magic.log
+
+# The schematic's wire estimates give way to the drawn wires.
+build/layout/unit_array_lvs.spice: build/xschem/unit_array.spice
+	@mkdir -p $(@D)
+	grep -v '^C' $< > $@

@@ -1,0 +1,309 @@
+# UNIT COUNTS
+# One list per kind, groups 0 to 9. A count of 0 draws no group and no port.
+set counts {
+    main {23 13 12 26 0 40 43 46 51 59}
+    tap1 {4 2 2 4 0 7 7 8 9 10}
+    tap2 {1 1 1 2 0 2 3 3 3 4}
+}
+set replica 8
+
+# FLOORPLAN
+set rows 16             ;# unit rows inside the dummy ring
+set tracks 3            ;# gate lines that one column can carry
+set pitch_x 3.4
+set pitch_y 3.2
+set track_pitch 0.55
+set bus_width 6.0       ;# drain bus, Metal3 to TopMetal1
+set vss_width 6.0
+set strap_height 8.0
+set output build/layout/unit_array.gds
+
+# SEQUENCE
+# Each charge-dummy group follows its group, so the two share columns or sit side by side.
+set sequence {}
+foreach group {0 1 2 3 4 5 6 7 8 9} {
+    foreach kind {main tap1 tap2} {
+        set count [lindex [dict get $counts $kind] $group]
+        if {$count == 0} continue
+        set net [expr {$kind eq "main" ? "main$group" : "${kind}_$group"}]
+        lappend sequence $net $count d$net $count
+    }
+}
+
+# HALVES
+# Every group is split over the two halves. The odd unit of a group goes to the left and
+# right half in turn, so neither half grows by more than a few units.
+set left {}
+set right {}
+set odd 0
+foreach {net count} $sequence {
+    set half [expr {$count / 2}]
+    set extra [expr {$count % 2}]
+    set to_left [expr {$half + ($extra && $odd == 0)}]
+    if {$extra} { set odd [expr {1 - $odd}] }
+    lappend left $net $to_left
+    lappend right $net [expr {$count - $to_left}]
+}
+
+# Fill columns from the centre outwards, one unit per row, opening a column when it is full
+# or when it would need more gate lines than it has.
+proc pack {list rows tracks} {
+    set columns {}
+    set column {}
+    set nets {}
+    foreach {net count} $list {
+        for {set i 0} {$i < $count} {incr i} {
+            if {[llength $column] == $rows || ([lsearch $nets $net] < 0 && [llength $nets] == $tracks)} {
+                lappend columns [list $column $nets]
+                set column {}
+                set nets {}
+            }
+            if {[lsearch $nets $net] < 0} { lappend nets $net }
+            lappend column $net
+        }
+    }
+    if {[llength $column]} { lappend columns [list $column $nets] }
+    return $columns
+}
+
+set left_columns [pack $left $rows $tracks]
+set right_columns [pack $right $rows $tracks]
+set half_width [expr {max([llength $left_columns], [llength $right_columns])}]
+set columns [expr {2 * $half_width + 3}]
+set centre [expr {$half_width + 1}]
+set grid_rows [expr {$rows + 2}]
+if {$replica > $rows} { error "the replica needs $replica rows" }
+
+# GRID
+# tile(col,row) holds the unit's role: fill, net (gate on that line) or replica;
+# line(col,net) the gate line of that net in that column.
+for {set col 0} {$col < $columns} {incr col} {
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set tile($col,$row) fill
+    }
+}
+# The right half is the left half turned about the centre, so it fills its rows top down.
+foreach side {left right} {
+    set index 0
+    foreach entry [set ${side}_columns] {
+        lassign $entry units nets
+        if {$side eq "left"} {
+            set col [expr {$centre - 1 - $index}]
+        } else {
+            set col [expr {$centre + 1 + $index}]
+        }
+        set row 0
+        foreach net $units {
+            if {$side eq "left"} {
+                set tile($col,[expr {$row + 1}]) $net
+            } else {
+                set tile($col,[expr {$rows - $row}]) $net
+            }
+            incr row
+        }
+        set k 0
+        foreach net $nets {
+            set line($col,$net) $k
+            incr k
+        }
+        incr index
+    }
+}
+set first [expr {1 + ($rows - $replica) / 2}]
+for {set i 0} {$i < $replica} {incr i} {
+    set tile($centre,[expr {$first + $i}]) replica
+}
+
+# UNIT CELL
+# The kit's generator draws the unit once; every tile places it.
+drc off
+load scratch -silent
+box 0um 0um 0um 0um
+magic::gencell sg13g2::sg13_lv_nmos unit w 0.6 l 0.2 nf 1 m 1 guard 0 topc 1 botc 0 \
+    viasrc 0 viadrn 0 viagate 0
+set unit [lindex [cellname list children scratch] 0]
+load unit_array -silent
+cellname delete scratch
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+# Vias are painted with their metals grown by 0.05 um on every side.
+proc via {type lower upper x1 y1 x2 y2} {
+    rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $upper [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect $type $x1 $y1 $x2 $y2
+}
+
+proc place {name x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $name child 0 0
+}
+
+# TILE GEOMETRY
+# Offsets from a tile's lower left corner. The unit's origin sits at (1.2, 2.2): source
+# pad left, drain pad right, gate contact on top.
+set unit_x 1.2
+set unit_y 2.2
+set vss_line {0.0 0.6}
+set pad_line {0.85 1.45}
+set source_x {0.78 1.04}
+set drain_x {1.36 1.62}
+proc track_x {k} { return [expr {1.95 + $k * 0.55}] }
+set kelvin_x 0.25        ;# the replica's source line, left of the unit
+
+proc tile_units {col row role lane} {
+    global pitch_x pitch_y unit unit_x unit_y source_x drain_x
+    set x [expr {$col * $pitch_x}]
+    set y [expr {$row * $pitch_y}]
+    place $unit [expr {$x + $unit_x}] [expr {$y + $unit_y}]
+    lassign $source_x s1 s2
+    lassign $drain_x d1 d2
+    # gate contact widened for a via and for Metal1's minimum area
+    rect m1 [expr {$x + 1.02}] [expr {$y + 2.545}] [expr {$x + 1.38}] [expr {$y + 2.85}]
+
+    if {$role eq "replica"} {
+        global kelvin_x
+        via via1 m1 m2 [expr {$x + $s1 + 0.03}] [expr {$y + 2.0}] [expr {$x + $s1 + 0.23}] [expr {$y + 2.2}]
+        rect m2 [expr {$x + $kelvin_x - 0.05}] [expr {$y + 1.95}] [expr {$x + $s2 + 0.02}] [expr {$y + 2.25}]
+        via via2 m2 m3 [expr {$x + $kelvin_x}] [expr {$y + 2.0}] [expr {$x + $kelvin_x + 0.2}] [expr {$y + 2.2}]
+        set rep [track_x 1]
+        via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 2.0}] [expr {$x + $d1 + 0.23}] [expr {$y + 2.2}]
+        rect m2 [expr {$x + $d1 - 0.02}] [expr {$y + 1.95}] [expr {$x + $rep + 0.25}] [expr {$y + 2.25}]
+        via via2 m2 m3 [expr {$x + $rep}] [expr {$y + 2.0}] [expr {$x + $rep + 0.2}] [expr {$y + 2.2}]
+    } else {
+        # source to the vss line, over a substrate tie
+        rect m1 [expr {$x + $s1}] [expr {$y + 0.15}] [expr {$x + $s2}] [expr {$y + 1.9}]
+        via via1 m1 m2 [expr {$x + $s1 + 0.03}] [expr {$y + 0.2}] [expr {$x + $s1 + 0.23}] [expr {$y + 0.4}]
+        rect psd [expr {$x + 0.66}] [expr {$y + 0.5}] [expr {$x + 1.16}] [expr {$y + 1.0}]
+        rect psc [expr {$x + 0.83}] [expr {$y + 0.67}] [expr {$x + 0.99}] [expr {$y + 0.83}]
+        # drain to the pad line, or to vss for dummies
+        if {$role eq "active"} {
+            rect m1 [expr {$x + $d1}] [expr {$y + 1.0}] [expr {$x + $d2}] [expr {$y + 1.9}]
+            via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 1.05}] [expr {$x + $d1 + 0.23}] [expr {$y + 1.25}]
+        } else {
+            rect m1 [expr {$x + $d1}] [expr {$y + 0.15}] [expr {$x + $d2}] [expr {$y + 1.9}]
+            via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 0.2}] [expr {$x + $d1 + 0.23}] [expr {$y + 0.4}]
+        }
+    }
+
+    if {$role eq "fill"} {
+        # gate tied to the source
+        rect m1 [expr {$x + $s1}] [expr {$y + 2.3}] [expr {$x + 1.1}] [expr {$y + 2.85}]
+    } else {
+        set track [track_x $lane]
+        via via1 m1 m2 [expr {$x + 1.1}] [expr {$y + 2.6}] [expr {$x + 1.3}] [expr {$y + 2.8}]
+        rect m2 [expr {$x + 1.05}] [expr {$y + 2.55}] [expr {$x + $track + 0.25}] [expr {$y + 2.85}]
+        via via2 m2 m3 [expr {$x + $track}] [expr {$y + 2.6}] [expr {$x + $track + 0.2}] [expr {$y + 2.8}]
+    }
+}
+
+# UNITS
+for {set col 0} {$col < $columns} {incr col} {
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set net $tile($col,$row)
+        switch -- $net {
+            fill { tile_units $col $row fill 0 }
+            replica { tile_units $col $row replica 0 }
+            default {
+                set role [expr {[string index $net 0] eq "d" ? "dummy" : "active"}]
+                tile_units $col $row $role $line($col,$net)
+                lappend reach($col,$net) $row
+            }
+        }
+    }
+}
+
+# ROW LINES
+# Each row's vss and pad lines run the full width into the side buses.
+set width [expr {$columns * $pitch_x}]
+set height [expr {$grid_rows * $pitch_y}]
+set bus_left [expr {-1.0 - $bus_width}]
+set bus_right [expr {$width + 1.0 + $bus_width}]
+set vss_left [expr {$bus_left - 1.0 - $vss_width}]
+set vss_right [expr {$bus_right + 1.0 + $vss_width}]
+for {set row 0} {$row < $grid_rows} {incr row} {
+    set y [expr {$row * $pitch_y}]
+    lassign $vss_line v1 v2
+    lassign $pad_line p1 p2
+    rect m2 $vss_left [expr {$y + $v1}] $vss_right [expr {$y + $v2}]
+    rect m2 $bus_left [expr {$y + $p1}] $bus_right [expr {$y + $p2}]
+    via via2 m2 m3 [expr {$bus_left + 0.1}] [expr {$y + $p1 + 0.1}] -1.1 [expr {$y + $p2 - 0.1}]
+    via via2 m2 m3 [expr {$width + 1.1}] [expr {$y + $p1 + 0.1}] [expr {$bus_right - 0.1}] [expr {$y + $p2 - 0.1}]
+}
+
+# DRAIN BUS
+# Metal3 to TopMetal1 stacked on both sides, joined below the array by TopMetal1.
+set strap_top -2.0
+set strap_bottom [expr {$strap_top - $strap_height}]
+foreach {x1 x2} [list $bus_left -1.0 [expr {$width + 1.0}] $bus_right] {
+    rect m3 $x1 0 $x2 $height
+    rect m4 $x1 0 $x2 $height
+    rect m5 $x1 0 $x2 $height
+    rect via3 [expr {$x1 + 0.1}] 0.1 [expr {$x2 - 0.1}] [expr {$height - 0.1}]
+    rect via4 [expr {$x1 + 0.1}] 0.1 [expr {$x2 - 0.1}] [expr {$height - 0.1}]
+    rect m6 $x1 $strap_bottom $x2 $height
+    rect via5 [expr {$x1 + 0.5}] 0.5 [expr {$x2 - 0.5}] [expr {$height - 0.5}]
+}
+rect m6 $bus_left $strap_bottom $bus_right $strap_top
+
+# SOURCE BUS
+# Metal2 on both sides, joined below the array under the drain strap.
+rect m2 $vss_left $strap_bottom [expr {$vss_left + $vss_width}] $height
+rect m2 [expr {$vss_right - $vss_width}] $strap_bottom $vss_right $height
+rect m2 $vss_left $strap_bottom $vss_right $strap_top
+
+# GATE LINES
+# Column lines in Metal3 rise into a channel above the array, where each net has one Metal4
+# line. The replica's three lines run through the channel to its top edge.
+set nets {}
+foreach {net count} $sequence { lappend nets $net }
+set channel [expr {$height + 1.0}]
+set top [expr {$channel + [llength $nets] * $track_pitch + 1.0}]
+set index 0
+foreach net $nets {
+    set y [expr {$channel + $index * $track_pitch}]
+    set xs {}
+    for {set col 0} {$col < $columns} {incr col} {
+        if {![info exists line($col,$net)]} continue
+        set x [expr {$col * $pitch_x + [track_x $line($col,$net)]}]
+        set low [expr {[lindex [lsort -integer $reach($col,$net)] 0] * $pitch_y + 2.55}]
+        rect m3 [expr {$x - 0.05}] $low [expr {$x + 0.25}] [expr {$y + 0.3}]
+        via via3 m3 m4 $x [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+        lappend xs $x
+    }
+    set xs [lsort -real $xs]
+    set x1 [expr {[lindex $xs 0] - 0.05}]
+    set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 1.0)}]
+    rect m4 $x1 $y $x2 [expr {$y + 0.3}]
+    box [format %.3fum $x1] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum [expr {$y + 0.3}]]
+    label $net c m4
+    incr index
+}
+
+set x [expr {$centre * $pitch_x}]
+set low [expr {$first * $pitch_y + 1.95}]
+foreach {net offset} [list vreg [track_x 0] rep [track_x 1] rep_source $kelvin_x] {
+    rect m3 [expr {$x + $offset - 0.05}] $low [expr {$x + $offset + 0.25}] $top
+    box [format %.3fum [expr {$x + $offset - 0.05}]] [format %.3fum [expr {$top - 0.3}]] \
+        [format %.3fum [expr {$x + $offset + 0.25}]] [format %.3fum $top]
+    label $net c m3
+}
+
+# PORTS ON THE BUSES
+set middle [expr {$width / 2}]
+box [format %.3fum [expr {$middle - 1}]] [format %.3fum [expr {$strap_bottom + 1}]] \
+    [format %.3fum [expr {$middle + 1}]] [format %.3fum [expr {$strap_top - 1}]]
+label pad c m6
+box [format %.3fum [expr {$vss_left + 1}]] [format %.3fum [expr {$strap_bottom + 1}]] \
+    [format %.3fum [expr {$vss_left + 3}]] [format %.3fum [expr {$strap_top - 1}]]
+label vss c m2
+
+# OUTPUT
+select top cell
+puts "unit_array: $columns columns by $grid_rows rows, [format %.1f [expr {$bus_right - $bus_left}]] x [format %.1f [expr {$top - $strap_bottom}]] um"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
