@@ -70,7 +70,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
-layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice
+layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice build/layout/unit_array_merged.spice
 
 # Magic waits at its prompt after a Tcl error, so stdin is closed and the GDS checked.
 build/layout/unit_array.gds: layout/unit_array.tcl
@@ -79,6 +79,10 @@ build/layout/unit_array.gds: layout/unit_array.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
 	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
 	@grep "^unit_array:" $(@D)/magic.log
+
+# Magic's flat extraction comes with the GDS.
+build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/layout/unit_array_lvs.spice layout/merge.py
+	$(PYTHON) layout/merge.py $(@D)/unit_array_magic.spice build/layout/unit_array_lvs.spice -o $@
 
 # The schematic's wire estimates give way to the drawn wires.
 build/layout/unit_array_lvs.spice: build/xschem/unit_array.spice

@@ -306,4 +306,18 @@ select top cell
 puts "unit_array: $columns columns by $grid_rows rows, [format %.1f [expr {$bus_right - $bus_left}]] x [format %.1f [expr {$top - $strap_bottom}]] um"
 file mkdir [file dirname $output]
 gds write $output
+
+# EXTRACTION
+# Flat, as the sign-off extracts it, with the unit's own labels left out.
+flatten -dotoplabels unit_array_flat
+load unit_array_flat
+cd [file dirname $output]
+extract do local
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+ext2spice -o unit_array_magic.spice
 quit -noprompt
