@@ -70,7 +70,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout
 
-layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice build/layout/unit_array_merged.spice
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice build/layout/unit_array_merged.spice \
+  doc/plots/unit_array_layout.png
 
 # Magic waits at its prompt after a Tcl error, so stdin is closed and the GDS checked.
 build/layout/unit_array.gds: layout/unit_array.tcl
@@ -88,3 +91,6 @@ build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/layout/u
 build/layout/unit_array_lvs.spice: build/xschem/unit_array.spice
 	@mkdir -p $(@D)
 	grep -v '^C' $< > $@
+
+doc/plots/unit_array_layout.png: build/layout/unit_array.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
