@@ -12,10 +12,10 @@ set rows 16             ;# unit rows inside the dummy ring
 set tracks 3            ;# gate lines that one column can carry
 set pitch_x 3.4
 set pitch_y 3.2
-set track_pitch 0.55
+set track_pitch 0.8
 set bus_width 6.0       ;# drain bus, Metal3 to TopMetal1
 set vss_width 6.0
-set strap_height 8.0
+set strap_height 16.0
 set output build/layout/unit_array.gds
 
 # SEQUENCE
@@ -148,7 +148,7 @@ proc place {name x y} {
 set unit_x 1.2
 set unit_y 2.2
 set vss_line {0.0 0.6}
-set pad_line {0.85 1.45}
+set pad_line {1.1 1.7}
 set source_x {0.78 1.04}
 set drain_x {1.36 1.62}
 proc track_x {k} { return [expr {1.95 + $k * 0.55}] }
@@ -166,13 +166,13 @@ proc tile_units {col row role lane} {
 
     if {$role eq "replica"} {
         global kelvin_x
-        via via1 m1 m2 [expr {$x + $s1 + 0.03}] [expr {$y + 2.0}] [expr {$x + $s1 + 0.23}] [expr {$y + 2.2}]
-        rect m2 [expr {$x + $kelvin_x - 0.05}] [expr {$y + 1.95}] [expr {$x + $s2 + 0.02}] [expr {$y + 2.25}]
-        via via2 m2 m3 [expr {$x + $kelvin_x}] [expr {$y + 2.0}] [expr {$x + $kelvin_x + 0.2}] [expr {$y + 2.2}]
+        via via1 m1 m2 [expr {$x + $s1 + 0.03}] [expr {$y + 2.05}] [expr {$x + $s1 + 0.23}] [expr {$y + 2.25}]
+        rect m2 [expr {$x + $kelvin_x - 0.05}] [expr {$y + 2.0}] [expr {$x + $s2 + 0.02}] [expr {$y + 2.3}]
+        via via2 m2 m3 [expr {$x + $kelvin_x}] [expr {$y + 2.05}] [expr {$x + $kelvin_x + 0.2}] [expr {$y + 2.25}]
         set rep [track_x 1]
-        via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 2.0}] [expr {$x + $d1 + 0.23}] [expr {$y + 2.2}]
-        rect m2 [expr {$x + $d1 - 0.02}] [expr {$y + 1.95}] [expr {$x + $rep + 0.25}] [expr {$y + 2.25}]
-        via via2 m2 m3 [expr {$x + $rep}] [expr {$y + 2.0}] [expr {$x + $rep + 0.2}] [expr {$y + 2.2}]
+        via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 2.05}] [expr {$x + $d1 + 0.23}] [expr {$y + 2.25}]
+        rect m2 [expr {$x + $d1 - 0.02}] [expr {$y + 2.0}] [expr {$x + $rep + 0.25}] [expr {$y + 2.3}]
+        via via2 m2 m3 [expr {$x + $rep}] [expr {$y + 2.05}] [expr {$x + $rep + 0.2}] [expr {$y + 2.25}]
     } else {
         # source to the vss line, over a substrate tie
         rect m1 [expr {$x + $s1}] [expr {$y + 0.15}] [expr {$x + $s2}] [expr {$y + 1.9}]
@@ -181,8 +181,8 @@ proc tile_units {col row role lane} {
         rect psc [expr {$x + 0.83}] [expr {$y + 0.67}] [expr {$x + 0.99}] [expr {$y + 0.83}]
         # drain to the pad line, or to vss for dummies
         if {$role eq "active"} {
-            rect m1 [expr {$x + $d1}] [expr {$y + 1.0}] [expr {$x + $d2}] [expr {$y + 1.9}]
-            via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 1.05}] [expr {$x + $d1 + 0.23}] [expr {$y + 1.25}]
+            rect m1 [expr {$x + $d1}] [expr {$y + 1.25}] [expr {$x + $d2}] [expr {$y + 1.9}]
+            via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 1.3}] [expr {$x + $d1 + 0.23}] [expr {$y + 1.5}]
         } else {
             rect m1 [expr {$x + $d1}] [expr {$y + 0.15}] [expr {$x + $d2}] [expr {$y + 1.9}]
             via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 0.2}] [expr {$x + $d1 + 0.23}] [expr {$y + 0.4}]
@@ -222,8 +222,9 @@ set width [expr {$columns * $pitch_x}]
 set height [expr {$grid_rows * $pitch_y}]
 set bus_left [expr {-1.0 - $bus_width}]
 set bus_right [expr {$width + 1.0 + $bus_width}]
-set vss_left [expr {$bus_left - 1.0 - $vss_width}]
-set vss_right [expr {$bus_right + 1.0 + $vss_width}]
+# 2 um between the buses keeps TopMetal1 apart
+set vss_left [expr {$bus_left - 2.0 - $vss_width}]
+set vss_right [expr {$bus_right + 2.0 + $vss_width}]
 for {set row 0} {$row < $grid_rows} {incr row} {
     set y [expr {$row * $pitch_y}]
     lassign $vss_line v1 v2
@@ -250,10 +251,22 @@ foreach {x1 x2} [list $bus_left -1.0 [expr {$width + 1.0}] $bus_right] {
 rect m6 $bus_left $strap_bottom $bus_right $strap_top
 
 # SOURCE BUS
-# Metal2 on both sides, joined below the array under the drain strap.
-rect m2 $vss_left $strap_bottom [expr {$vss_left + $vss_width}] $height
-rect m2 [expr {$vss_right - $vss_width}] $strap_bottom $vss_right $height
-rect m2 $vss_left $strap_bottom $vss_right $strap_top
+# Metal2 to TopMetal2 stacked on both sides, joined below the drain strap by Metal2 and
+# TopMetal2. The two straps do not overlap, to keep the pad's capacitance down.
+set vss_top [expr {$strap_bottom - 2.0}]
+set vss_bottom [expr {$vss_top - $strap_height}]
+foreach {x1 x2} [list $vss_left [expr {$vss_left + $vss_width}] [expr {$vss_right - $vss_width}] $vss_right] {
+    foreach layer {m2 m3 m4 m5 m6 m7} {
+        rect $layer $x1 $vss_bottom $x2 $height
+    }
+    foreach layer {via2 via3 via4} {
+        rect $layer [expr {$x1 + 0.1}] [expr {$vss_bottom + 0.1}] [expr {$x2 - 0.1}] [expr {$height - 0.1}]
+    }
+    rect via5 [expr {$x1 + 0.5}] [expr {$vss_bottom + 0.5}] [expr {$x2 - 0.5}] [expr {$height - 0.5}]
+    rect via6 [expr {$x1 + 0.1}] [expr {$vss_bottom + 0.1}] [expr {$x2 - 0.1}] [expr {$height - 0.1}]
+}
+rect m2 $vss_left $vss_bottom $vss_right $vss_top
+rect m7 $vss_left $vss_bottom $vss_right $vss_top
 
 # GATE LINES
 # Column lines in Metal3 rise into a channel above the array, where each net has one Metal4
@@ -271,6 +284,8 @@ foreach net $nets {
         set x [expr {$col * $pitch_x + [track_x $line($col,$net)]}]
         set low [expr {[lindex [lsort -integer $reach($col,$net)] 0] * $pitch_y + 2.55}]
         rect m3 [expr {$x - 0.05}] $low [expr {$x + 0.25}] [expr {$y + 0.3}]
+        set length($net) [expr {[info exists length($net)] ? $length($net) : 0.0}]
+        set length($net) [expr {$length($net) + $y + 0.3 - $low}]
         via via3 m3 m4 $x [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.25}]
         lappend xs $x
     }
@@ -278,13 +293,14 @@ foreach net $nets {
     set x1 [expr {[lindex $xs 0] - 0.05}]
     set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 1.0)}]
     rect m4 $x1 $y $x2 [expr {$y + 0.3}]
+    set length($net) [expr {$length($net) + $x2 - $x1}]
     box [format %.3fum $x1] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum [expr {$y + 0.3}]]
     label $net c m4
     incr index
 }
 
 set x [expr {$centre * $pitch_x}]
-set low [expr {$first * $pitch_y + 1.95}]
+set low [expr {$first * $pitch_y + 2.0}]
 foreach {net offset} [list vreg [track_x 0] rep [track_x 1] rep_source $kelvin_x] {
     rect m3 [expr {$x + $offset - 0.05}] $low [expr {$x + $offset + 0.25}] $top
     box [format %.3fum [expr {$x + $offset - 0.05}]] [format %.3fum [expr {$top - 0.3}]] \
@@ -297,13 +313,27 @@ set middle [expr {$width / 2}]
 box [format %.3fum [expr {$middle - 1}]] [format %.3fum [expr {$strap_bottom + 1}]] \
     [format %.3fum [expr {$middle + 1}]] [format %.3fum [expr {$strap_top - 1}]]
 label pad c m6
-box [format %.3fum [expr {$vss_left + 1}]] [format %.3fum [expr {$strap_bottom + 1}]] \
-    [format %.3fum [expr {$vss_left + 3}]] [format %.3fum [expr {$strap_top - 1}]]
-label vss c m2
+box [format %.3fum [expr {$middle - 1}]] [format %.3fum [expr {$vss_bottom + 1}]] \
+    [format %.3fum [expr {$middle + 1}]] [format %.3fum [expr {$vss_top - 1}]]
+label vss c m7
+
+# SUMMARY
+# The drain lines are judged at 50 uA a unit, the row's current split between its two ends.
+set busiest 0
+for {set row 0} {$row < $grid_rows} {incr row} {
+    set active 0
+    for {set col 0} {$col < $columns} {incr col} {
+        set net $tile($col,$row)
+        if {$net ne "fill" && $net ne "replica" && [string index $net 0] ne "d"} { incr active }
+    }
+    set busiest [expr {max($busiest, $active)}]
+}
+set lengths [lsort -real [lmap net $nets {set length($net)}]]
+puts "unit_array: $columns columns by $grid_rows rows, [format %.1f [expr {$vss_right - $vss_left}]] x [format %.1f [expr {$top - $vss_bottom}]] um"
+puts "unit_array: at most $busiest active units in a row, gate lines [format %.0f [lindex $lengths 0]] to [format %.0f [lindex $lengths end]] um"
 
 # OUTPUT
 select top cell
-puts "unit_array: $columns columns by $grid_rows rows, [format %.1f [expr {$bus_right - $bus_left}]] x [format %.1f [expr {$top - $strap_bottom}]] um"
 file mkdir [file dirname $output]
 gds write $output
 
