@@ -147,7 +147,7 @@ proc place {name x y} {
 # pad left, drain pad right, gate contact on top.
 set unit_x 1.2
 set unit_y 2.2
-set vss_line {0.0 0.6}
+set vss_line {0.0 0.9}     ;# Metal1, so that the pad lines have Metal2 to themselves
 set pad_line {1.1 1.7}
 set source_x {0.78 1.04}
 set drain_x {1.36 1.62}
@@ -175,8 +175,7 @@ proc tile_units {col row role lane} {
         via via2 m2 m3 [expr {$x + $rep}] [expr {$y + 2.05}] [expr {$x + $rep + 0.2}] [expr {$y + 2.25}]
     } else {
         # source to the vss line, over a substrate tie
-        rect m1 [expr {$x + $s1}] [expr {$y + 0.15}] [expr {$x + $s2}] [expr {$y + 1.9}]
-        via via1 m1 m2 [expr {$x + $s1 + 0.03}] [expr {$y + 0.2}] [expr {$x + $s1 + 0.23}] [expr {$y + 0.4}]
+        rect m1 [expr {$x + $s1}] [expr {$y + 0.5}] [expr {$x + $s2}] [expr {$y + 1.9}]
         rect psd [expr {$x + 0.66}] [expr {$y + 0.5}] [expr {$x + 1.16}] [expr {$y + 1.0}]
         rect psc [expr {$x + 0.83}] [expr {$y + 0.67}] [expr {$x + 0.99}] [expr {$y + 0.83}]
         # drain to the pad line, or to vss for dummies
@@ -184,8 +183,7 @@ proc tile_units {col row role lane} {
             rect m1 [expr {$x + $d1}] [expr {$y + 1.25}] [expr {$x + $d2}] [expr {$y + 1.9}]
             via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 1.3}] [expr {$x + $d1 + 0.23}] [expr {$y + 1.5}]
         } else {
-            rect m1 [expr {$x + $d1}] [expr {$y + 0.15}] [expr {$x + $d2}] [expr {$y + 1.9}]
-            via via1 m1 m2 [expr {$x + $d1 + 0.03}] [expr {$y + 0.2}] [expr {$x + $d1 + 0.23}] [expr {$y + 0.4}]
+            rect m1 [expr {$x + $d1}] [expr {$y + 0.5}] [expr {$x + $d2}] [expr {$y + 1.9}]
         }
     }
 
@@ -229,7 +227,7 @@ for {set row 0} {$row < $grid_rows} {incr row} {
     set y [expr {$row * $pitch_y}]
     lassign $vss_line v1 v2
     lassign $pad_line p1 p2
-    rect m2 $vss_left [expr {$y + $v1}] $vss_right [expr {$y + $v2}]
+    rect m1 $vss_left [expr {$y + $v1}] $vss_right [expr {$y + $v2}]
     rect m2 $bus_left [expr {$y + $p1}] $bus_right [expr {$y + $p2}]
     via via2 m2 m3 [expr {$bus_left + 0.1}] [expr {$y + $p1 + 0.1}] -1.1 [expr {$y + $p2 - 0.1}]
     via via2 m2 m3 [expr {$width + 1.1}] [expr {$y + $p1 + 0.1}] [expr {$bus_right - 0.1}] [expr {$y + $p2 - 0.1}]
@@ -251,15 +249,15 @@ foreach {x1 x2} [list $bus_left -1.0 [expr {$width + 1.0}] $bus_right] {
 rect m6 $bus_left $strap_bottom $bus_right $strap_top
 
 # SOURCE BUS
-# Metal2 to TopMetal2 stacked on both sides, joined below the drain strap by Metal2 and
+# Metal1 to TopMetal2 stacked on both sides, joined below the drain strap by Metal2 and
 # TopMetal2. The two straps do not overlap, to keep the pad's capacitance down.
 set vss_top [expr {$strap_bottom - 2.0}]
 set vss_bottom [expr {$vss_top - $strap_height}]
 foreach {x1 x2} [list $vss_left [expr {$vss_left + $vss_width}] [expr {$vss_right - $vss_width}] $vss_right] {
-    foreach layer {m2 m3 m4 m5 m6 m7} {
+    foreach layer {m1 m2 m3 m4 m5 m6 m7} {
         rect $layer $x1 $vss_bottom $x2 $height
     }
-    foreach layer {via2 via3 via4} {
+    foreach layer {via1 via2 via3 via4} {
         rect $layer [expr {$x1 + 0.1}] [expr {$vss_bottom + 0.1}] [expr {$x2 - 0.1}] [expr {$height - 0.1}]
     }
     rect via5 [expr {$x1 + 0.5}] [expr {$vss_bottom + 0.5}] [expr {$x2 - 0.5}] [expr {$height - 0.5}]
