@@ -8,7 +8,7 @@ set counts {
 set replica 8
 
 # FLOORPLAN
-set rows 16             ;# unit rows inside the dummy ring
+set rows 14             ;# unit rows inside the dummy ring
 set tracks 3            ;# gate lines that one column can carry
 set pitch_x 3.4
 set pitch_y 3.2
@@ -66,6 +66,27 @@ proc pack {list rows tracks} {
     return $columns
 }
 
+# A group and its charge dummy switch in antiphase, so their lines never take neighbouring
+# lanes, where the coupling would count twice. Two nets take the outer lanes.
+proc lanes {nets tracks} {
+    if {[llength $nets] == 2} { return [list [lindex $nets 0] 0 [lindex $nets 1] [expr {$tracks - 1}]] }
+    foreach order [list $nets [lreverse $nets] [list [lindex $nets 0] [lindex $nets 2] [lindex $nets 1]] \
+                       [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]]] {
+        set clash 0
+        foreach first [lrange $order 0 end-1] second [lrange $order 1 end] {
+            if {"d$first" eq $second || "d$second" eq $first} { set clash 1 }
+        }
+        if {!$clash} break
+    }
+    set result {}
+    set k 0
+    foreach net $order {
+        lappend result $net $k
+        incr k
+    }
+    return $result
+}
+
 set left_columns [pack $left $rows $tracks]
 set right_columns [pack $right $rows $tracks]
 set half_width [expr {max([llength $left_columns], [llength $right_columns])}]
@@ -101,10 +122,8 @@ foreach side {left right} {
             }
             incr row
         }
-        set k 0
-        foreach net $nets {
+        foreach {net k} [lanes $nets $tracks] {
             set line($col,$net) $k
-            incr k
         }
         incr index
     }
@@ -267,15 +286,24 @@ rect m2 $vss_left $vss_bottom $vss_right $vss_top
 rect m7 $vss_left $vss_bottom $vss_right $vss_top
 
 # GATE LINES
-# Column lines in Metal3 rise into a channel above the array, where each net has one Metal4
-# line. The replica's three lines run through the channel to its top edge.
+# Column lines in Metal3 rise into a channel above the array, where each net has one line,
+# in Metal4 and Metal5 by turns. Each group's dummies follow its active lines, so no line
+# runs beside its own dummy. The replica's three lines run through the channel to its top edge.
 set nets {}
-foreach {net count} $sequence { lappend nets $net }
+foreach group {0 1 2 3 4 5 6 7 8 9} {
+    foreach prefix {"" d} {
+        foreach kind {main tap1 tap2} {
+            set net $prefix[expr {$kind eq "main" ? "main$group" : "${kind}_$group"}]
+            if {[lsearch $sequence $net] >= 0} { lappend nets $net }
+        }
+    }
+}
 set channel [expr {$height + 1.0}]
 set top [expr {$channel + [llength $nets] * $track_pitch + 1.0}]
 set index 0
 foreach net $nets {
     set y [expr {$channel + $index * $track_pitch}]
+    set layer [expr {$index % 2 ? "m5" : "m4"}]
     set xs {}
     for {set col 0} {$col < $columns} {incr col} {
         if {![info exists line($col,$net)]} continue
@@ -285,15 +313,19 @@ foreach net $nets {
         set length($net) [expr {[info exists length($net)] ? $length($net) : 0.0}]
         set length($net) [expr {$length($net) + $y + 0.3 - $low}]
         via via3 m3 m4 $x [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+        if {$layer eq "m5"} {
+            rect m4 [expr {$x - 0.1}] [expr {$y - 0.05}] [expr {$x + 0.3}] [expr {$y + 0.35}]
+            via via4 m4 m5 $x [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.25}]
+        }
         lappend xs $x
     }
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - 0.05}]
     set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 1.0)}]
-    rect m4 $x1 $y $x2 [expr {$y + 0.3}]
+    rect $layer $x1 $y $x2 [expr {$y + 0.3}]
     set length($net) [expr {$length($net) + $x2 - $x1}]
     box [format %.3fum $x1] [format %.3fum $y] [format %.3fum [expr {$x1 + 0.3}]] [format %.3fum [expr {$y + 0.3}]]
-    label $net c m4
+    label $net c $layer
     incr index
 }
 
