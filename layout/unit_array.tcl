@@ -285,6 +285,46 @@ foreach {x1 x2} [list $vss_left [expr {$vss_left + $vss_width}] [expr {$vss_righ
 rect m2 $vss_left $vss_bottom $vss_right $vss_top
 rect m7 $vss_left $vss_bottom $vss_right $vss_top
 
+# ROW STRAPS
+# Each row line would be tens of ohms across the array, so every fourth column carries a
+# 0.9 um strap down to the drain strap (Metal4) and, two columns on, one down to the source
+# strap (Metal5). They land in the lane left of the unit, which only the replica's column uses.
+for {set col 1} {$col < $columns} {incr col 2} {
+    if {$col == $centre} continue
+    set x [expr {$col * $pitch_x}]
+    set a [expr {$x + 0.25}]
+    set b [expr {$x + 0.45}]
+    if {$col % 4 == 1} {
+        for {set row 0} {$row < $grid_rows} {incr row} {
+            set y [expr {$row * $pitch_y}]
+            rect m3 [expr {$x + 0.15}] [expr {$y + 1.2}] [expr {$x + 0.55}] [expr {$y + 1.6}]
+            via via2 m2 m3 $a [expr {$y + 1.3}] $b [expr {$y + 1.5}]
+            via via3 m3 m4 $a [expr {$y + 1.3}] $b [expr {$y + 1.5}]
+        }
+        set foot [expr {$strap_top - 3.5}]
+        rect m4 [expr {$x + 0.05}] $foot [expr {$x + 0.95}] [expr {$y + 1.6}]
+        foreach layer {m4 m5} { rect $layer [expr {$x - 0.3}] $foot [expr {$x + 1.0}] [expr {$foot + 2.5}] }
+        rect via4 [expr {$x - 0.2}] [expr {$foot + 0.1}] [expr {$x + 0.9}] [expr {$foot + 2.4}]
+        rect via5 [expr {$x - 0.2}] [expr {$foot + 0.1}] [expr {$x + 0.9}] [expr {$foot + 2.4}]
+    } else {
+        for {set row 0} {$row < $grid_rows} {incr row} {
+            set y [expr {$row * $pitch_y}]
+            foreach layer {m2 m3 m4} {
+                rect $layer [expr {$x + 0.15}] [expr {$y + 0.25}] [expr {$x + 0.55}] [expr {$y + 0.65}]
+            }
+            foreach type {via1 via2 via3 via4} {
+                rect $type $a [expr {$y + 0.35}] $b [expr {$y + 0.55}]
+            }
+        }
+        set foot [expr {$vss_top - 3.5}]
+        rect m5 [expr {$x + 0.05}] $foot [expr {$x + 0.95}] [expr {$y + 0.65}]
+        foreach layer {m2 m3 m4 m5} { rect $layer [expr {$x - 0.3}] $foot [expr {$x + 1.0}] [expr {$foot + 2.5}] }
+        foreach type {via2 via3 via4} {
+            rect $type [expr {$x - 0.2}] [expr {$foot + 0.1}] [expr {$x + 0.9}] [expr {$foot + 2.4}]
+        }
+    }
+}
+
 # GATE LINES
 # Column lines in Metal3 rise into a channel above the array, where each net has one line,
 # in Metal4 and Metal5 by turns. Each group's dummies follow its active lines, so no line
