@@ -287,8 +287,9 @@ rect m7 $vss_left $vss_bottom $vss_right $vss_top
 
 # ROW STRAPS
 # Each row line would be tens of ohms across the array, so every fourth column carries a
-# 0.9 um strap down to the drain strap (Metal4) and, two columns on, one down to the source
-# strap (Metal5). They land in the lane left of the unit, which only the replica's column uses.
+# strap down to the drain strap (Metal4, 0.9 um) and, two columns on, one down to the source
+# strap (Metal5, 2.5 um, since the sources' drop moves the units' current most). They land
+# in the lane left of the unit, which only the replica's column uses.
 for {set col 1} {$col < $columns} {incr col 2} {
     if {$col == $centre} continue
     set x [expr {$col * $pitch_x}]
@@ -317,10 +318,10 @@ for {set col 1} {$col < $columns} {incr col 2} {
             }
         }
         set foot [expr {$vss_top - 3.5}]
-        rect m5 [expr {$x + 0.05}] $foot [expr {$x + 0.95}] [expr {$y + 0.65}]
-        foreach layer {m2 m3 m4 m5} { rect $layer [expr {$x - 0.3}] $foot [expr {$x + 1.0}] [expr {$foot + 2.5}] }
+        rect m5 [expr {$x + 0.05}] $foot [expr {$x + 2.55}] [expr {$y + 0.65}]
+        foreach layer {m2 m3 m4 m5} { rect $layer [expr {$x - 0.3}] $foot [expr {$x + 2.55}] [expr {$foot + 2.5}] }
         foreach type {via2 via3 via4} {
-            rect $type [expr {$x - 0.2}] [expr {$foot + 0.1}] [expr {$x + 0.9}] [expr {$foot + 2.4}]
+            rect $type [expr {$x - 0.2}] [expr {$foot + 0.1}] [expr {$x + 2.45}] [expr {$foot + 2.4}]
         }
     }
 }
