@@ -4,7 +4,7 @@ import argparse
 
 import klayout.lay as lay
 
-SHOWN = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "TopMetal1"}
+SHOWN = {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"}
 
 
 def main():
