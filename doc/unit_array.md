@@ -93,3 +93,84 @@ Against the level step budget, at tt:
 | servo residue over corners | 2% | 1.5 points (2-bit, ss_0C_1v08) | servo against ideal rail |
 
 The two mismatch lines of the array are not met. A 2-bit step is only 18 to 20 net units, so the step sees the unit's 5.9% sigma through about 23 main units, and the replica's eight units give 2.1% sigma of current (40 seeds at a fixed gate voltage). Reaching 3% would need about three times the gate area per step, which would triple the predriver's gate charge, so the unit was kept at w=0.6u l=0.2u. The row itself holds: the worst of the 30 seeds is 9.6% with the servo, and the worst corner is 4.5% without mismatch.
+
+## Layout
+
+The array is drawn by layout/unit_array.tcl, which Magic runs in batch from `make layout`. The script holds every unit count in one table at its top, places the kit's generated sg13_lv_nmos (w=0.6u l=0.2u) once per tile, and writes build/layout/unit_array.gds together with Magic's flat extraction of it. The plot below is drawn from that GDS by layout/plot.py.
+
+![unit_array layout](plots/unit_array_layout.png)
+
+### Floorplan
+
+The tiles are 3.4 um by 3.2 um, in 67 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column.
+
+- Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array. An odd unit goes to the left and right half in turn.
+- The halves are filled column by column from the centre outwards, in lane order (g0 to g9, main, tap1 and tap2), each group followed by its charge dummy. A column closes when it is full or when a fourth gate line would be needed.
+- A group and its own dummy switch in antiphase, so their lines never take neighbouring lanes or neighbouring channel lines.
+- The eight replica units sit in the centre column, rows 4 to 11, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
+- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1072 units: 386 in the groups, 386 in the charge dummies, 8 in the replica and 292 on vss.
+
+The gate lines leave the columns upwards into a channel above the array, where each of the 54 groups has one line, in Metal4 and Metal5 by turns at 0.8 um pitch. The drain bus and the source bus are stacks on both sides of the array, joined below it by straps. Every fourth column carries a strap from the row lines down to the drain strap, and two columns on another to the source strap, so no row line carries current further than two columns.
+
+| item | value |
+|---|---|
+| outline | 257.8 um by 132.4 um, 34,133 um² |
+| drain bus | Metal3, Metal4, Metal5 and TopMetal1 stacked, 6 um wide on each side; TopMetal1 strap 16 um by 242 um; 16 Metal4 straps 0.9 um wide |
+| source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 266 um; 16 Metal5 straps 2.5 um wide |
+| row lines | pad in Metal2, 0.6 um; vss in Metal1, 0.9 um |
+| gate lines | 10 to 695 um (column lanes and channel line together) |
+| ports | on metal in the top cell: gate lines at the left end of their channel line, vreg, rep and rep_source at the top edge, pad on the TopMetal1 strap and vss on the TopMetal2 strap |
+
+### Drain bus
+
+The figures below are hand calculations from the kit's LEF (Metal2 to Metal5 0.103 ohm/sq and 2 mA/um, Metal1 0.135 ohm/sq and 1 mA/um, TopMetal1 0.021 ohm/sq and 15 mA/um, 0.4 mA per via cut) on the drawn dimensions.
+
+- A side stack is 0.013 ohm/sq, so 0.11 ohm over its 51 um. The TopMetal1 strap adds 0.16 ohm from the pad port at its centre to either stack. The worst path from the port to the far end of one side is therefore 0.27 ohm, and the two sides in parallel give 0.13 ohm, within the 0.5 ohm budget. The Metal4 straps only lower it further.
+- At 16 mA each side carries about 8 mA, against 90 mA for its TopMetal1 alone. A row holds at most 31 active units (1.6 mA at 50 uA a unit), which its pad line (1.2 mA) shares between its two ends and the straps of its columns. A Metal4 strap serves four columns, about 23 active units or 1.2 mA, against 1.8 mA. Each row end has 14 Via2 cuts (5.6 mA).
+- On the source side the Metal5 straps (2.9 ohm each over 71 um) lift the sources of the top row by about 1.7 mV at full current. Because each group is split top and bottom, the linear part of that drop cancels within the group.
+
+The extraction holds capacitance only, so no bench sees these resistances.
+
+### Wiring capacitance
+
+Summed per net from Magic's extraction written by `make layout` (build/layout/unit_array_magic.spice, extracted layout). The schematic's wire estimates are given beside them.
+
+| net | drawn (fF) | schematic estimate (fF) |
+|---|---|---|
+| pad | 877 (636 of it to vss) | 40 |
+| main0, main5, main9 | 17.5, 52.0, 75.7 | 8.4, 11.0, 13.8 |
+| tap1_9, tap2_0 | 57.4, 15.2 | 6.5, 5.2 |
+| dmain9 (largest line) | 126 | 13.8 |
+| dtap2_0 (smallest line) | 4.0 | 5.2 |
+| vreg, rep, rep_source | 23.7, 24.5, 12.2 | none, 5, none |
+| whole array | 2151 | |
+
+Most of a gate line's load is its Metal3 lanes, which run beside the other lanes of the column up to the channel, and most of the pad's is its row lines. Both are several times the estimates, and the lanes' charge from vreg and the pad's load on the line should be judged again in the whole circuit.
+
+### DRC, LVS and extraction
+
+`signoff run signoff/unit_array.toml` gave the results below.
+
+| check | result |
+|---|---|
+| drc | no violation in the kit's KLayout deck (main and maximal rule sets), density and antenna rules not run |
+| lvs | 62 devices and 59 ports match; the 292 units on vss are dropped as shorted dummies |
+| pex | the merged extraction holds 2151 fF of wiring (unit_array.wiring_fF), the same as Magic's flat one |
+| fault | tests/faults/replica_extra_unit.patch (a ninth replica unit) is caught by lvs |
+
+The schematic netlist still carries its wire estimates, which no layout can match, so LVS runs against a copy without its capacitors (build/layout/unit_array_lvs.spice, written by `make layout`).
+
+A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The result, build/layout/unit_array_merged.spice, has 55 devices and 468 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
+
+### Steps on the extracted array
+
+benches/array.sp drives the array alone through kit inverters on vreg into the ladder and 50 ohm to vterm, with the dummy gates low. vreg is set by a bisection that makes the replica sink 50 uA a unit (400 uA) with 0.7 V on its drain. From `signoff run signoff/unit_array.toml`, merged extraction of the layout:
+
+| corner | vreg (V) | 2-bit step error (%) | 3-bit step error (%) | array_steps (%) |
+|---|---|---|---|---|
+| tt_27C_1v20 | 0.7556 | 2.82 | 1.63 | 2.82 |
+| ss_85C_1v08 | 0.8264 | 2.82 | 2.63 | 2.82 |
+| ss_0C_1v08 | 0.8293 | 3.01 | 2.13 | 3.01 |
+| ff_0C_1v32 | 0.6898 | 2.87 | 1.92 | 2.87 |
+
+The row holds at most 15%. These are the ideal-rail figures of the schematic within 0.01 points, as expected of a DC run on an extraction that adds capacitance only. The replica count appears twice, in the script's table and in the bench's target current, because the bench cannot read the layout.
