@@ -110,13 +110,13 @@ The tiles are 3.4 um by 3.2 um, in 67 columns and 16 rows (14 rows of units insi
 - The eight replica units sit in the centre column, rows 4 to 11, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
 - Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1072 units: 386 in the groups, 386 in the charge dummies, 8 in the replica and 292 on vss.
 
-The gate lines leave the columns upwards into a channel above the array, where each of the 54 groups has one line, in Metal4 and Metal5 by turns at 0.8 um pitch. The drain bus and the source bus are stacks on both sides of the array, joined below it by straps. Every fourth column carries a strap from the row lines down to the drain strap, and two columns on another to the source strap, so no row line carries current further than two columns.
+The gate lines leave the columns upwards into a channel above the array, where each of the 54 groups has one line, in Metal4 and Metal5 by turns at 0.8 um pitch. The drain bus and the source bus are stacks on both sides of the array, joined below it by straps. Every fourth column carries a strap from the row lines down to the drain strap, and two columns on another to the source strap, so a row line carries current over two columns at most (four beside the replica's column).
 
 | item | value |
 |---|---|
 | outline | 257.8 um by 132.4 um, 34,133 um² |
 | drain bus | Metal3, Metal4, Metal5 and TopMetal1 stacked, 6 um wide on each side; TopMetal1 strap 16 um by 242 um; 16 Metal4 straps 0.9 um wide |
-| source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 266 um; 16 Metal5 straps 2.5 um wide |
+| source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 258 um; 16 Metal5 straps 2.5 um wide |
 | row lines | pad in Metal2, 0.6 um; vss in Metal1, 0.9 um |
 | gate lines | 10 to 695 um (column lanes and channel line together) |
 | ports | on metal in the top cell: gate lines at the left end of their channel line, vreg, rep and rep_source at the top edge, pad on the TopMetal1 strap and vss on the TopMetal2 strap |
@@ -155,7 +155,7 @@ Most of a gate line's load is its Metal3 lanes, which run beside the other lanes
 |---|---|
 | drc | no violation in the kit's KLayout deck (main and maximal rule sets), density and antenna rules not run |
 | lvs | 62 devices and 59 ports match; the 292 units on vss are dropped as shorted dummies |
-| pex | the merged extraction holds 2151 fF of wiring (unit_array.wiring_fF), the same as Magic's flat one |
+| pex | the merged extraction holds 2151 fF of wiring (unit_array.wiring_fF), all that Magic's flat extraction holds |
 | fault | tests/faults/replica_extra_unit.patch (a ninth replica unit) is caught by lvs |
 
 The schematic netlist still carries its wire estimates, which no layout can match, so LVS runs against a copy without its capacitors (build/layout/unit_array_lvs.spice, written by `make layout`).
