@@ -10,11 +10,11 @@ We changed the layout in steps:
 |---|---|---|
 | first floorplan, 16 unit rows | 1362 | 152 (main9) |
 | pad line 0.5 um from the vss line, straps apart, channel pitch 0.8 um | 936 | 129 (main9) |
-| vss row lines in Metal1 | 729 | 122 (main9) |
+| vss row lines in Metal1 | 720 | 122 (main9) |
 | lanes and channel lines kept off their own dummies, channel in Metal4 and Metal5 by turns | 729 | 114 (main9) |
 | 14 unit rows instead of 16 | 711 | 120 (dmain9) |
 | row straps to the drain and source straps | 877 | 126 (dmain9) |
 
-With 10 to 24 unit rows the sum over the gate lines ran from 1001 to 1232 fF; 14 rows gave 1026 fF with a moderate outline and row currents within the row lines' EM limits. The row straps cost about 170 fF on the pad, which we accepted, because without them a row's vss line (34 ohm across the array) would lift the sources in the middle of a row by about 6.6 mV at full current, against the replica's Kelvin source.
+With 10 to 24 unit rows the sum over the gate lines ran from 1001 to 1232 fF; 14 rows gave 1026 fF with a moderate outline and row currents within the row lines' EM limits. The row straps cost about 170 fF on the pad, which we accepted, because without them a row's vss line (34 ohm across the array) would lift the sources in the middle of a row by about 6.6 mV at full current (hand estimate), against the replica's Kelvin source.
 
 The pad and the gate lines remain several times the schematic's estimates, which bears on the lanes' charge from vreg and on the line's load at the pad.
