@@ -70,13 +70,16 @@ proc pack {list rows tracks} {
 # lanes, where the coupling would count twice. Two nets take the outer lanes.
 proc lanes {nets tracks} {
     if {[llength $nets] == 2} { return [list [lindex $nets 0] 0 [lindex $nets 1] [expr {$tracks - 1}]] }
-    foreach order [list $nets [lreverse $nets] [list [lindex $nets 0] [lindex $nets 2] [lindex $nets 1]] \
-                       [list [lindex $nets 1] [lindex $nets 0] [lindex $nets 2]]] {
-        set clash 0
-        foreach first [lrange $order 0 end-1] second [lrange $order 1 end] {
-            if {"d$first" eq $second || "d$second" eq $first} { set clash 1 }
+    set order $nets
+    if {[llength $nets] == 3} {
+        lassign $nets one two three
+        foreach order [list $nets [list $one $three $two] [list $two $one $three]] {
+            set clash 0
+            foreach first [lrange $order 0 end-1] second [lrange $order 1 end] {
+                if {"d$first" eq $second || "d$second" eq $first} { set clash 1 }
+            }
+            if {!$clash} break
         }
-        if {!$clash} break
     }
     set result {}
     set k 0
@@ -389,7 +392,7 @@ box [format %.3fum [expr {$middle - 1}]] [format %.3fum [expr {$vss_bottom + 1}]
 label vss c m7
 
 # SUMMARY
-# The drain lines are judged at 50 uA a unit, the row's current split between its two ends.
+# active units per row, for the row lines' current
 set busiest 0
 for {set row 0} {$row < $grid_rows} {incr row} {
     set active 0
