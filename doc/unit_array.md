@@ -158,6 +158,8 @@ Most of a gate line's load is its Metal3 lanes, which run beside the other lanes
 | pex | the merged extraction holds 2151 fF of wiring (unit_array.wiring_fF), all that Magic's flat extraction holds |
 | fault | tests/faults/replica_extra_unit.patch (a ninth replica unit) is caught by lvs |
 
+We also changed the table once as a trial (main 24 13 12 25 0 41 43 46 50 60, tap1 with 6 and 11 units in g5 and g9, a six-unit replica) and ran DRC and LVS against a netlist edited to match. Both passed, and the edit was not kept.
+
 The schematic netlist still carries its wire estimates, which no layout can match, so LVS runs against a copy without its capacitors (build/layout/unit_array_lvs.spice, written by `make layout`).
 
 A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The result, build/layout/unit_array_merged.spice, has 55 devices and 468 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
