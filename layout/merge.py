@@ -28,6 +28,16 @@ def ports_of(schematic, cell):
     raise SystemExit(f"{schematic} holds no .subckt {cell}")
 
 
+def instances_of(schematic):
+    """The m of each schematic device, by its four nets."""
+    found = collections.defaultdict(list)
+    for line in read_spice(schematic):
+        words = line.split()
+        if words[0][0].upper() == "X" and len(words) > 5:
+            found[tuple(words[1:5])].append(int(parameters(words[6:]).get("m", "1")))
+    return found
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("extraction")
@@ -37,6 +47,7 @@ def main():
     args = parser.parse_args()
 
     ports = ports_of(args.schematic, args.cell)
+    instances = instances_of(args.schematic)
     groups = collections.OrderedDict()
     capacitors = []
     for line in read_spice(args.extraction):
@@ -50,8 +61,10 @@ def main():
             capacitors.append(words[1:4])
 
     # DEVICES
-    # Magic books a net's whole junction area on one of its devices and none on the rest,
-    # so each group takes the value that most of its units carry.
+    # Units are merged as far as the schematic merges them: the replica's separate
+    # instances stay separate, so that each keeps its own mismatch. Magic books a net's
+    # whole junction area on one of its devices and none on the rest, so each group takes
+    # the value that most of its units carry.
     devices = []
     shorted = 0
     for (nets, model, width, length), units in groups.items():
@@ -62,7 +75,9 @@ def main():
         for key in ("ad", "as", "pd", "ps"):
             found = collections.Counter(unit[key] for unit in units if not re.fullmatch(r"0+(\.0*)?[a-z]*", unit[key]))
             junction[key] = found.most_common(1)[0][0] if found else "0"
-        devices.append((nets, model, width, length, len(units), junction))
+        split = instances.get(nets, [])
+        for count in split if sum(split) == len(units) else [len(units)]:
+            devices.append((nets, model, width, length, count, junction))
 
     # OUTPUT
     text = [f".subckt {args.cell} {' '.join(ports)}"]

@@ -162,7 +162,7 @@ We also changed the table once as a trial (main 24 13 12 25 0 41 43 46 50 60, ta
 
 The schematic netlist still carries its wire estimates, which no layout can match, so LVS runs against a copy without its capacitors (build/layout/unit_array_lvs.spice, written by `make layout`).
 
-A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The result, build/layout/unit_array_merged.spice, has 55 devices and 468 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
+A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay eight devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 62 devices and 468 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
 
 ### Steps on the extracted array
 
