@@ -10,9 +10,10 @@ set replica 8
 # FLOORPLAN
 set rows 14             ;# unit rows inside the dummy ring
 set tracks 3            ;# gate lines that one column can carry
-set pitch_x 3.4
+set pitch_x 3.9
 set pitch_y 3.2
-set track_pitch 0.8
+set lane_pitch 0.8      ;# gate lanes in a column, Metal3
+set track_pitch 0.8     ;# gate lines in the channel, Metal4 and Metal5
 set bus_width 6.0       ;# drain bus, Metal3 to TopMetal1
 set vss_width 6.0
 set strap_height 16.0
@@ -173,7 +174,7 @@ set vss_line {0.0 0.9}     ;# Metal1, so that the pad lines have Metal2 to thems
 set pad_line {1.1 1.7}
 set source_x {0.78 1.04}
 set drain_x {1.36 1.62}
-proc track_x {k} { return [expr {1.95 + $k * 0.55}] }
+proc track_x {k} { return [expr {1.95 + $k * $::lane_pitch}] }
 set kelvin_x 0.25        ;# the replica's source line, left of the unit
 
 proc tile_units {col row role lane} {
