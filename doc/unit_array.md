@@ -102,7 +102,7 @@ The array is drawn by layout/unit_array.tcl, which Magic runs in batch from `mak
 
 ### Floorplan
 
-The tiles are 3.4 um by 3.2 um, in 67 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column.
+The tiles are 3.9 um by 3.2 um, in 67 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column, 0.8 um apart.
 
 - Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array. An odd unit goes to the left and right half in turn.
 - The halves are filled column by column from the centre outwards, in lane order (g0 to g9, main, tap1 and tap2), each group followed by its charge dummy. A column closes when it is full or when a fourth gate line would be needed.
@@ -114,18 +114,18 @@ The gate lines leave the columns upwards into a channel above the array, where e
 
 | item | value |
 |---|---|
-| outline | 257.8 um by 132.4 um, 34,133 um² |
-| drain bus | Metal3, Metal4, Metal5 and TopMetal1 stacked, 6 um wide on each side; TopMetal1 strap 16 um by 242 um; 16 Metal4 straps 0.9 um wide |
-| source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 258 um; 16 Metal5 straps 2.5 um wide |
+| outline | 291.3 um by 132.4 um, 38,568 um² |
+| drain bus | Metal3, Metal4, Metal5 and TopMetal1 stacked, 6 um wide on each side; TopMetal1 strap 16 um by 275 um; 16 Metal4 straps 0.9 um wide |
+| source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 291 um; 16 Metal5 straps 2.5 um wide |
 | row lines | pad in Metal2, 0.6 um; vss in Metal1, 0.9 um |
-| gate lines | 10 to 695 um (column lanes and channel line together) |
+| gate lines | 10 to 726 um (column lanes and channel line together) |
 | ports | on metal in the top cell: gate lines at the left end of their channel line, vreg, rep and rep_source at the top edge, pad on the TopMetal1 strap and vss on the TopMetal2 strap |
 
 ### Drain bus
 
 The figures below are hand calculations from the kit's LEF (Metal2 to Metal5 0.103 ohm/sq and 2 mA/um, Metal1 0.135 ohm/sq and 1 mA/um, TopMetal1 0.021 ohm/sq and 15 mA/um, 0.4 mA per via cut) on the drawn dimensions.
 
-- A side stack is 0.013 ohm/sq, so 0.11 ohm over its 51 um. The TopMetal1 strap adds 0.16 ohm from the pad port at its centre to either stack. The worst path from the port to the far end of one side is therefore 0.27 ohm, and the two sides in parallel give 0.13 ohm, within the 0.5 ohm budget. The Metal4 straps only lower it further.
+- A side stack is 0.013 ohm/sq, so 0.11 ohm over its 51 um. The TopMetal1 strap adds 0.18 ohm from the pad port at its centre to either stack. The worst path from the port to the far end of one side is therefore 0.29 ohm, and the two sides in parallel give 0.14 ohm, within the 0.5 ohm budget. The Metal4 straps only lower it further.
 - At 16 mA each side carries about 8 mA, against 90 mA for its TopMetal1 alone. A row holds at most 31 active units (1.6 mA at 50 uA a unit), which its pad line (1.2 mA) shares between its two ends and the straps of its columns. A Metal4 strap serves four columns, about 23 active units or 1.2 mA, against 1.8 mA. Each row end has 14 Via2 cuts (5.6 mA).
 - On the source side the Metal5 straps (2.9 ohm each over 71 um) lift the sources of the top row by about 1.7 mV at full current. Because each group is split top and bottom, the linear part of that drop cancels within the group.
 
@@ -137,13 +137,13 @@ Summed per net from Magic's extraction written by `make layout` (build/layout/un
 
 | net | drawn (fF) | schematic estimate (fF) |
 |---|---|---|
-| pad | 877 (636 of it to vss) | 40 |
-| main0, main5, main9 | 17.5, 52.0, 75.7 | 8.4, 11.0, 13.8 |
-| tap1_9, tap2_0 | 57.4, 15.2 | 6.5, 5.2 |
-| dmain9 (largest line) | 126 | 13.8 |
-| dtap2_0 (smallest line) | 4.0 | 5.2 |
-| vreg, rep, rep_source | 23.7, 24.5, 12.2 | none, 5, none |
-| whole array | 2151 | |
+| pad | 940 (683 of it to vss) | 40 |
+| main0, main5, main9 | 16.6, 51.7, 77.1 | 8.4, 11.0, 13.8 |
+| tap1_9, tap2_0 | 48.3, 8.8 | 6.5, 5.2 |
+| dmain9 (largest line) | 106 | 13.8 |
+| dtap2_0 (smallest line) | 2.3 | 5.2 |
+| vreg, rep, rep_source | 16.0, 17.1, 12.1 | none, 5, none |
+| whole array | 2020 | |
 
 Most of a gate line's load is its Metal3 lanes, which run beside the other lanes of the column up to the channel, and most of the pad's is its row lines. Both are several times the estimates, and the lanes' charge from vreg and the pad's load on the line should be judged again in the whole circuit.
 
@@ -155,14 +155,14 @@ Most of a gate line's load is its Metal3 lanes, which run beside the other lanes
 |---|---|
 | drc | no violation in the kit's KLayout deck (main and maximal rule sets), density and antenna rules not run |
 | lvs | 62 devices and 59 ports match; the 292 units on vss are dropped as shorted dummies |
-| pex | the merged extraction holds 2151 fF of wiring (unit_array.wiring_fF), all that Magic's flat extraction holds |
+| pex | the merged extraction holds 2020 fF of wiring (unit_array.wiring_fF), all that Magic's flat extraction holds |
 | fault | tests/faults/replica_extra_unit.patch (a ninth replica unit) is caught by lvs |
 
 We also changed the table once as a trial (main 24 13 12 25 0 41 43 46 50 60, tap1 with 6 and 11 units in g5 and g9, a six-unit replica) and ran DRC and LVS against a netlist edited to match. Both passed, and the edit was not kept.
 
 The schematic netlist still carries its wire estimates, which no layout can match, so LVS runs against a copy without its capacitors (build/layout/unit_array_lvs.spice, written by `make layout`).
 
-A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay eight devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 62 devices and 468 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
+A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay eight devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 62 devices and 466 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
 
 ### Steps on the extracted array
 

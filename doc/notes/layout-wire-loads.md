@@ -14,7 +14,10 @@ We changed the layout in steps:
 | lanes and channel lines kept off their own dummies, channel in Metal4 and Metal5 by turns | 729 | 114 (main9) |
 | 14 unit rows instead of 16 | 711 | 120 (dmain9) |
 | row straps to the drain and source straps | 877 | 126 (dmain9) |
+| gate lanes 0.8 um apart instead of 0.55 um (tiles 3.9 um wide) | 940 | 106 (dmain9) |
 
 With 10 to 24 unit rows the sum over the gate lines ran from 1001 to 1232 fF; 14 rows gave 1026 fF with a moderate outline and row currents within the row lines' EM limits. The row straps cost about 170 fF on the pad, which we accepted, because without them a row's vss line (34 ohm across the array) would lift the sources in the middle of a row by about 6.6 mV at full current (hand estimate), against the replica's Kelvin source.
+
+The wider lanes cut the group gate lines' sum from 1060 to 886 fF (the dummies' from 1199 to 984 fF) for 63 fF more on the pad and 13% more area, which we took because the lanes' charge from vreg is the scarcer budget.
 
 The pad and the gate lines remain several times the schematic's estimates, which bears on the lanes' charge from vreg and on the line's load at the pad.
