@@ -104,7 +104,7 @@ The array is drawn by layout/unit_array.tcl, which Magic runs in batch from `mak
 
 The tiles are 3.9 um by 3.2 um, in 67 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column, 0.8 um apart.
 
-- Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array. An odd unit goes to the left and right half in turn.
+- Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array within half a unit. An odd unit goes to the left and right half in turn.
 - The halves are filled column by column from the centre outwards, in lane order (g0 to g9, main, tap1 and tap2), each group followed by its charge dummy. A column closes when it is full or when a fourth gate line would be needed.
 - A group and its own dummy switch in antiphase, so their lines never take neighbouring lanes or neighbouring channel lines.
 - The eight replica units sit in the centre column, rows 4 to 11, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
