@@ -76,3 +76,33 @@ test: setup
 
 clean:
 	rm -rf build
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice build/layout/unit_array_merged.spice \
+  doc/plots/unit_array_layout.png
+
+# Magic waits at its prompt after a Tcl error, so stdin is closed and the GDS checked.
+build/layout/unit_array.gds: layout/unit_array.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/magic.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/magic.log; echo "magic wrote no $@"; exit 1; }
+	@grep "^unit_array:" $(@D)/magic.log
+
+# Magic's flat extraction comes with the GDS.
+build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/layout/unit_array_lvs.spice layout/merge.py
+	$(PYTHON) layout/merge.py $(@D)/unit_array_magic.spice build/layout/unit_array_lvs.spice -o $@
+
+# The schematic's wire estimates give way to the drawn wires.
+build/layout/unit_array_lvs.spice: build/xschem/unit_array.spice
+	@mkdir -p $(@D)
+	grep -v '^C' $< > $@
+
+doc/plots/unit_array_layout.png: build/layout/unit_array.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
