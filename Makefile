@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists encoder clean test demo taps crossings ibias
 
-all: netlists encoder
+all: netlists encoder build/layout/unit_array_merged.spice
 
 netlists: $(NETLISTS)
 
@@ -84,8 +84,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/unit_array.gds build/layout/unit_array_lvs.spice build/layout/unit_array_merged.spice \
-  doc/plots/unit_array_layout.png
+layout: build/layout/unit_array_merged.spice doc/plots/unit_array_layout.png
 
 # Magic waits at its prompt after a Tcl error, so stdin is closed and the GDS checked.
 build/layout/unit_array.gds: layout/unit_array.tcl
@@ -96,13 +95,8 @@ build/layout/unit_array.gds: layout/unit_array.tcl
 	@grep "^unit_array:" $(@D)/magic.log
 
 # Magic's flat extraction comes with the GDS.
-build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/layout/unit_array_lvs.spice layout/merge.py
-	$(PYTHON) layout/merge.py $(@D)/unit_array_magic.spice build/layout/unit_array_lvs.spice -o $@
-
-# The schematic's wire estimates give way to the drawn wires.
-build/layout/unit_array_lvs.spice: build/xschem/unit_array.spice
-	@mkdir -p $(@D)
-	grep -v '^C' $< > $@
+build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/xschem/unit_array.spice layout/merge.py
+	$(PYTHON) layout/merge.py $(@D)/unit_array_magic.spice build/xschem/unit_array.spice -o $@
 
 doc/plots/unit_array_layout.png: build/layout/unit_array.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp

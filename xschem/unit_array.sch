@@ -69,19 +69,11 @@ C {lab_pin.sym} -20 200 0 0 {name=lmain0ag lab=main0}
 C {lab_pin.sym} 20 170 0 0 {name=lmain0ad lab=pad}
 C {lab_pin.sym} 20 230 0 0 {name=lmain0as lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=lmain0ab lab=vss}
-C {capa.sym} 90 400 0 0 {name=CM0 m=1 value=8.4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 90 370 0 0 {name=lmain0cp lab=main0}
-C {lab_pin.sym} 90 430 0 0 {name=lmain0cm lab=vss}
-T {wire est.} 105 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MDM0 l=0.2u w=0.6u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=lmain0eg lab=dmain0}
 C {lab_pin.sym} 20 570 0 0 {name=lmain0ed lab=vss}
 C {lab_pin.sym} 20 630 0 0 {name=lmain0es lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=lmain0eb lab=vss}
-C {capa.sym} 90 800 0 0 {name=CDM0 m=1 value=8.4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 90 770 0 0 {name=lmain0fp lab=dmain0}
-C {lab_pin.sym} 90 830 0 0 {name=lmain0fm lab=vss}
-T {wire est.} 105 790 0 0 0.2 0.2 {}
 T {2-bit step 1} -20 110 0 0 0.2 0.2 {}
 T {dummy} -20 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MM1 l=0.2u w=0.6u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
@@ -89,19 +81,11 @@ C {lab_pin.sym} 180 200 0 0 {name=lmain1ag lab=main1}
 C {lab_pin.sym} 220 170 0 0 {name=lmain1ad lab=pad}
 C {lab_pin.sym} 220 230 0 0 {name=lmain1as lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=lmain1ab lab=vss}
-C {capa.sym} 290 400 0 0 {name=CM1 m=1 value=7.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 290 370 0 0 {name=lmain1cp lab=main1}
-C {lab_pin.sym} 290 430 0 0 {name=lmain1cm lab=vss}
-T {wire est.} 305 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=MDM1 l=0.2u w=0.6u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=lmain1eg lab=dmain1}
 C {lab_pin.sym} 220 570 0 0 {name=lmain1ed lab=vss}
 C {lab_pin.sym} 220 630 0 0 {name=lmain1es lab=vss}
 C {lab_pin.sym} 220 600 0 0 {name=lmain1eb lab=vss}
-C {capa.sym} 290 800 0 0 {name=CDM1 m=1 value=7.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 290 770 0 0 {name=lmain1fp lab=dmain1}
-C {lab_pin.sym} 290 830 0 0 {name=lmain1fm lab=vss}
-T {wire est.} 305 790 0 0 0.2 0.2 {}
 T {3-bit step 1 less g0} 180 110 0 0 0.2 0.2 {}
 T {dummy} 180 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MM2 l=0.2u w=0.6u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
@@ -109,19 +93,11 @@ C {lab_pin.sym} 380 200 0 0 {name=lmain2ag lab=main2}
 C {lab_pin.sym} 420 170 0 0 {name=lmain2ad lab=pad}
 C {lab_pin.sym} 420 230 0 0 {name=lmain2as lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=lmain2ab lab=vss}
-C {capa.sym} 490 400 0 0 {name=CM2 m=1 value=6.8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 490 370 0 0 {name=lmain2cp lab=main2}
-C {lab_pin.sym} 490 430 0 0 {name=lmain2cm lab=vss}
-T {wire est.} 505 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MDM2 l=0.2u w=0.6u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=lmain2eg lab=dmain2}
 C {lab_pin.sym} 420 570 0 0 {name=lmain2ed lab=vss}
 C {lab_pin.sym} 420 630 0 0 {name=lmain2es lab=vss}
 C {lab_pin.sym} 420 600 0 0 {name=lmain2eb lab=vss}
-C {capa.sym} 490 800 0 0 {name=CDM2 m=1 value=6.8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 490 770 0 0 {name=lmain2fp lab=dmain2}
-C {lab_pin.sym} 490 830 0 0 {name=lmain2fm lab=vss}
-T {wire est.} 505 790 0 0 0.2 0.2 {}
 T {2-bit step 2 less g1} 380 110 0 0 0.2 0.2 {}
 T {dummy} 380 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MM3 l=0.2u w=0.6u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
@@ -129,19 +105,11 @@ C {lab_pin.sym} 580 200 0 0 {name=lmain3ag lab=main3}
 C {lab_pin.sym} 620 170 0 0 {name=lmain3ad lab=pad}
 C {lab_pin.sym} 620 230 0 0 {name=lmain3as lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=lmain3ab lab=vss}
-C {capa.sym} 690 400 0 0 {name=CM3 m=1 value=8.9f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 690 370 0 0 {name=lmain3cp lab=main3}
-C {lab_pin.sym} 690 430 0 0 {name=lmain3cm lab=vss}
-T {wire est.} 705 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MDM3 l=0.2u w=0.6u ng=1 m=26 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=lmain3eg lab=dmain3}
 C {lab_pin.sym} 620 570 0 0 {name=lmain3ed lab=vss}
 C {lab_pin.sym} 620 630 0 0 {name=lmain3es lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=lmain3eb lab=vss}
-C {capa.sym} 690 800 0 0 {name=CDM3 m=1 value=8.9f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 690 770 0 0 {name=lmain3fp lab=dmain3}
-C {lab_pin.sym} 690 830 0 0 {name=lmain3fm lab=vss}
-T {wire est.} 705 790 0 0 0.2 0.2 {}
 T {3-bit step 2 less g2} 580 110 0 0 0.2 0.2 {}
 T {dummy} 580 670 0 0 0.2 0.2 {}
 T {empty, see below} 780 110 0 0 0.2 0.2 {}
@@ -151,19 +119,11 @@ C {lab_pin.sym} 980 200 0 0 {name=lmain5ag lab=main5}
 C {lab_pin.sym} 1020 170 0 0 {name=lmain5ad lab=pad}
 C {lab_pin.sym} 1020 230 0 0 {name=lmain5as lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=lmain5ab lab=vss}
-C {capa.sym} 1090 400 0 0 {name=CM5 m=1 value=11.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1090 370 0 0 {name=lmain5cp lab=main5}
-C {lab_pin.sym} 1090 430 0 0 {name=lmain5cm lab=vss}
-T {wire est.} 1105 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MDM5 l=0.2u w=0.6u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 600 0 0 {name=lmain5eg lab=dmain5}
 C {lab_pin.sym} 1020 570 0 0 {name=lmain5ed lab=vss}
 C {lab_pin.sym} 1020 630 0 0 {name=lmain5es lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=lmain5eb lab=vss}
-C {capa.sym} 1090 800 0 0 {name=CDM5 m=1 value=11.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1090 770 0 0 {name=lmain5fp lab=dmain5}
-C {lab_pin.sym} 1090 830 0 0 {name=lmain5fm lab=vss}
-T {wire est.} 1105 790 0 0 0.2 0.2 {}
 T {3-bit step 3} 980 110 0 0 0.2 0.2 {}
 T {dummy} 980 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MM6 l=0.2u w=0.6u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
@@ -171,19 +131,11 @@ C {lab_pin.sym} 1180 200 0 0 {name=lmain6ag lab=main6}
 C {lab_pin.sym} 1220 170 0 0 {name=lmain6ad lab=pad}
 C {lab_pin.sym} 1220 230 0 0 {name=lmain6as lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=lmain6ab lab=vss}
-C {capa.sym} 1290 400 0 0 {name=CM6 m=1 value=11.4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1290 370 0 0 {name=lmain6cp lab=main6}
-C {lab_pin.sym} 1290 430 0 0 {name=lmain6cm lab=vss}
-T {wire est.} 1305 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MDM6 l=0.2u w=0.6u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=lmain6eg lab=dmain6}
 C {lab_pin.sym} 1220 570 0 0 {name=lmain6ed lab=vss}
 C {lab_pin.sym} 1220 630 0 0 {name=lmain6es lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=lmain6eb lab=vss}
-C {capa.sym} 1290 800 0 0 {name=CDM6 m=1 value=11.4f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1290 770 0 0 {name=lmain6fp lab=dmain6}
-C {lab_pin.sym} 1290 830 0 0 {name=lmain6fm lab=vss}
-T {wire est.} 1305 790 0 0 0.2 0.2 {}
 T {3-bit step 4} 1180 110 0 0 0.2 0.2 {}
 T {dummy} 1180 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MM7 l=0.2u w=0.6u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
@@ -191,19 +143,11 @@ C {lab_pin.sym} 1380 200 0 0 {name=lmain7ag lab=main7}
 C {lab_pin.sym} 1420 170 0 0 {name=lmain7ad lab=pad}
 C {lab_pin.sym} 1420 230 0 0 {name=lmain7as lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=lmain7ab lab=vss}
-C {capa.sym} 1490 400 0 0 {name=CM7 m=1 value=11.9f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1490 370 0 0 {name=lmain7cp lab=main7}
-C {lab_pin.sym} 1490 430 0 0 {name=lmain7cm lab=vss}
-T {wire est.} 1505 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MDM7 l=0.2u w=0.6u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 600 0 0 {name=lmain7eg lab=dmain7}
 C {lab_pin.sym} 1420 570 0 0 {name=lmain7ed lab=vss}
 C {lab_pin.sym} 1420 630 0 0 {name=lmain7es lab=vss}
 C {lab_pin.sym} 1420 600 0 0 {name=lmain7eb lab=vss}
-C {capa.sym} 1490 800 0 0 {name=CDM7 m=1 value=11.9f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1490 770 0 0 {name=lmain7fp lab=dmain7}
-C {lab_pin.sym} 1490 830 0 0 {name=lmain7fm lab=vss}
-T {wire est.} 1505 790 0 0 0.2 0.2 {}
 T {3-bit step 5} 1380 110 0 0 0.2 0.2 {}
 T {dummy} 1380 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MM8 l=0.2u w=0.6u ng=1 m=47 model=sg13_lv_nmos spiceprefix=X}
@@ -211,19 +155,11 @@ C {lab_pin.sym} 1580 200 0 0 {name=lmain8ag lab=main8}
 C {lab_pin.sym} 1620 170 0 0 {name=lmain8ad lab=pad}
 C {lab_pin.sym} 1620 230 0 0 {name=lmain8as lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=lmain8ab lab=vss}
-C {capa.sym} 1690 400 0 0 {name=CM8 m=1 value=12.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1690 370 0 0 {name=lmain8cp lab=main8}
-C {lab_pin.sym} 1690 430 0 0 {name=lmain8cm lab=vss}
-T {wire est.} 1705 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MDM8 l=0.2u w=0.6u ng=1 m=47 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=lmain8eg lab=dmain8}
 C {lab_pin.sym} 1620 570 0 0 {name=lmain8ed lab=vss}
 C {lab_pin.sym} 1620 630 0 0 {name=lmain8es lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=lmain8eb lab=vss}
-C {capa.sym} 1690 800 0 0 {name=CDM8 m=1 value=12.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1690 770 0 0 {name=lmain8fp lab=dmain8}
-C {lab_pin.sym} 1690 830 0 0 {name=lmain8fm lab=vss}
-T {wire est.} 1705 790 0 0 0.2 0.2 {}
 T {3-bit step 6} 1580 110 0 0 0.2 0.2 {}
 T {dummy} 1580 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MM9 l=0.2u w=0.6u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
@@ -231,19 +167,11 @@ C {lab_pin.sym} 1780 200 0 0 {name=lmain9ag lab=main9}
 C {lab_pin.sym} 1820 170 0 0 {name=lmain9ad lab=pad}
 C {lab_pin.sym} 1820 230 0 0 {name=lmain9as lab=vss}
 C {lab_pin.sym} 1820 200 0 0 {name=lmain9ab lab=vss}
-C {capa.sym} 1890 400 0 0 {name=CM9 m=1 value=13.8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1890 370 0 0 {name=lmain9cp lab=main9}
-C {lab_pin.sym} 1890 430 0 0 {name=lmain9cm lab=vss}
-T {wire est.} 1905 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MDM9 l=0.2u w=0.6u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 600 0 0 {name=lmain9eg lab=dmain9}
 C {lab_pin.sym} 1820 570 0 0 {name=lmain9ed lab=vss}
 C {lab_pin.sym} 1820 630 0 0 {name=lmain9es lab=vss}
 C {lab_pin.sym} 1820 600 0 0 {name=lmain9eb lab=vss}
-C {capa.sym} 1890 800 0 0 {name=CDM9 m=1 value=13.8f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1890 770 0 0 {name=lmain9fp lab=dmain9}
-C {lab_pin.sym} 1890 830 0 0 {name=lmain9fm lab=vss}
-T {wire est.} 1905 790 0 0 0.2 0.2 {}
 T {3-bit step 7} 1780 110 0 0 0.2 0.2 {}
 T {dummy} 1780 670 0 0 0.2 0.2 {}
 T {TAP1 GROUPS} 0 960 0 0 0.5 0.5 {}
@@ -252,76 +180,44 @@ C {lab_pin.sym} -20 1100 0 0 {name=ltap10ag lab=tap1_0}
 C {lab_pin.sym} 20 1070 0 0 {name=ltap10ad lab=pad}
 C {lab_pin.sym} 20 1130 0 0 {name=ltap10as lab=vss}
 C {lab_pin.sym} 20 1100 0 0 {name=ltap10ab lab=vss}
-C {capa.sym} 90 1300 0 0 {name=CT1_0 m=1 value=5.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 90 1270 0 0 {name=ltap10cp lab=tap1_0}
-C {lab_pin.sym} 90 1330 0 0 {name=ltap10cm lab=vss}
-T {wire est.} 105 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MDT1_0 l=0.2u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=ltap10eg lab=dtap1_0}
 C {lab_pin.sym} 20 1470 0 0 {name=ltap10ed lab=vss}
 C {lab_pin.sym} 20 1530 0 0 {name=ltap10es lab=vss}
 C {lab_pin.sym} 20 1500 0 0 {name=ltap10eb lab=vss}
-C {capa.sym} 90 1700 0 0 {name=CDT1_0 m=1 value=5.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 90 1670 0 0 {name=ltap10fp lab=dtap1_0}
-C {lab_pin.sym} 90 1730 0 0 {name=ltap10fm lab=vss}
-T {wire est.} 105 1690 0 0 0.2 0.2 {}
 T {dummy} -20 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1100 0 0 {name=MT1_1 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=ltap11ag lab=tap1_1}
 C {lab_pin.sym} 220 1070 0 0 {name=ltap11ad lab=pad}
 C {lab_pin.sym} 220 1130 0 0 {name=ltap11as lab=vss}
 C {lab_pin.sym} 220 1100 0 0 {name=ltap11ab lab=vss}
-C {capa.sym} 290 1300 0 0 {name=CT1_1 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 290 1270 0 0 {name=ltap11cp lab=tap1_1}
-C {lab_pin.sym} 290 1330 0 0 {name=ltap11cm lab=vss}
-T {wire est.} 305 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=MDT1_1 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1500 0 0 {name=ltap11eg lab=dtap1_1}
 C {lab_pin.sym} 220 1470 0 0 {name=ltap11ed lab=vss}
 C {lab_pin.sym} 220 1530 0 0 {name=ltap11es lab=vss}
 C {lab_pin.sym} 220 1500 0 0 {name=ltap11eb lab=vss}
-C {capa.sym} 290 1700 0 0 {name=CDT1_1 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 290 1670 0 0 {name=ltap11fp lab=dtap1_1}
-C {lab_pin.sym} 290 1730 0 0 {name=ltap11fm lab=vss}
-T {wire est.} 305 1690 0 0 0.2 0.2 {}
 T {dummy} 180 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=MT1_2 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1100 0 0 {name=ltap12ag lab=tap1_2}
 C {lab_pin.sym} 420 1070 0 0 {name=ltap12ad lab=pad}
 C {lab_pin.sym} 420 1130 0 0 {name=ltap12as lab=vss}
 C {lab_pin.sym} 420 1100 0 0 {name=ltap12ab lab=vss}
-C {capa.sym} 490 1300 0 0 {name=CT1_2 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 490 1270 0 0 {name=ltap12cp lab=tap1_2}
-C {lab_pin.sym} 490 1330 0 0 {name=ltap12cm lab=vss}
-T {wire est.} 505 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MDT1_2 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1500 0 0 {name=ltap12eg lab=dtap1_2}
 C {lab_pin.sym} 420 1470 0 0 {name=ltap12ed lab=vss}
 C {lab_pin.sym} 420 1530 0 0 {name=ltap12es lab=vss}
 C {lab_pin.sym} 420 1500 0 0 {name=ltap12eb lab=vss}
-C {capa.sym} 490 1700 0 0 {name=CDT1_2 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 490 1670 0 0 {name=ltap12fp lab=dtap1_2}
-C {lab_pin.sym} 490 1730 0 0 {name=ltap12fm lab=vss}
-T {wire est.} 505 1690 0 0 0.2 0.2 {}
 T {dummy} 380 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1100 0 0 {name=MT1_3 l=0.2u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1100 0 0 {name=ltap13ag lab=tap1_3}
 C {lab_pin.sym} 620 1070 0 0 {name=ltap13ad lab=pad}
 C {lab_pin.sym} 620 1130 0 0 {name=ltap13as lab=vss}
 C {lab_pin.sym} 620 1100 0 0 {name=ltap13ab lab=vss}
-C {capa.sym} 690 1300 0 0 {name=CT1_3 m=1 value=5.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 690 1270 0 0 {name=ltap13cp lab=tap1_3}
-C {lab_pin.sym} 690 1330 0 0 {name=ltap13cm lab=vss}
-T {wire est.} 705 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1500 0 0 {name=MDT1_3 l=0.2u w=0.6u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1500 0 0 {name=ltap13eg lab=dtap1_3}
 C {lab_pin.sym} 620 1470 0 0 {name=ltap13ed lab=vss}
 C {lab_pin.sym} 620 1530 0 0 {name=ltap13es lab=vss}
 C {lab_pin.sym} 620 1500 0 0 {name=ltap13eb lab=vss}
-C {capa.sym} 690 1700 0 0 {name=CDT1_3 m=1 value=5.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 690 1670 0 0 {name=ltap13fp lab=dtap1_3}
-C {lab_pin.sym} 690 1730 0 0 {name=ltap13fm lab=vss}
-T {wire est.} 705 1690 0 0 0.2 0.2 {}
 T {dummy} 580 1570 0 0 0.2 0.2 {}
 T {empty} 780 1010 0 0 0.2 0.2 {}
 T {dummy} 780 1570 0 0 0.2 0.2 {}
@@ -330,95 +226,55 @@ C {lab_pin.sym} 980 1100 0 0 {name=ltap15ag lab=tap1_5}
 C {lab_pin.sym} 1020 1070 0 0 {name=ltap15ad lab=pad}
 C {lab_pin.sym} 1020 1130 0 0 {name=ltap15as lab=vss}
 C {lab_pin.sym} 1020 1100 0 0 {name=ltap15ab lab=vss}
-C {capa.sym} 1090 1300 0 0 {name=CT1_5 m=1 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1090 1270 0 0 {name=ltap15cp lab=tap1_5}
-C {lab_pin.sym} 1090 1330 0 0 {name=ltap15cm lab=vss}
-T {wire est.} 1105 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MDT1_5 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1500 0 0 {name=ltap15eg lab=dtap1_5}
 C {lab_pin.sym} 1020 1470 0 0 {name=ltap15ed lab=vss}
 C {lab_pin.sym} 1020 1530 0 0 {name=ltap15es lab=vss}
 C {lab_pin.sym} 1020 1500 0 0 {name=ltap15eb lab=vss}
-C {capa.sym} 1090 1700 0 0 {name=CDT1_5 m=1 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1090 1670 0 0 {name=ltap15fp lab=dtap1_5}
-C {lab_pin.sym} 1090 1730 0 0 {name=ltap15fm lab=vss}
-T {wire est.} 1105 1690 0 0 0.2 0.2 {}
 T {dummy} 980 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MT1_6 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=ltap16ag lab=tap1_6}
 C {lab_pin.sym} 1220 1070 0 0 {name=ltap16ad lab=pad}
 C {lab_pin.sym} 1220 1130 0 0 {name=ltap16as lab=vss}
 C {lab_pin.sym} 1220 1100 0 0 {name=ltap16ab lab=vss}
-C {capa.sym} 1290 1300 0 0 {name=CT1_6 m=1 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1290 1270 0 0 {name=ltap16cp lab=tap1_6}
-C {lab_pin.sym} 1290 1330 0 0 {name=ltap16cm lab=vss}
-T {wire est.} 1305 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MDT1_6 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=ltap16eg lab=dtap1_6}
 C {lab_pin.sym} 1220 1470 0 0 {name=ltap16ed lab=vss}
 C {lab_pin.sym} 1220 1530 0 0 {name=ltap16es lab=vss}
 C {lab_pin.sym} 1220 1500 0 0 {name=ltap16eb lab=vss}
-C {capa.sym} 1290 1700 0 0 {name=CDT1_6 m=1 value=6.0f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1290 1670 0 0 {name=ltap16fp lab=dtap1_6}
-C {lab_pin.sym} 1290 1730 0 0 {name=ltap16fm lab=vss}
-T {wire est.} 1305 1690 0 0 0.2 0.2 {}
 T {dummy} 1180 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MT1_7 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1100 0 0 {name=ltap17ag lab=tap1_7}
 C {lab_pin.sym} 1420 1070 0 0 {name=ltap17ad lab=pad}
 C {lab_pin.sym} 1420 1130 0 0 {name=ltap17as lab=vss}
 C {lab_pin.sym} 1420 1100 0 0 {name=ltap17ab lab=vss}
-C {capa.sym} 1490 1300 0 0 {name=CT1_7 m=1 value=6.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1490 1270 0 0 {name=ltap17cp lab=tap1_7}
-C {lab_pin.sym} 1490 1330 0 0 {name=ltap17cm lab=vss}
-T {wire est.} 1505 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MDT1_7 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1500 0 0 {name=ltap17eg lab=dtap1_7}
 C {lab_pin.sym} 1420 1470 0 0 {name=ltap17ed lab=vss}
 C {lab_pin.sym} 1420 1530 0 0 {name=ltap17es lab=vss}
 C {lab_pin.sym} 1420 1500 0 0 {name=ltap17eb lab=vss}
-C {capa.sym} 1490 1700 0 0 {name=CDT1_7 m=1 value=6.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1490 1670 0 0 {name=ltap17fp lab=dtap1_7}
-C {lab_pin.sym} 1490 1730 0 0 {name=ltap17fm lab=vss}
-T {wire est.} 1505 1690 0 0 0.2 0.2 {}
 T {dummy} 1380 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MT1_8 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=ltap18ag lab=tap1_8}
 C {lab_pin.sym} 1620 1070 0 0 {name=ltap18ad lab=pad}
 C {lab_pin.sym} 1620 1130 0 0 {name=ltap18as lab=vss}
 C {lab_pin.sym} 1620 1100 0 0 {name=ltap18ab lab=vss}
-C {capa.sym} 1690 1300 0 0 {name=CT1_8 m=1 value=6.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1690 1270 0 0 {name=ltap18cp lab=tap1_8}
-C {lab_pin.sym} 1690 1330 0 0 {name=ltap18cm lab=vss}
-T {wire est.} 1705 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MDT1_8 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=ltap18eg lab=dtap1_8}
 C {lab_pin.sym} 1620 1470 0 0 {name=ltap18ed lab=vss}
 C {lab_pin.sym} 1620 1530 0 0 {name=ltap18es lab=vss}
 C {lab_pin.sym} 1620 1500 0 0 {name=ltap18eb lab=vss}
-C {capa.sym} 1690 1700 0 0 {name=CDT1_8 m=1 value=6.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1690 1670 0 0 {name=ltap18fp lab=dtap1_8}
-C {lab_pin.sym} 1690 1730 0 0 {name=ltap18fm lab=vss}
-T {wire est.} 1705 1690 0 0 0.2 0.2 {}
 T {dummy} 1580 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MT1_9 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1100 0 0 {name=ltap19ag lab=tap1_9}
 C {lab_pin.sym} 1820 1070 0 0 {name=ltap19ad lab=pad}
 C {lab_pin.sym} 1820 1130 0 0 {name=ltap19as lab=vss}
 C {lab_pin.sym} 1820 1100 0 0 {name=ltap19ab lab=vss}
-C {capa.sym} 1890 1300 0 0 {name=CT1_9 m=1 value=6.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1890 1270 0 0 {name=ltap19cp lab=tap1_9}
-C {lab_pin.sym} 1890 1330 0 0 {name=ltap19cm lab=vss}
-T {wire est.} 1905 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MDT1_9 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1500 0 0 {name=ltap19eg lab=dtap1_9}
 C {lab_pin.sym} 1820 1470 0 0 {name=ltap19ed lab=vss}
 C {lab_pin.sym} 1820 1530 0 0 {name=ltap19es lab=vss}
 C {lab_pin.sym} 1820 1500 0 0 {name=ltap19eb lab=vss}
-C {capa.sym} 1890 1700 0 0 {name=CDT1_9 m=1 value=6.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1890 1670 0 0 {name=ltap19fp lab=dtap1_9}
-C {lab_pin.sym} 1890 1730 0 0 {name=ltap19fm lab=vss}
-T {wire est.} 1905 1690 0 0 0.2 0.2 {}
 T {dummy} 1780 1570 0 0 0.2 0.2 {}
 T {TAP2 GROUPS} 0 1860 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MT2_0 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -426,76 +282,44 @@ C {lab_pin.sym} -20 2000 0 0 {name=ltap20ag lab=tap2_0}
 C {lab_pin.sym} 20 1970 0 0 {name=ltap20ad lab=pad}
 C {lab_pin.sym} 20 2030 0 0 {name=ltap20as lab=vss}
 C {lab_pin.sym} 20 2000 0 0 {name=ltap20ab lab=vss}
-C {capa.sym} 90 2200 0 0 {name=CT2_0 m=1 value=5.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 90 2170 0 0 {name=ltap20cp lab=tap2_0}
-C {lab_pin.sym} 90 2230 0 0 {name=ltap20cm lab=vss}
-T {wire est.} 105 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MDT2_0 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 0 {name=ltap20eg lab=dtap2_0}
 C {lab_pin.sym} 20 2370 0 0 {name=ltap20ed lab=vss}
 C {lab_pin.sym} 20 2430 0 0 {name=ltap20es lab=vss}
 C {lab_pin.sym} 20 2400 0 0 {name=ltap20eb lab=vss}
-C {capa.sym} 90 2600 0 0 {name=CDT2_0 m=1 value=5.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 90 2570 0 0 {name=ltap20fp lab=dtap2_0}
-C {lab_pin.sym} 90 2630 0 0 {name=ltap20fm lab=vss}
-T {wire est.} 105 2590 0 0 0.2 0.2 {}
 T {dummy} -20 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2000 0 0 {name=MT2_1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2000 0 0 {name=ltap21ag lab=tap2_1}
 C {lab_pin.sym} 220 1970 0 0 {name=ltap21ad lab=pad}
 C {lab_pin.sym} 220 2030 0 0 {name=ltap21as lab=vss}
 C {lab_pin.sym} 220 2000 0 0 {name=ltap21ab lab=vss}
-C {capa.sym} 290 2200 0 0 {name=CT2_1 m=1 value=5.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 290 2170 0 0 {name=ltap21cp lab=tap2_1}
-C {lab_pin.sym} 290 2230 0 0 {name=ltap21cm lab=vss}
-T {wire est.} 305 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MDT2_1 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2400 0 0 {name=ltap21eg lab=dtap2_1}
 C {lab_pin.sym} 220 2370 0 0 {name=ltap21ed lab=vss}
 C {lab_pin.sym} 220 2430 0 0 {name=ltap21es lab=vss}
 C {lab_pin.sym} 220 2400 0 0 {name=ltap21eb lab=vss}
-C {capa.sym} 290 2600 0 0 {name=CDT2_1 m=1 value=5.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 290 2570 0 0 {name=ltap21fp lab=dtap2_1}
-C {lab_pin.sym} 290 2630 0 0 {name=ltap21fm lab=vss}
-T {wire est.} 305 2590 0 0 0.2 0.2 {}
 T {dummy} 180 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2000 0 0 {name=MT2_2 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2000 0 0 {name=ltap22ag lab=tap2_2}
 C {lab_pin.sym} 420 1970 0 0 {name=ltap22ad lab=pad}
 C {lab_pin.sym} 420 2030 0 0 {name=ltap22as lab=vss}
 C {lab_pin.sym} 420 2000 0 0 {name=ltap22ab lab=vss}
-C {capa.sym} 490 2200 0 0 {name=CT2_2 m=1 value=5.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 490 2170 0 0 {name=ltap22cp lab=tap2_2}
-C {lab_pin.sym} 490 2230 0 0 {name=ltap22cm lab=vss}
-T {wire est.} 505 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2400 0 0 {name=MDT2_2 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2400 0 0 {name=ltap22eg lab=dtap2_2}
 C {lab_pin.sym} 420 2370 0 0 {name=ltap22ed lab=vss}
 C {lab_pin.sym} 420 2430 0 0 {name=ltap22es lab=vss}
 C {lab_pin.sym} 420 2400 0 0 {name=ltap22eb lab=vss}
-C {capa.sym} 490 2600 0 0 {name=CDT2_2 m=1 value=5.2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 490 2570 0 0 {name=ltap22fp lab=dtap2_2}
-C {lab_pin.sym} 490 2630 0 0 {name=ltap22fm lab=vss}
-T {wire est.} 505 2590 0 0 0.2 0.2 {}
 T {dummy} 380 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2000 0 0 {name=MT2_3 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2000 0 0 {name=ltap23ag lab=tap2_3}
 C {lab_pin.sym} 620 1970 0 0 {name=ltap23ad lab=pad}
 C {lab_pin.sym} 620 2030 0 0 {name=ltap23as lab=vss}
 C {lab_pin.sym} 620 2000 0 0 {name=ltap23ab lab=vss}
-C {capa.sym} 690 2200 0 0 {name=CT2_3 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 690 2170 0 0 {name=ltap23cp lab=tap2_3}
-C {lab_pin.sym} 690 2230 0 0 {name=ltap23cm lab=vss}
-T {wire est.} 705 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2400 0 0 {name=MDT2_3 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2400 0 0 {name=ltap23eg lab=dtap2_3}
 C {lab_pin.sym} 620 2370 0 0 {name=ltap23ed lab=vss}
 C {lab_pin.sym} 620 2430 0 0 {name=ltap23es lab=vss}
 C {lab_pin.sym} 620 2400 0 0 {name=ltap23eb lab=vss}
-C {capa.sym} 690 2600 0 0 {name=CDT2_3 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 690 2570 0 0 {name=ltap23fp lab=dtap2_3}
-C {lab_pin.sym} 690 2630 0 0 {name=ltap23fm lab=vss}
-T {wire est.} 705 2590 0 0 0.2 0.2 {}
 T {dummy} 580 2470 0 0 0.2 0.2 {}
 T {empty} 780 1910 0 0 0.2 0.2 {}
 T {dummy} 780 2470 0 0 0.2 0.2 {}
@@ -504,95 +328,55 @@ C {lab_pin.sym} 980 2000 0 0 {name=ltap25ag lab=tap2_5}
 C {lab_pin.sym} 1020 1970 0 0 {name=ltap25ad lab=pad}
 C {lab_pin.sym} 1020 2030 0 0 {name=ltap25as lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=ltap25ab lab=vss}
-C {capa.sym} 1090 2200 0 0 {name=CT2_5 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1090 2170 0 0 {name=ltap25cp lab=tap2_5}
-C {lab_pin.sym} 1090 2230 0 0 {name=ltap25cm lab=vss}
-T {wire est.} 1105 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2400 0 0 {name=MDT2_5 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2400 0 0 {name=ltap25eg lab=dtap2_5}
 C {lab_pin.sym} 1020 2370 0 0 {name=ltap25ed lab=vss}
 C {lab_pin.sym} 1020 2430 0 0 {name=ltap25es lab=vss}
 C {lab_pin.sym} 1020 2400 0 0 {name=ltap25eb lab=vss}
-C {capa.sym} 1090 2600 0 0 {name=CDT2_5 m=1 value=5.3f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1090 2570 0 0 {name=ltap25fp lab=dtap2_5}
-C {lab_pin.sym} 1090 2630 0 0 {name=ltap25fm lab=vss}
-T {wire est.} 1105 2590 0 0 0.2 0.2 {}
 T {dummy} 980 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MT2_6 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2000 0 0 {name=ltap26ag lab=tap2_6}
 C {lab_pin.sym} 1220 1970 0 0 {name=ltap26ad lab=pad}
 C {lab_pin.sym} 1220 2030 0 0 {name=ltap26as lab=vss}
 C {lab_pin.sym} 1220 2000 0 0 {name=ltap26ab lab=vss}
-C {capa.sym} 1290 2200 0 0 {name=CT2_6 m=1 value=5.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1290 2170 0 0 {name=ltap26cp lab=tap2_6}
-C {lab_pin.sym} 1290 2230 0 0 {name=ltap26cm lab=vss}
-T {wire est.} 1305 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MDT2_6 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2400 0 0 {name=ltap26eg lab=dtap2_6}
 C {lab_pin.sym} 1220 2370 0 0 {name=ltap26ed lab=vss}
 C {lab_pin.sym} 1220 2430 0 0 {name=ltap26es lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=ltap26eb lab=vss}
-C {capa.sym} 1290 2600 0 0 {name=CDT2_6 m=1 value=5.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1290 2570 0 0 {name=ltap26fp lab=dtap2_6}
-C {lab_pin.sym} 1290 2630 0 0 {name=ltap26fm lab=vss}
-T {wire est.} 1305 2590 0 0 0.2 0.2 {}
 T {dummy} 1180 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MT2_7 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2000 0 0 {name=ltap27ag lab=tap2_7}
 C {lab_pin.sym} 1420 1970 0 0 {name=ltap27ad lab=pad}
 C {lab_pin.sym} 1420 2030 0 0 {name=ltap27as lab=vss}
 C {lab_pin.sym} 1420 2000 0 0 {name=ltap27ab lab=vss}
-C {capa.sym} 1490 2200 0 0 {name=CT2_7 m=1 value=5.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1490 2170 0 0 {name=ltap27cp lab=tap2_7}
-C {lab_pin.sym} 1490 2230 0 0 {name=ltap27cm lab=vss}
-T {wire est.} 1505 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MDT2_7 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2400 0 0 {name=ltap27eg lab=dtap2_7}
 C {lab_pin.sym} 1420 2370 0 0 {name=ltap27ed lab=vss}
 C {lab_pin.sym} 1420 2430 0 0 {name=ltap27es lab=vss}
 C {lab_pin.sym} 1420 2400 0 0 {name=ltap27eb lab=vss}
-C {capa.sym} 1490 2600 0 0 {name=CDT2_7 m=1 value=5.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1490 2570 0 0 {name=ltap27fp lab=dtap2_7}
-C {lab_pin.sym} 1490 2630 0 0 {name=ltap27fm lab=vss}
-T {wire est.} 1505 2590 0 0 0.2 0.2 {}
 T {dummy} 1380 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MT2_8 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2000 0 0 {name=ltap28ag lab=tap2_8}
 C {lab_pin.sym} 1620 1970 0 0 {name=ltap28ad lab=pad}
 C {lab_pin.sym} 1620 2030 0 0 {name=ltap28as lab=vss}
 C {lab_pin.sym} 1620 2000 0 0 {name=ltap28ab lab=vss}
-C {capa.sym} 1690 2200 0 0 {name=CT2_8 m=1 value=5.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1690 2170 0 0 {name=ltap28cp lab=tap2_8}
-C {lab_pin.sym} 1690 2230 0 0 {name=ltap28cm lab=vss}
-T {wire est.} 1705 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MDT2_8 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2400 0 0 {name=ltap28eg lab=dtap2_8}
 C {lab_pin.sym} 1620 2370 0 0 {name=ltap28ed lab=vss}
 C {lab_pin.sym} 1620 2430 0 0 {name=ltap28es lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=ltap28eb lab=vss}
-C {capa.sym} 1690 2600 0 0 {name=CDT2_8 m=1 value=5.5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1690 2570 0 0 {name=ltap28fp lab=dtap2_8}
-C {lab_pin.sym} 1690 2630 0 0 {name=ltap28fm lab=vss}
-T {wire est.} 1705 2590 0 0 0.2 0.2 {}
 T {dummy} 1580 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MT2_9 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2000 0 0 {name=ltap29ag lab=tap2_9}
 C {lab_pin.sym} 1820 1970 0 0 {name=ltap29ad lab=pad}
 C {lab_pin.sym} 1820 2030 0 0 {name=ltap29as lab=vss}
 C {lab_pin.sym} 1820 2000 0 0 {name=ltap29ab lab=vss}
-C {capa.sym} 1890 2200 0 0 {name=CT2_9 m=1 value=5.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1890 2170 0 0 {name=ltap29cp lab=tap2_9}
-C {lab_pin.sym} 1890 2230 0 0 {name=ltap29cm lab=vss}
-T {wire est.} 1905 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MDT2_9 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2400 0 0 {name=ltap29eg lab=dtap2_9}
 C {lab_pin.sym} 1820 2370 0 0 {name=ltap29ed lab=vss}
 C {lab_pin.sym} 1820 2430 0 0 {name=ltap29es lab=vss}
 C {lab_pin.sym} 1820 2400 0 0 {name=ltap29eb lab=vss}
-C {capa.sym} 1890 2600 0 0 {name=CDT2_9 m=1 value=5.6f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1890 2570 0 0 {name=ltap29fp lab=dtap2_9}
-C {lab_pin.sym} 1890 2630 0 0 {name=ltap29fm lab=vss}
-T {wire est.} 1905 2590 0 0 0.2 0.2 {}
 T {dummy} 1780 2470 0 0 0.2 0.2 {}
 T {REPLICA} 0 2760 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2900 0 0 {name=MR0 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -635,14 +419,6 @@ C {lab_pin.sym} 1380 2900 0 0 {name=lr7g lab=vreg}
 C {lab_pin.sym} 1420 2870 0 0 {name=lr7d lab=rep}
 C {lab_pin.sym} 1420 2930 0 0 {name=lr7s lab=rep_source}
 C {lab_pin.sym} 1420 2900 0 0 {name=lr7b lab=vss}
-C {capa.sym} 1700 3100 0 0 {name=CPAD m=1 value=40f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1700 3070 0 0 {name=lpadcp lab=pad}
-C {lab_pin.sym} 1700 3130 0 0 {name=lpadcm lab=vss}
-T {wire est.} 1715 3090 0 0 0.2 0.2 {}
-C {capa.sym} 1900 3100 0 0 {name=CREP m=1 value=5f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1900 3070 0 0 {name=lrepcp lab=rep}
-C {lab_pin.sym} 1900 3130 0 0 {name=lrepcm lab=vss}
-T {wire est.} 1915 3090 0 0 0.2 0.2 {}
 T {Eight separate instances, so that each unit draws its own mismatch.} 0 3200 0 0 0.3 0.3 {}
 T {Sources on rep_source, the Kelvin line to the servo.} 0 3240 0 0 0.3 0.3 {}
 T {Unit counts come from the levels bench at tt_27C_1v20, with the taps at their steady state.} 0 -300 0 0 0.3 0.3 {}
@@ -651,3 +427,4 @@ T {Group 4 is empty. Exact steps in both modes would need about -0.8 units there
 T {Taps are rounded per step (2-bit g0, g1+g2, g3+g4 and 3-bit g0+g1, g2+g3, g4+g5), since the encoder only ever switches whole steps.} 0 -180 0 0 0.3 0.3 {}
 T {Each dummy group has the count of its group, with drain and source on vss. The edge ring of layout dummies is left out.} 0 -140 0 0 0.3 0.3 {}
 T {Gate line estimate: 100 um feed plus 3 um per unit, at 5 fF per 100 um. Drain bus to the pad: 40 fF.} 0 -100 0 0 0.3 0.3 {}
+T {Gate lines, pad and replica wiring come from the drawn layout (layout/unit_array.tcl), extracted.} 0 -340 0 0 0.3 0.3 {}

@@ -103,23 +103,23 @@ The array is drawn by layout/unit_array.tcl, which Magic runs in batch from `mak
 
 ### Floorplan
 
-The tiles are 3.9 um by 3.2 um, in 67 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column, 0.8 um apart.
+The tiles are 3.9 um by 3.2 um, in 63 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column, 0.8 um apart.
 
 - Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array within half a unit. An odd unit goes to the left and right half in turn.
 - The halves are filled column by column from the centre outwards, in lane order (g0 to g9, main, tap1 and tap2), each group followed by its charge dummy. A column closes when it is full or when a fourth gate line would be needed.
 - A group and its own dummy switch in antiphase, so their lines never take neighbouring lanes or neighbouring channel lines.
 - The eight replica units sit in the centre column, rows 4 to 11, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
-- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1072 units: 386 in the groups, 386 in the charge dummies, 8 in the replica and 292 on vss.
+- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1008 units: 361 in the groups, 361 in the charge dummies, 8 in the replica and 278 on vss.
 
 The gate lines leave the columns upwards into a channel above the array, where each of the 54 groups has one line, in Metal4 and Metal5 by turns at 0.8 um pitch. The drain bus and the source bus are stacks on both sides of the array, joined below it by straps. Every fourth column carries a strap from the row lines down to the drain strap, and two columns on another to the source strap, so a row line carries current over two columns at most (four beside the replica's column).
 
 | item | value |
 |---|---|
-| outline | 291.3 um by 132.4 um, 38,568 um² |
+| outline | 275.7 um by 132.4 um, 36,503 um² (unit_array.area_um2) |
 | drain bus | Metal3, Metal4, Metal5 and TopMetal1 stacked, 6 um wide on each side; TopMetal1 strap 16 um by 275 um; 16 Metal4 straps 0.9 um wide |
 | source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 291 um; 16 Metal5 straps 2.5 um wide |
 | row lines | pad in Metal2, 0.6 um; vss in Metal1, 0.9 um |
-| gate lines | 10 to 726 um (column lanes and channel line together) |
+| gate lines | 10 to 626 um (column lanes and channel line together) |
 | ports | on metal in the top cell: gate lines at the left end of their channel line, vreg, rep and rep_source at the top edge, pad on the TopMetal1 strap and vss on the TopMetal2 strap |
 
 ### Drain bus
@@ -134,17 +134,18 @@ The extraction holds capacitance only, so no bench sees these resistances.
 
 ### Wiring capacitance
 
-Summed per net from Magic's extraction written by `make layout` (build/layout/unit_array_magic.spice, extracted layout). The schematic's wire estimates are given beside them.
+Summed per net from the merged extraction written by `make layout` (build/layout/unit_array_merged.spice, extracted layout, counting a capacitor between two nets on both). The wire estimates that the schematic carried before the array was drawn are given beside them.
 
 | net | drawn (fF) | schematic estimate (fF) |
 |---|---|---|
-| pad | 940 (683 of it to vss) | 40 |
-| main0, main5, main9 | 16.6, 51.7, 77.1 | 8.4, 11.0, 13.8 |
-| tap1_9, tap2_0 | 48.3, 8.8 | 6.5, 5.2 |
-| dmain9 (largest line) | 106 | 13.8 |
+| pad | 890 | 40 |
+| main0, main5, main9 | 16.6, 50.5, 90.1 | 8.4, 11.0, 13.8 |
+| tap1_9, tap2_0 | 52.9, 8.8 | 6.5, 5.2 |
+| dmain9 | 76.1 | 13.8 |
+| main9 (largest line) | 90.1 | 13.8 |
 | dtap2_0 (smallest line) | 2.3 | 5.2 |
 | vreg, rep, rep_source | 16.0, 17.1, 12.1 | none, 5, none |
-| whole array | 2020 | |
+| whole array | 1922 | |
 
 Most of a gate line's load is its Metal3 lanes, which run beside the other lanes of the column up to the channel, and most of the pad's is its row lines. Both are several times the estimates, and the lanes' charge from vreg and the pad's load on the line should be judged again in the whole circuit.
 
@@ -156,14 +157,12 @@ Most of a gate line's load is its Metal3 lanes, which run beside the other lanes
 |---|---|
 | drc | no violation in the kit's KLayout deck (main and maximal rule sets), density and antenna rules not run |
 | lvs | 62 devices and 59 ports match; the 292 units on vss are dropped as shorted dummies |
-| pex | the merged extraction holds 2020 fF of wiring (unit_array.wiring_fF), all that Magic's flat extraction holds |
+| pex | the merged extraction holds all of Magic's wiring capacitance (unit_array.wiring_fF) |
 | fault | tests/faults/replica_extra_unit.patch (a ninth replica unit) is caught by lvs |
 
-We also changed the table once as a trial (main 24 13 12 25 0 41 43 46 50 60, tap1 with 6 and 11 units in g5 and g9, a six-unit replica) and ran DRC and LVS against a netlist edited to match. Both passed, and the edit was not kept.
+LVS compares the layout with the netlisted schematic (build/xschem/unit_array.spice), which has carried no wire estimates since the array was drawn.
 
-The schematic netlist still carries its wire estimates, which no layout can match, so LVS runs against a copy without its capacitors (build/layout/unit_array_lvs.spice, written by `make layout`).
-
-A flat extraction gives one device per unit (1072). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay eight devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 62 devices and 466 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
+A flat extraction gives one device per unit (1008). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay eight devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 62 devices and 462 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
 
 ### Steps on the extracted array
 

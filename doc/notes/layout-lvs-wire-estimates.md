@@ -4,4 +4,4 @@ The first `signoff run signoff/unit_array.toml --only drc,lvs` on the drawn arra
 
 The netlisted schematic (build/xschem/unit_array.spice) still carries its wire estimates, one capacitor per gate line, CPAD on the pad and CREP on the replica drain. A drawn block replaces them with its extraction, but they stay in the schematic.
 
-`make layout` now writes build/layout/unit_array_lvs.spice, the same netlist without its capacitors, and signoff/unit_array.toml compares the layout with it. LVS then matched 62 devices and 59 ports. The lasting fix is to remove the estimates from xschem/unit_array.sch, after which the `schematic` key can point at build/xschem/unit_array.spice again.
+The estimates were removed from xschem/unit_array.sch, since the extraction now gives the drawn wires, and LVS compares the layout with build/xschem/unit_array.spice itself. It matched 62 devices and 59 ports.
