@@ -7,7 +7,7 @@ module encoder (
     output logic [9:0] main,
     output logic [9:0] tap1,
     output logic [9:0] tap2,
-    output logic       mode_q       // registered mode, for the clock buffer
+    output logic       mode_q       // current or previous symbol in 3-bit mode, for the clock buffer
 );
 
     // GROUP THERMOMETERS
@@ -40,18 +40,21 @@ module encoder (
     // SYMBOL HISTORY
     logic [2:0] current, previous, earlier;
     logic       three_bit;
+    logic       lanes_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             current   <= 3'b000;
             previous  <= 3'b000;
-            earlier   <= 3'b000;
-            three_bit <= 1'b0;
+            earlier    <= 3'b000;
+            three_bit  <= 1'b0;
+            lanes_high <= 1'b0;
         end else begin
-            current   <= mode ? data : {1'b0, data[1:0]};
-            previous  <= current;
-            earlier   <= previous;
-            three_bit <= mode;
+            current    <= mode ? data : {1'b0, data[1:0]};
+            previous   <= current;
+            earlier    <= previous;
+            three_bit  <= mode;
+            lanes_high <= mode | three_bit;
         end
     end
 
@@ -64,7 +67,9 @@ module encoder (
     assign tap1 = mask & ~groups(three_bit, previous);
     assign tap2 = mask & ~groups(three_bit, earlier);
 
-    // The clock buffer gates lanes 5 to 9 on this, so they stop only once the last 3-bit symbol has left them.
-    assign mode_q = three_bit;
+    // CLOCK GATE OF LANES 5 TO 9
+    // The lanes capture these outputs one clock later, so the gate stays open for one symbol after
+    // the last 3-bit symbol, which then leaves lanes 5 to 9 before their static clear acts.
+    assign mode_q = lanes_high;
 
 endmodule
