@@ -79,7 +79,7 @@ C {lab_pin.sym} 800 810 0 1 {name=l42 lab=vbn}
 C {lab_pin.sym} 760 840 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 800 870 0 1 {name=l44 lab=vss}
 C {lab_pin.sym} 800 840 0 1 {name=l45 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 840 0 0 {name=MNt l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 840 0 0 {name=MNt l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 810 0 1 {name=l46 lab=tail}
 C {lab_pin.sym} 1020 840 0 0 {name=l47 lab=vbn}
 C {lab_pin.sym} 1060 870 0 1 {name=l48 lab=vss}
@@ -105,65 +105,65 @@ C {lab_pin.sym} 500 1000 0 0 {name=l63 lab=vcn}
 C {lab_pin.sym} 540 1030 0 1 {name=l64 lab=vss}
 C {lab_pin.sym} 540 1000 0 1 {name=l65 lab=vss}
 T {INPUT PAIR AND FOLDED CASCODE} -100 1210 0 0 0.3 0.3 {}
-T {tail 2 uA, folding sources 3 uA} -100 1235 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M1 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 8 uA, folding sources 12 uA} -100 1235 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1320 0 0 {name=M1 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l66 lab=f1}
 C {lab_pin.sym} -20 1320 0 0 {name=l67 lab=rep}
 C {lab_pin.sym} 20 1350 0 1 {name=l68 lab=tail}
 C {lab_pin.sym} 20 1320 0 1 {name=l69 lab=vss}
-T {weak inversion, pair alone sigma Vos 0.6 mV} 30 1360 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=M2 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion. The bridge moves both inputs about 8 times their difference, so the pair is kept small to keep that common mode off the tail node} 30 1360 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=M2 l=2u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1290 0 1 {name=l70 lab=f2}
 C {lab_pin.sym} 240 1320 0 0 {name=l71 lab=rext}
 C {lab_pin.sym} 280 1350 0 1 {name=l72 lab=tail}
 C {lab_pin.sym} 280 1320 0 1 {name=l73 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=MPf1 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1320 0 0 {name=MPf1 l=2u w=6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 1350 0 1 {name=l74 lab=f1}
 C {lab_pin.sym} 500 1320 0 0 {name=l75 lab=vbo}
 C {lab_pin.sym} 540 1290 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 540 1320 0 1 {name=l77 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1320 0 0 {name=MPf2 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1320 0 0 {name=MPf2 l=2u w=6u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 1350 0 1 {name=l78 lab=f2}
 C {lab_pin.sym} 760 1320 0 0 {name=l79 lab=vbo}
 C {lab_pin.sym} 800 1290 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} 800 1320 0 1 {name=l81 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=Mc1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1320 0 0 {name=Mc1 l=0.5u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1350 0 1 {name=l82 lab=gate}
 C {lab_pin.sym} 1020 1320 0 0 {name=l83 lab=vcp}
 C {lab_pin.sym} 1060 1290 0 1 {name=l84 lab=f1}
 C {lab_pin.sym} 1060 1320 0 1 {name=l85 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1320 0 0 {name=Mc2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1320 0 0 {name=Mc2 l=0.5u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1350 0 1 {name=l86 lab=d2}
 C {lab_pin.sym} 1280 1320 0 0 {name=l87 lab=vcp}
 C {lab_pin.sym} 1320 1290 0 1 {name=l88 lab=f2}
 C {lab_pin.sym} 1320 1320 0 1 {name=l89 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1480 0 0 {name=Mn3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1480 0 0 {name=Mn3 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1450 0 1 {name=l90 lab=gate}
 C {lab_pin.sym} -20 1480 0 0 {name=l91 lab=vcn}
 C {lab_pin.sym} 20 1510 0 1 {name=l92 lab=s1}
 C {lab_pin.sym} 20 1480 0 1 {name=l93 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1480 0 0 {name=Mn4 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1480 0 0 {name=Mn4 l=0.5u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1450 0 1 {name=l94 lab=d2}
 C {lab_pin.sym} 240 1480 0 0 {name=l95 lab=vcn}
 C {lab_pin.sym} 280 1510 0 1 {name=l96 lab=s2}
 C {lab_pin.sym} 280 1480 0 1 {name=l97 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1480 0 0 {name=Mn1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1480 0 0 {name=Mn1 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1450 0 1 {name=l98 lab=s1}
 C {lab_pin.sym} 500 1480 0 0 {name=l99 lab=d2}
 C {lab_pin.sym} 540 1510 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 540 1480 0 1 {name=l101 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1480 0 0 {name=Mn2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1480 0 0 {name=Mn2 l=2u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1450 0 1 {name=l102 lab=s2}
 C {lab_pin.sym} 760 1480 0 0 {name=l103 lab=d2}
 C {lab_pin.sym} 800 1510 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 800 1480 0 1 {name=l105 lab=vss}
 T {COMPENSATION} -100 1690 0 0 0.3 0.3 {}
 T {Cc floats while the rext clamp holds the gate up, so the integrator keeps its state. While disabled it is charged to the Vsg of a 1:60 pass replica, so the pass restarts near 60 uA} -100 1715 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rz w=0.5e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rz w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l106 lab=gate}
 C {lab_pin.sym} 0 1830 0 1 {name=l107 lab=x}
-T {zero near 0.8 MHz} 30 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=Cc model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
+T {64 kOhm, 2.4 pF, zero near 1 MHz} 30 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 1 {name=l108 lab=x}
 C {lab_pin.sym} 260 1830 0 1 {name=l109 lab=y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=My1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -181,20 +181,20 @@ C {lab_pin.sym} 1060 1830 0 1 {name=l118 lab=w}
 C {lab_pin.sym} 1020 1800 0 0 {name=l119 lab=ibias}
 C {lab_pin.sym} 1060 1770 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} 1060 1800 0 1 {name=l121 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1800 0 0 {name=MPwd l=0.3u w=0.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1800 0 0 {name=MPwd l=0.13u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1830 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 1280 1800 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1320 1770 0 1 {name=l124 lab=w}
 C {lab_pin.sym} 1320 1800 0 1 {name=l125 lab=w}
 T {pass replica 1:60} 1330 1840 0 0 0.15 0.15 {}
 T {SLEW BOOST} -100 2010 0 0 0.3 0.3 {}
-T {Copies of the folded current are compared with 2.2 uA and 1.4 uA (balance 1.8 uA). Only the excess, times 3, drives x, so the loop is linear within about 30 mV of balance} -100 2035 0 0 0.2 0.2 {}
+T {Quarter copies of the folded current are compared with 2.2 uA and 1.4 uA (balance 1.8 uA). Only the excess, times 3, drives x, so the loop is linear within about 30 mV of balance} -100 2035 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2120 0 0 {name=Mn7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2090 0 1 {name=l126 lab=k1}
 C {lab_pin.sym} -20 2120 0 0 {name=l127 lab=vcn}
 C {lab_pin.sym} 20 2150 0 1 {name=l128 lab=s5}
 C {lab_pin.sym} 20 2120 0 1 {name=l129 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2120 0 0 {name=Mn5 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2120 0 0 {name=Mn5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 2090 0 1 {name=l130 lab=s5}
 C {lab_pin.sym} 240 2120 0 0 {name=l131 lab=d2}
 C {lab_pin.sym} 280 2150 0 1 {name=l132 lab=vss}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 540 2250 0 1 {name=l158 lab=k2}
 C {lab_pin.sym} 500 2280 0 0 {name=l159 lab=vcn}
 C {lab_pin.sym} 540 2310 0 1 {name=l160 lab=s6}
 C {lab_pin.sym} 540 2280 0 1 {name=l161 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 2280 0 0 {name=Mn6 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2280 0 0 {name=Mn6 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 2250 0 1 {name=l162 lab=s6}
 C {lab_pin.sym} 760 2280 0 0 {name=l163 lab=d2}
 C {lab_pin.sym} 800 2310 0 1 {name=l164 lab=vss}

@@ -11,21 +11,21 @@ C {iopin.sym} -400 120 0 0 {name=p3 lab=vreg}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=vss}
 T {PASS DEVICE} -100 -70 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpass l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 40 0 0 {name=Mpass l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l0 lab=vreg}
 C {lab_pin.sym} -20 40 0 0 {name=l1 lab=gate}
 C {lab_pin.sym} 20 10 0 1 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 40 0 1 {name=l3 lab=vdd}
-T {0.57 mA at 150 mV dropout, ss 85C, gate at 0.2 V} 30 80 0 0 0.15 0.15 {}
+T {0.56 mA at 150 mV dropout, ss 85C, gate at 0.2 V; short, so its gate pole stays high} 30 80 0 0 0.15 0.15 {}
 T {DECOUPLING AND BLEEDER} -100 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=Cv model=cap_cmim w=75e-6 l=75e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=Cv model=cap_cmim w=75e-6 l=75e-6 m=20 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 1 {name=l4 lab=vreg}
 C {lab_pin.sym} 0 390 0 1 {name=l5 lab=vss}
-T {42 pF, dominant pole} 30 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 360 0 0 {name=Rbl w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {168 pF, 112500 um2} 30 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 260 360 0 0 {name=Rbl w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 330 0 1 {name=l6 lab=vreg}
 C {lab_pin.sym} 260 390 0 1 {name=l7 lab=vss}
-T {30 uA minimum load} 290 400 0 0 0.15 0.15 {}
+T {50 uA minimum load, sets the idle gm of the pass device} 290 400 0 0 0.15 0.15 {}
 T {DISABLE AND CLAMP} -100 570 0 0 0.3 0.3 {}
 T {the discharge on clamp is kept weak, because the clamp releases late and a strong one undershoots} -100 595 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=Mpu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
