@@ -44,7 +44,8 @@ let bridge_top_v = v(xota.top)
 let servo_supply_ua = -i(vsup)*1e6
 let ota_input_margin_mv = 1e3*(@n.xota.xmnt.nsg13_lv_nmos[vds]-@n.xota.xmnt.nsg13_lv_nmos[vdss])
 let pass_idle_ua = @n.xpass.xmpass.nsg13_lv_pmos[ids]*1e6
-print vreg bridge_top_v servo_supply_ua ota_input_margin_mv pass_idle_ua
+let bridge_ua = @n.xota.xmpbr.nsg13_lv_pmos[ids]*1e6
+print vreg bridge_top_v servo_supply_ua bridge_ua ota_input_margin_mv pass_idle_ua
 
 * IDLE, MIDDLEBROOK DOUBLE INJECTION
 alter vinj acmag=1

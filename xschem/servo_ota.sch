@@ -24,19 +24,19 @@ C {lab_pin.sym} 240 40 0 0 {name=l5 lab=enable}
 C {lab_pin.sym} 280 70 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 280 40 0 1 {name=l7 lab=vss}
 T {REFERENCE AND BRIDGE} -100 250 0 0 0.3 0.3 {}
-T {Ra is five units in parallel, Rb two in series, so the replica is held at rext / 10} -100 275 0 0 0.2 0.2 {}
+T {Ra is three units in parallel, Rb two strings of five in series, so the six-unit replica is held at rext x 2/15} -100 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP0 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l8 lab=ibias}
 C {lab_pin.sym} -20 360 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 20 330 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 360 0 1 {name=l11 lab=vdd}
 T {bench sinks 10 uA} 30 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 360 0 0 {name=MPbr l=2u w=20u ng=2 m=44 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 360 0 0 {name=MPbr l=2u w=20u ng=2 m=34 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 390 0 1 {name=l12 lab=top}
 C {lab_pin.sym} 240 360 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 280 330 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 280 360 0 1 {name=l15 lab=vdd}
-T {440 uA, stays on while disabled} 290 400 0 0 0.15 0.15 {}
+T {340 uA, stays on while disabled} 290 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 520 360 0 0 {name=Ra1 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 330 0 1 {name=l16 lab=top}
 C {lab_pin.sym} 520 390 0 1 {name=l17 lab=rep}
@@ -46,18 +46,36 @@ C {lab_pin.sym} 780 390 0 1 {name=l19 lab=rep}
 C {sg13g2_pr/rppd.sym} 1040 360 0 0 {name=Ra3 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 330 0 1 {name=l20 lab=top}
 C {lab_pin.sym} 1040 390 0 1 {name=l21 lab=rep}
-C {sg13g2_pr/rppd.sym} 1300 360 0 0 {name=Ra4 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 330 0 1 {name=l22 lab=top}
-C {lab_pin.sym} 1300 390 0 1 {name=l23 lab=rep}
-C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Ra5 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 490 0 1 {name=l24 lab=top}
-C {lab_pin.sym} 0 550 0 1 {name=l25 lab=rep}
-C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=Rb1 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 490 0 1 {name=l26 lab=top}
-C {lab_pin.sym} 260 550 0 1 {name=l27 lab=rbm}
-C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=Rb2 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 490 0 1 {name=l28 lab=rbm}
-C {lab_pin.sym} 520 550 0 1 {name=l29 lab=rext}
+C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rb11 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 490 0 1 {name=lrb11p lab=top}
+C {lab_pin.sym} 0 550 0 1 {name=lrb11m lab=rb1_1}
+C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=Rb12 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 490 0 1 {name=lrb12p lab=rb1_1}
+C {lab_pin.sym} 260 550 0 1 {name=lrb12m lab=rb1_2}
+C {sg13g2_pr/rppd.sym} 520 520 0 0 {name=Rb13 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 490 0 1 {name=lrb13p lab=rb1_2}
+C {lab_pin.sym} 520 550 0 1 {name=lrb13m lab=rb1_3}
+C {sg13g2_pr/rppd.sym} 780 520 0 0 {name=Rb14 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 490 0 1 {name=lrb14p lab=rb1_3}
+C {lab_pin.sym} 780 550 0 1 {name=lrb14m lab=rb1_4}
+C {sg13g2_pr/rppd.sym} 1040 520 0 0 {name=Rb15 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 490 0 1 {name=lrb15p lab=rb1_4}
+C {lab_pin.sym} 1040 550 0 1 {name=lrb15m lab=rext}
+C {sg13g2_pr/rppd.sym} 0 640 0 0 {name=Rb21 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 610 0 1 {name=lrb21p lab=top}
+C {lab_pin.sym} 0 670 0 1 {name=lrb21m lab=rb2_1}
+C {sg13g2_pr/rppd.sym} 260 640 0 0 {name=Rb22 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 610 0 1 {name=lrb22p lab=rb2_1}
+C {lab_pin.sym} 260 670 0 1 {name=lrb22m lab=rb2_2}
+C {sg13g2_pr/rppd.sym} 520 640 0 0 {name=Rb23 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 610 0 1 {name=lrb23p lab=rb2_2}
+C {lab_pin.sym} 520 670 0 1 {name=lrb23m lab=rb2_3}
+C {sg13g2_pr/rppd.sym} 780 640 0 0 {name=Rb24 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 610 0 1 {name=lrb24p lab=rb2_3}
+C {lab_pin.sym} 780 670 0 1 {name=lrb24m lab=rb2_4}
+C {sg13g2_pr/rppd.sym} 1040 640 0 0 {name=Rb25 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 610 0 1 {name=lrb25p lab=rb2_4}
+C {lab_pin.sym} 1040 670 0 1 {name=lrb25m lab=rext}
 T {OTA BIAS} -100 730 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 840 0 0 {name=MPs l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l30 lab=vbo}
@@ -159,11 +177,11 @@ C {lab_pin.sym} 800 1510 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 800 1480 0 1 {name=l105 lab=vss}
 T {COMPENSATION} -100 1690 0 0 0.3 0.3 {}
 T {Cc floats while the rext clamp holds the gate up, so the integrator keeps its state. While disabled it is charged to the Vsg of a 1:60 pass replica, so the pass restarts near 60 uA} -100 1715 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rz w=0.5e-6 l=125e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rz w=0.5e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l106 lab=gate}
 C {lab_pin.sym} 0 1830 0 1 {name=l107 lab=x}
-T {64 kOhm, 2.4 pF, zero near 1 MHz} 30 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=Cc model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {54 kOhm, 2.8 pF, zero near 1 MHz} 30 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=Cc model=cap_cmim w=43.6e-6 l=43.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 1 {name=l108 lab=x}
 C {lab_pin.sym} 260 1830 0 1 {name=l109 lab=y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=My1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -625,16 +625,6 @@ C {lab_pin.sym} 980 2900 0 0 {name=lr5g lab=vreg}
 C {lab_pin.sym} 1020 2870 0 0 {name=lr5d lab=rep}
 C {lab_pin.sym} 1020 2930 0 0 {name=lr5s lab=rep_source}
 C {lab_pin.sym} 1020 2900 0 0 {name=lr5b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2900 0 0 {name=MR6 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2900 0 0 {name=lr6g lab=vreg}
-C {lab_pin.sym} 1220 2870 0 0 {name=lr6d lab=rep}
-C {lab_pin.sym} 1220 2930 0 0 {name=lr6s lab=rep_source}
-C {lab_pin.sym} 1220 2900 0 0 {name=lr6b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2900 0 0 {name=MR7 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2900 0 0 {name=lr7g lab=vreg}
-C {lab_pin.sym} 1420 2870 0 0 {name=lr7d lab=rep}
-C {lab_pin.sym} 1420 2930 0 0 {name=lr7s lab=rep_source}
-C {lab_pin.sym} 1420 2900 0 0 {name=lr7b lab=vss}
 C {capa.sym} 1700 3100 0 0 {name=CPAD m=1 value=40f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1700 3070 0 0 {name=lpadcp lab=pad}
 C {lab_pin.sym} 1700 3130 0 0 {name=lpadcm lab=vss}
