@@ -48,9 +48,9 @@ C {lab_pin.sym} 800 650 0 1 {name=l20 lab=vreg}
 C {lab_pin.sym} 760 680 0 0 {name=l21 lab=enb}
 C {lab_pin.sym} 800 710 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 800 680 0 1 {name=l23 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 680 0 0 {name=Mdc l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 680 0 0 {name=Mdc l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 650 0 1 {name=l24 lab=vreg}
 C {lab_pin.sym} 1020 680 0 0 {name=l25 lab=clamp}
 C {lab_pin.sym} 1060 710 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 1060 680 0 1 {name=l27 lab=vss}
-T {about 0.1 mA} 1070 720 0 0 0.15 0.15 {}
+T {about 0.2 mA, for 168 pF} 1070 720 0 0 0.15 0.15 {}

@@ -1,6 +1,6 @@
 # Replica servo
 
-The servo sets vreg, the predriver rail and gate-high level of every unit, so that the eight replica units inside unit_array carry 400 uA at about 0.7 V on their drain. A PMOS mirror copies the bench current ibias (10 uA) 44 times into the top of an rppd bridge. Ra (five 1.25 kOhm units in parallel) feeds the replica on rep, and Rb (two units in series) feeds the external resistor on rext. A folded-cascode OTA holds rep equal to rext, so the replica sits at rext x Ra/Rb, 1.75 kOhm with the nominal 17.5 kOhm. The OTA drives the gate of a PMOS pass device whose drain is vreg. vreg carries 42 pF of cap_cmim and a 30 uA rppd bleeder.
+The servo sets vreg, the predriver rail and gate-high level of every unit, so that the six replica units inside unit_array carry 300 uA (50 uA each) at about 0.7 V on their drain. A PMOS mirror copies the bench current ibias (10 uA) 34 times into the top of an rppd bridge. Ra (three 1.25 kOhm units in parallel) feeds the replica on rep, and Rb (two parallel strings of five units in series) feeds the external resistor on rext. A folded-cascode OTA holds rep equal to rext, so the replica sits at rext x Ra/Rb = rext x 2/15, 2.33 kOhm with the nominal 17.5 kOhm. The Rb arm carries 40 uA, set by rext at 0.7 V. The OTA drives the gate of a PMOS pass device whose drain is vreg. vreg carries 168 pF of cap_cmim and a 50 uA rppd bleeder.
 
 Both cells are schematics, xschem/servo_ota.sch and xschem/servo_pass.sch. They share one extra line, clamp.
 
@@ -9,22 +9,36 @@ Both cells are schematics, xschem/servo_ota.sch and xschem/servo_pass.sch. They 
 | servo_ota | ibias enable rep rext gate clamp vdd vss |
 | servo_pass | gate enable clamp vreg vdd vss |
 
-The bench sinks ibias from the ibias pin, which is the gate and drain of the reference PMOS. ibias is the level reference, because the units run near saturation and the balanced bridge copies ibias x Rb/(Ra+Rb) into the replica.
+The bench sinks ibias from the ibias pin, which is the gate and drain of the reference PMOS. ibias is the level reference, because the units run near saturation and the balanced bridge copies ibias x 34 x Rb/(Ra+Rb) into the replica.
+
+## Sizes
+
+| part | device | size | note |
+|---|---|---|---|
+| bridge mirror | MPbr | 20u/2u, m=34 | 340 uA |
+| Ra, Rb | rppd | 2u x 9.4u units, 3 in parallel and 2 x 5 | Ra/Rb = 2/15 |
+| input pair | M1, M2 | 20u/2u | weak inversion at 4.3 uA |
+| tail, folding sources | MNt, MPf1, MPf2 | m=4 of the unit cells | 8 uA and 12 uA |
+| folded mirror | Mn1, Mn2 | 2u/2u, m=4, cascoded | |
+| Rz, Cc | rppd, cap_cmim | 0.5u x 105u, 43.6u x 43.6u | 54 kOhm, 2.8 pF |
+| pass device | Mpass | 20u/0.13u, 4 fingers | 0.56 mA at 150 mV dropout, ss_85C_1v08 |
+| decoupling | Cv | 20 x 75u x 75u, 112500 um2 | 168 pF |
+| bleeder | Rbl | rppd 0.5u x 29u | 50 uA at tt |
+
+The slew-boost window now compares quarter copies of the folded current with its 2.25 uA and 1.4 uA references, so the window sits at the same point of the folded current as before while its own branches stay at their old current.
 
 ## Operating point
 
 Figures are from `signoff sim signoff/clomod.toml servo_loop --corner C` (schematic, replica from unit_array, pad pulled up to vterm through 61.25 Ohm, all gates low), at idle.
 
-| corner | vreg (V) | bridge top (V) | OTA input margin (mV) | servo supply (uA) |
-|---|---|---|---|---|
-| tt_27C_1v20 | 0.756 | 0.784 | 351 | 500 |
-| ss_85C_1v08 | 0.823 | 0.798 | 339 | 493 |
-| ss_0C_1v08 | 0.826 | 0.791 | 306 | 493 |
-| ff_0C_1v32 | 0.692 | 0.776 | 377 | 506 |
+| corner | vreg (V) | bridge top (V) | OTA input margin (mV) | servo supply (uA) | bridge (uA) |
+|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.756 | 0.809 | 285 | 436 | 338 |
+| ss_85C_1v08 | 0.823 | 0.821 | 257 | 430 | 333 |
+| ss_0C_1v08 | 0.825 | 0.818 | 246 | 429 | 332 |
+| ff_0C_1v32 | 0.692 | 0.797 | 314 | 441 | 342 |
 
-vreg stays below the 0.93 V limit at ss_85C_1v08, where the pass device has 257 mV across it. The bridge top stays below 0.83 V at 1.08 V. The input pair (40u/2u, weak inversion) needs only 0.19 to 0.24 V of Vgs, and the margin is the tail transistor's Vds less its vdss.
-
-At tt the servo draws 500 uA (0.60 mW at 1.2 V): 438 uA in the bridge, 31 uA in the bleeder, 10 uA of ibias and about 21 uA in the OTA, its bias, the slew boost and the clamp detector. The bridge alone is 0.53 mW. The reference and the bridge mirror stay on while enable is low, because 10 uA cannot recharge the mirror's 15 pF gate line within the start-up budget. With vreg discharged the replica is off and the bridge draws only what Rb and rext pass at vdd (about 55 uA by hand, not simulated).
+vreg stays below the 0.93 V limit at ss_85C_1v08. The bridge top sits 25 to 35 mV higher than with the eight-unit bridge, because Rb x 40 uA is now 125 mV. The input pair needs only 0.2 to 0.25 V of Vgs, and the margin is the tail transistor's Vds less its vdss.
 
 ## Loop
 
@@ -32,54 +46,104 @@ The loop is vreg to the replica, the bridge, the OTA, the gate and back through 
 
 | quantity | value |
 |---|---|
-| replica, eight units | gm 2.0 mS, gds 0.12 mS |
-| bridge top, mirror output | gds 32 uS |
-| d(rep - rext)/dvreg | about 1.5 (rext follows the top node) |
-| OTA pair | gm 35 uS per side |
-| pass device at 32 uA | gm 0.58 mS, gds 8.4 uS |
-| Rz, Cc | 33 kOhm, 6 pF |
+| replica, six units | gm 1.50 mS, gds 0.089 mS |
+| bridge top, mirror output | gds 27 uS |
+| d(rep - rext)/dvreg | about 1.9, that is (Ra + Rb) gm / (1 + gds (Rb + rext)) |
+| OTA pair | gm 101 uS per side |
+| pass device at 51 uA | gm 0.82 mS, gds 46 uS |
+| Rz, Cc | 54 kOhm, 2.8 pF |
 
 The poles, written with gds, are:
-- vreg: (gds_pass + 1/R_bleed + G_load)/C_vreg. At idle (8.4 + 41) uS / 42 pF gives 0.19 MHz. At full load the predrivers add about 0.4 mS and the pole moves to about 1.7 MHz.
-- OTA output: Cc against the cascoded output resistance, a few kHz. This integrator gives the loop its DC gain, because a loop with a single integrator on C_vreg would leave 1/(2 pi fc C_vreg), about 1.5 kOhm, of output resistance.
-- zero: Rz Cc at 0.84 MHz, placed a third to a quarter of the idle crossover.
-- pass gate: Rz against the pass device's input capacitance, 38 MHz. The gate is driven from Rz at these frequencies, not from the OTA's output resistance.
+- vreg: (gds_pass + 1/R_bleed + G_load)/C_vreg. At idle (46 + 67) uS / 168 pF gives 0.11 MHz. At full load the 1.8 kOhm load adds 0.56 mS and the pole moves to about 0.6 MHz.
+- OTA output: Cc against the cascoded output resistance, a few kHz. This integrator gives the loop its DC gain.
+- zero: Rz Cc at 1.0 MHz.
+- pass gate: Rz against the pass device's input capacitance, 41 to 51 MHz.
 
-Above the zero the loop gain is 1.5 gm_ota Rz gm_pass / (2 pi f C_vreg). gm_pass follows the load current, so the crossover at full load is three times the idle one.
+Above the zero the loop gain is A gm_pass / (2 pi f C_vreg), where A is the gain from vreg to the pass gate. The closed-loop output impedance of vreg is flat at 1/(A gm_pass) between the zero and the crossover, which is also 1/(2 pi fc C_vreg). Adding capacitance alone moves the crossover down and leaves that plateau where it was. We lowered it by raising A (four times the OTA current, a bridge with more gain) and gm_pass at idle (the 50 uA bleeder), and shortened the pass device to 0.13 um so that its gate pole stays above the faster crossover.
+
+Full load is a 1.8 kOhm resistor on vreg, 0.42 mA at 0.756 V, which stands for the lanes' average draw in 3-bit mode. It is the 405 uA of lane_load_ua that link_3b measured at tt on the first circuit, the heaviest load measured so far. Lanes sized per group will draw less, which lowers the full-load crossover and raises its phase margin.
 
 | corner | fc idle (MHz) | fc full (MHz) | PM idle (deg) | PM full (deg) | gate pole / fc |
 |---|---|---|---|---|---|
-| tt_27C_1v20 | 2.64 | 9.13 | 63.5 | 67.6 | 4.2 |
-| ss_85C_1v08 | 1.71 | 5.21 | 61.6 | 85.4 | 6.3 |
-| ss_0C_1v08 | 2.76 | 8.50 | 64.6 | 69.6 | 3.9 |
-| ff_0C_1v32 | 3.30 | 10.9 | 62.6 | 65.1 | 3.8 |
+| tt_27C_1v20 | 5.19 | 21.7 | 72.6 | 58.5 | 2.1 |
+| ss_85C_1v08 | 3.18 | 10.6 | 69.1 | 74.7 | 3.9 |
+| ss_0C_1v08 | 5.24 | 17.9 | 73.1 | 64.2 | 2.3 |
+| ff_0C_1v32 | 6.53 | 28.4 | 73.4 | 51.8 | 1.8 |
 
-The loop is broken at the pass gate with Middlebrook's double injection (a series voltage and a shunt current, two AC runs), so the OTA side sees the pass gate's loading. Full load is a 2.52 kOhm resistor on vreg, 0.3 mA at 0.756 V, standing for the predrivers' average draw, which scales with vreg as f C V does. The gate pole is read from the gate node impedance with vreg shorted for AC, at the high -45 degree crossing.
+The loop is broken at the pass gate with Middlebrook's double injection (a series voltage and a shunt current, two AC runs), so the OTA side sees the pass gate's loading. The gate pole is read from the gate node impedance with vreg shorted for AC, at the high -45 degree crossing. The gate pole ratio is taken against the higher of the two crossovers.
 
-The design target of 3 to 5 MHz at both loads is not met. Idle sits at 1.7 to 3.3 MHz and full load at 5.2 to 10.9 MHz, because the pass device's gm changes tenfold with its current. The bar of 45 degrees is met with more than 16 degrees to spare at every corner and load.
+The phase margin holds the 45 degree bar by 6.8 degrees at the worst case (ff_0C_1v32, full load). The 3 to 5 MHz target at idle is met at ss_85C_1v08 only, with tt at 5.2 MHz, ss_0C_1v08 at 5.2 MHz and ff_0C_1v32 at 6.5 MHz. The weak-inversion gm of both the OTA and the pass device falls with temperature, so the idle crossover spreads by 2 to 1 over the corners, and the full-load crossover is three to four times the idle one. The gate pole is not three times above the full-load crossover at tt_27C_1v20, ss_0C_1v08 and ff_0C_1v32.
+
+## Output impedance
+
+servo_loop injects an AC current into vreg with the loop closed and prints the peak of |Zout| from 1 MHz to 100 MHz for each load (zout_peak_idle_ohm, zout_peak_full_ohm) and the worse of the two (zout_peak_ohm). The target is 300 Ohm.
+
+| corner | idle (Ohm) | full load (Ohm) | vreg at full load (V) | pass gate at full load (V) |
+|---|---|---|---|---|
+| tt_27C_1v20 | 189 | 48 | 0.755 | 0.515 |
+| ss_85C_1v08 | 280 | 76 | 0.821 | 0.299 |
+| ss_0C_1v08 | 167 | 48 | 0.824 | 0.274 |
+| ff_0C_1v32 | 168 | 48 | 0.692 | 0.719 |
+
+The first circuit's netlists gave 1.5 kOhm at idle and 306 Ohm at full load at tt in the same deck (schematic). The peak sits near the idle crossover, so the worst case is ss_85C_1v08 at idle. The gate level at full load is the pass device's headroom. At ss_85C_1v08 it still sits 0.1 V above the 0.2 V that the pass device was sized for.
+
+We kept a single loop rather than a pass stage with a local loop. A faster OTA reaches the impedance within the bias budget, keeps the integrator's DC gain, and leaves vreg reachable at every corner, since the pass gate is driven exactly as before.
 
 ## Start-up and enable
 
-While enable is low, servo_pass pulls the gate to vdd and discharges vreg, and the OTA's own bias line (vbo) is pulled to vdd. The detector node is also pulled up, so clamp is high. Cc is then charged to the Vsg of a 1:60 replica of the pass device (MPwd), so at enable the pass device restarts near 60 uA instead of off.
+While enable is low, servo_pass pulls the gate to vdd and discharges vreg, and the OTA's own bias line (vbo) is pulled to vdd. The detector node is also pulled up, so clamp is high. Cc is then charged to the Vsg of a 1:60 replica of the pass device (MPwd, 0.33u/0.13u), so at enable the pass device restarts near 60 uA instead of off.
 
-A window on the folded current (Mn5 to MPro) handles large errors. When the pair is more than about 30 mV out of balance, the excess of the folded current beyond 2.2 uA or below 1.4 uA is multiplied by three and drives the integrator node x. Inside the window the OTA is linear and the boost adds nothing to the small-signal loop.
+A window on the folded current handles large errors. When the pair is well out of balance, the excess of the quarter copy beyond 2.2 uA or below 1.4 uA is multiplied by three and drives the integrator node x. Inside the window the OTA is linear and the boost adds nothing to the small-signal loop.
 
-The clamp detector (Md, 2u/4u) trips when rext falls below 0.40 to 0.50 V over corners. It then pulls the gate up, discharges vreg through a weak NMOS (about 0.1 mA) and lets the far plate of Cc float, so the integrator keeps its state across the clamp. This covers enable with vreg near vdd, where the replica is in triode and both OTA inputs sit below the pair's range.
+The clamp detector (Md, 2u/4u) trips when rext falls below 0.40 to 0.50 V over corners. It then pulls the gate up, discharges vreg through a weak NMOS (about 0.2 mA) and lets the far plate of Cc float, so the integrator keeps its state across the clamp. This covers enable with vreg near vdd, where the replica is in triode and both OTA inputs sit below the pair's range.
 
-Figures from `signoff sim signoff/clomod.toml servo_start --corner C`, idle. settle_us is the worse of the two times from enable (50%) until vreg stays within 1% of its final value.
+Figures from `signoff sim signoff/clomod.toml servo_start --corner C` (schematic), idle. settle_us is the worse of the two times from enable (50%) until vreg stays within 1% of its final value.
 
 | corner | from 0 V (us) | from vdd (us) | settle_us |
 |---|---|---|---|
-| tt_27C_1v20 | 0.723 | 0.333 | 0.723 |
-| ss_85C_1v08 | 0.781 | 0.496 | 0.781 |
-| ss_0C_1v08 | 0.655 | 0.195 | 0.655 |
-| ff_0C_1v32 | 0.623 | 0.166 | 0.623 |
+| tt_27C_1v20 | 0.354 | 0.540 | 0.540 |
+| ss_85C_1v08 | 0.514 | 0.542 | 0.542 |
+| ss_0C_1v08 | 0.475 | 0.460 | 0.475 |
+| ff_0C_1v32 | 0.283 | 0.522 | 0.522 |
 
-From 0 V vreg overshoots by 0.1 to 0.2 V and the clamp fires once before the loop settles. The slow part is the return from that overshoot, through the bleeder and the clamp's weak discharge.
+From vdd the slow part is the discharge of 168 pF through the bleeder and the clamp's NMOS (Mdc). With four times the capacitance Mdc was doubled to 0.6u/0.5u, which brought the settling from vdd down from 0.60 to 0.76 us to 0.46 to 0.54 us. vreg then undershoots by 10 to 12 mV after the clamp releases at tt_27C_1v20 and ff_0C_1v32, no more than with the narrower device (servo_start deck with a minimum measure added, schematic). From 0 V the loop now settles in 0.28 to 0.51 us, against 0.62 to 0.78 us in the first circuit.
+
+## Power
+
+Supply power of the servo at idle, from the servo_loop operating point at each corner (schematic). The bridge line is the mirror output (Ra and Rb arms), the bleeder line is the pass device's idle current, and the OTA line is the rest of the servo's supply current (ibias, the OTA, its bias, the slew boost and the clamp detector).
+
+| corner | bridge (mW) | OTA, bias, ibias (mW) | bleeder (mW) | servo total (mW) |
+|---|---|---|---|---|
+| tt_27C_1v20 | 0.405 | 0.057 | 0.061 | 0.523 |
+| ss_85C_1v08 | 0.359 | 0.051 | 0.054 | 0.464 |
+| ss_0C_1v08 | 0.358 | 0.051 | 0.055 | 0.463 |
+| ff_0C_1v32 | 0.451 | 0.063 | 0.068 | 0.583 |
+
+At tt the first circuit drew 0.53 mW in the bridge and 0.074 mW in the OTA, bias, bleeder and ibias (0.60 mW in all). The bridge now meets its 0.40 mW line within 1%. The faster loop costs 0.044 mW more at tt (20 uA more in the bleeder, 16 uA more in the OTA), inside its 0.05 mW line.
+
+## Replica count
+
+Six units at the same 50 uA keep vreg and every level where they were, and cut the bridge from 440 to 340 uA. Seven units would have left it at 0.47 mW. The replica's mismatch grows by the square root of 8/6, about 15%. The levels bench at tt_27C_1v20 (schematic) moved every level by at most 0.72 mV against the eight-unit bridge and vreg by -0.3 mV (0.7555 V against 0.7558 V). Over corners the worst step error rose from 4.47% to 4.85% (2-bit, ss_0C_1v08), because the mirror output now has 30 mV less headroom at 1.08 V.
+
+## Mismatch and offset
+
+The mismatch rows were run once on this design with `signoff sim signoff/clomod.toml levels --corner tt_27C_1v20 --samples 30` (schematic, the kit's mismatch libraries, seed equal to the sample number).
+
+| figure | worst of 30 | seed | sigma |
+|---|---|---|---|
+| step error, 2-bit (%) | 9.39 | 5 | 2.03 |
+| step error, 3-bit (%) | 7.28 | 15 | 1.22 |
+| vreg (V) | 0.748 to 0.767 | | 0.0051 |
+| replica current (uA) | 296.1 to 301.5 | | 1.49 |
+
+The eight-unit servo gave 9.61% (seed 27) and 6.41% on the same bench. The run came before Mdc was widened, which is off in every DC operating point and so does not enter these figures.
+
+The OTA's offset was taken from the same 30 seeds. A scratch deck holds the servo_loop circuit at idle, reads its operating point with the kit's mismatch libraries at tt_27C_1v20 (seeds 1 to 30, one ngspice run per seed, schematic netlists), and records v(rep) - v(rext). With the integrator's DC gain that difference is the OTA's input offset, whatever the replica and bridge draw. The mean is -2.0 mV and sigma is 1.44 mV. The systematic part, -1.8 mV without mismatch, is already in every nominal level. Each mV of offset moves the replica's resistance by 0.8% (1 mV over Ra x 300 uA = 125 mV), so sigma is 1.15% of the replica resistance. The same run with the 40u/2u pair of the first circuit gives 1.22 mV, but in a candidate with the eight-unit bridge that pair cost 14 degrees of full-load phase margin at ff_0C_1v32 (see doc/notes/servo-pair-common-mode.md).
 
 ## Open items
 
-- Offset was not simulated. From the kit's mismatch coefficients, the pair (40u/2u) gives 0.62 mV and the folding sources (6u/2u, gm close to the pair's) about 0.9 mV, so sigma of Vos is estimated at 1.1 mV, against 1 mV. Larger folding sources lower it but put a pole on the folding nodes near 12 MHz, which the full-load crossover cannot afford.
-- The mirror's drain voltages are not equalized (R9). The reference has its Vsg, about 0.5 V, across it and the bridge output 0.29 to 0.42 V. A hand run of the mirror alone puts the ratio 0.6% low at tt_27C_1v20 and 2.2% low at ss_0C_1v08.
-- The start-up bench runs at idle. Start-up with the predrivers' load on the rail was not simulated.
-- The mismatch run and the extra crossings of the specification's ranges were not run for the servo.
+- The 3 to 5 MHz idle crossover target is missed at tt, ss_0C_1v08 and ff_0C_1v32 (up to 6.5 MHz), and the gate pole is 1.8 to 2.3 times the full-load crossover there, against 3.
+- Sigma of the OTA offset is 1.44 mV, against 1 mV.
+- The mirror's drain voltages are not equalized (R9). The reference has its Vsg, about 0.5 V, across it and the bridge output 0.26 to 0.52 V.
+- The start-up bench runs at idle. Start-up with the lanes' load on the rail was not simulated.
+- The extra crossings of the specification's ranges were not run for the servo.
