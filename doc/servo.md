@@ -38,7 +38,7 @@ Figures are from `signoff sim signoff/clomod.toml servo_loop --corner C` (schema
 | ss_0C_1v08 | 0.825 | 0.818 | 246 | 429 | 332 |
 | ff_0C_1v32 | 0.692 | 0.797 | 314 | 441 | 342 |
 
-vreg stays below the 0.93 V limit at ss_85C_1v08. The bridge top sits 25 to 35 mV higher than with the eight-unit bridge, because Rb x 40 uA is now 125 mV. The input pair needs only 0.2 to 0.25 V of Vgs, and the margin is the tail transistor's Vds less its vdss.
+vreg stays below the 0.93 V limit at ss_85C_1v08. The bridge top sits 21 to 27 mV higher than with the eight-unit bridge, because Rb x 40 uA is now 125 mV. The input pair needs 0.23 to 0.30 V of Vgs, and the margin is the tail transistor's Vds less its vdss.
 
 ## Loop
 
@@ -61,7 +61,7 @@ The poles, written with gds, are:
 
 Above the zero the loop gain is A gm_pass / (2 pi f C_vreg), where A is the gain from vreg to the pass gate. The closed-loop output impedance of vreg is flat at 1/(A gm_pass) between the zero and the crossover, which is also 1/(2 pi fc C_vreg). Adding capacitance alone moves the crossover down and leaves that plateau where it was. We lowered it by raising A (four times the OTA current, a bridge with more gain) and gm_pass at idle (the 50 uA bleeder), and shortened the pass device to 0.13 um so that its gate pole stays above the faster crossover.
 
-Full load is a 1.8 kOhm resistor on vreg, 0.42 mA at 0.756 V, which stands for the lanes' average draw in 3-bit mode. It is the 405 uA of lane_load_ua that link_3b measured at tt on the first circuit, the heaviest load measured so far. Lanes sized per group will draw less, which lowers the full-load crossover and raises its phase margin.
+Full load is a 1.8 kOhm resistor on vreg, 0.42 mA at 0.756 V, which stands for the lanes' average draw in 3-bit mode. It is the 405 uA of lane_load_ua that link_3b measured at tt on the first circuit, the heaviest load measured so far. Lanes sized per group will draw less, which lowers the full-load crossover and raises its phase margin. With the 2.52 kOhm of the earlier record (0.30 mA) in place of 1.8 kOhm, the same deck gives 59.8 degrees at 23.9 MHz at ff_0C_1v32, 64.1 degrees at tt_27C_1v20 and 74.5 degrees at ss_85C_1v08, with 51 to 85 Ohm of peak |Zout| (scratch runs, schematic).
 
 | corner | fc idle (MHz) | fc full (MHz) | PM idle (deg) | PM full (deg) | gate pole / fc |
 |---|---|---|---|---|---|
@@ -123,7 +123,7 @@ At tt the first circuit drew 0.53 mW in the bridge and 0.074 mW in the OTA, bias
 
 ## Replica count
 
-Six units at the same 50 uA keep vreg and every level where they were, and cut the bridge from 440 to 340 uA. Seven units would have left it at 0.47 mW. The replica's mismatch grows by the square root of 8/6, about 15%. The levels bench at tt_27C_1v20 (schematic) moved every level by at most 0.72 mV against the eight-unit bridge and vreg by -0.3 mV (0.7555 V against 0.7558 V). Over corners the worst step error rose from 4.47% to 4.85% (2-bit, ss_0C_1v08), because the mirror output now has 30 mV less headroom at 1.08 V.
+Six units at the same 50 uA keep vreg and every level where they were, and cut the bridge from 440 to 340 uA. Seven units would have left it at 0.47 mW. The replica's mismatch grows by the square root of 8/6, about 15%. The levels bench at tt_27C_1v20 (schematic) moved every level by at most 0.72 mV against the eight-unit bridge and vreg by -0.3 mV (0.7555 V against 0.7558 V). Over corners the worst step error rose from 4.47% to 4.85% (2-bit, ss_0C_1v08), because the mirror output now has about 25 mV less headroom at 1.08 V.
 
 ## Mismatch and offset
 
@@ -138,7 +138,7 @@ The mismatch rows were run once on this design with `signoff sim signoff/clomod.
 
 The eight-unit servo gave 9.61% (seed 27) and 6.41% on the same bench. The run came before Mdc was widened, which is off in every DC operating point and so does not enter these figures.
 
-The OTA's offset was taken from the same 30 seeds. A scratch deck holds the servo_loop circuit at idle, reads its operating point with the kit's mismatch libraries at tt_27C_1v20 (seeds 1 to 30, one ngspice run per seed, schematic netlists), and records v(rep) - v(rext). With the integrator's DC gain that difference is the OTA's input offset, whatever the replica and bridge draw. The mean is -2.0 mV and sigma is 1.44 mV. The systematic part, -1.8 mV without mismatch, is already in every nominal level. Each mV of offset moves the replica's resistance by 0.8% (1 mV over Ra x 300 uA = 125 mV), so sigma is 1.15% of the replica resistance. The same run with the 40u/2u pair of the first circuit gives 1.22 mV, but in a candidate with the eight-unit bridge that pair cost 14 degrees of full-load phase margin at ff_0C_1v32 (see doc/notes/servo-pair-common-mode.md).
+The OTA's offset was taken from the same 30 seeds. A scratch deck holds the servo_loop circuit at idle, reads its operating point with the kit's mismatch libraries at tt_27C_1v20 (seeds 1 to 30, one ngspice run per seed, schematic netlists), and records v(rep) - v(rext). With the integrator's DC gain that difference is the OTA's input offset, whatever the replica and bridge draw. The mean is -2.0 mV and sigma is 1.44 mV. The systematic part, -1.8 mV without mismatch, is already in every nominal level. A 1 mV source in series with the rext input of the OTA (scratch run of the levels deck at tt_27C_1v20, schematic) lowers vreg by 0.61 mV and the replica current by 0.14%, and widens the 3-bit span by 0.28%, so sigma of the offset is worth about 0.4% of a step. The same run with the 40u/2u pair of the first circuit gives 1.22 mV, but in a candidate with the eight-unit bridge that pair cost 14 degrees of full-load phase margin at ff_0C_1v32 (see doc/notes/servo-pair-common-mode.md).
 
 ## Open items
 
