@@ -106,7 +106,7 @@ Figures from `signoff sim signoff/clomod.toml servo_start --corner C` (schematic
 | ss_0C_1v08 | 0.475 | 0.460 | 0.475 |
 | ff_0C_1v32 | 0.283 | 0.522 | 0.522 |
 
-From vdd the slow part is the discharge of 168 pF through the bleeder and the clamp's NMOS (Mdc). With four times the capacitance Mdc was doubled to 0.6u/0.5u, which brought the settling from vdd down from 0.60 to 0.76 us to 0.46 to 0.54 us. vreg then undershoots by 10 to 12 mV after the clamp releases at tt_27C_1v20 and ff_0C_1v32, no more than with the narrower device (servo_start deck with a minimum measure added, schematic). From 0 V the loop now settles in 0.28 to 0.51 us, against 0.62 to 0.78 us in the first circuit.
+From vdd the slow part is the discharge of 168 pF through the bleeder and the clamp's NMOS (Mdc). With four times the capacitance Mdc was doubled to 0.6u/0.5u, which brought the settling from vdd down from 0.60 to 0.76 us to 0.46 to 0.54 us. vreg then undershoots by 10 to 12 mV after the clamp releases at tt_27C_1v20 and ff_0C_1v32, no more than with the narrower device (servo_start deck with a minimum measure added, schematic). From 0 V the loop now settles in 0.28 to 0.51 us, against 0.62 to 0.78 us in the first circuit. With the 1.8 kOhm full load on vreg the same deck settles in 0.33 to 0.49 us from 0 V and in 0.34 to 0.43 us from vdd at the four corners (scratch runs, schematic).
 
 ## Power
 
@@ -145,5 +145,5 @@ The OTA's offset was taken from the same 30 seeds. A scratch deck holds the serv
 - The 3 to 5 MHz idle crossover target is missed at tt, ss_0C_1v08 and ff_0C_1v32 (up to 6.5 MHz), and the gate pole is 1.8 to 2.3 times the full-load crossover there, against 3.
 - Sigma of the OTA offset is 1.44 mV, against 1 mV.
 - The mirror's drain voltages are not equalized (R9). The reference has its Vsg, about 0.5 V, across it and the bridge output 0.26 to 0.52 V.
-- The start-up bench runs at idle. Start-up with the lanes' load on the rail was not simulated.
+- The start-up bench runs at idle. Start-up under load was only run as a scratch variant of it.
 - The extra crossings of the specification's ranges were not run for the servo.
