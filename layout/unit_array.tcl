@@ -5,7 +5,7 @@ set counts {
     tap1 {4 2 2 4 0 7 7 7 7 7}
     tap2 {1 1 1 2 0 2 2 2 2 3}
 }
-set replica 8
+set replica 6
 
 # FLOORPLAN
 set rows 14             ;# unit rows inside the dummy ring

@@ -409,17 +409,7 @@ C {lab_pin.sym} 980 2900 0 0 {name=lr5g lab=vreg}
 C {lab_pin.sym} 1020 2870 0 0 {name=lr5d lab=rep}
 C {lab_pin.sym} 1020 2930 0 0 {name=lr5s lab=rep_source}
 C {lab_pin.sym} 1020 2900 0 0 {name=lr5b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2900 0 0 {name=MR6 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 2900 0 0 {name=lr6g lab=vreg}
-C {lab_pin.sym} 1220 2870 0 0 {name=lr6d lab=rep}
-C {lab_pin.sym} 1220 2930 0 0 {name=lr6s lab=rep_source}
-C {lab_pin.sym} 1220 2900 0 0 {name=lr6b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2900 0 0 {name=MR7 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1380 2900 0 0 {name=lr7g lab=vreg}
-C {lab_pin.sym} 1420 2870 0 0 {name=lr7d lab=rep}
-C {lab_pin.sym} 1420 2930 0 0 {name=lr7s lab=rep_source}
-C {lab_pin.sym} 1420 2900 0 0 {name=lr7b lab=vss}
-T {Eight separate instances, so that each unit draws its own mismatch.} 0 3200 0 0 0.3 0.3 {}
+T {Six separate instances, so that each unit draws its own mismatch.} 0 3200 0 0 0.3 0.3 {}
 T {Sources on rep_source, the Kelvin line to the servo.} 0 3240 0 0 0.3 0.3 {}
 T {Unit counts come from the levels bench at tt_27C_1v20, with the taps at their steady state.} 0 -300 0 0 0.3 0.3 {}
 T {Units sink less as the pad falls, so the deep 3-bit groups hold up to 1.6 times their nominal count.} 0 -260 0 0 0.3 0.3 {}
