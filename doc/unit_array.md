@@ -1,6 +1,6 @@
 # Unit array sizing
 
-The array pulls the pad down through groups of one unit NMOS (sg13_lv_nmos, w=0.6u l=0.2u, ng=1). Every group is one instance with m equal to its unit count, so that it draws the mismatch of the group as a whole. Each group has a dummy of the same count with drain and source on vss, and the eight replica units are separate instances on their own Kelvin source line. Gate lines and the drain bus carry wire estimates at 5 fF per 100 um.
+The array pulls the pad down through groups of one unit NMOS (sg13_lv_nmos, w=0.6u l=0.2u, ng=1). Every group is one instance with m equal to its unit count, so that it draws the mismatch of the group as a whole. Each group has a dummy of the same count with drain and source on vss, and the six replica units are separate instances on their own Kelvin source line. The array is drawn (see Layout below), and every bench simulates its extraction.
 
 The servo holds each replica unit at 50 uA with 0.7 V on its drain. The array units see the same gate voltage but a different drain voltage at every level, so they do not sink 50 uA each. At the 2-bit levels the pad sits near 1 V and a unit sinks about 52 uA. At the deepest 3-bit level the pad sits near 0.36 V, a unit sinks about 43 uA, and the output conductance of the units already on takes back over a third of every unit added. The counts were therefore solved against the levels bench at tt_27C_1v20 rather than scaled from the level table.
 
@@ -108,8 +108,8 @@ The tiles are 3.9 um by 3.2 um, in 63 columns and 16 rows (14 rows of units insi
 - Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array within half a unit. An odd unit goes to the left and right half in turn.
 - The halves are filled column by column from the centre outwards, in lane order (g0 to g9, main, tap1 and tap2), each group followed by its charge dummy. A column closes when it is full or when a fourth gate line would be needed.
 - A group and its own dummy switch in antiphase, so their lines never take neighbouring lanes or neighbouring channel lines.
-- The eight replica units sit in the centre column, rows 4 to 11, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
-- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1008 units: 361 in the groups, 361 in the charge dummies, 8 in the replica and 278 on vss.
+- The six replica units sit in the centre column, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
+- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1008 units: 361 in the groups, 361 in the charge dummies, 6 in the replica and 280 on vss.
 
 The gate lines leave the columns upwards into a channel above the array, where each of the 54 groups has one line, in Metal4 and Metal5 by turns at 0.8 um pitch. The drain bus and the source bus are stacks on both sides of the array, joined below it by straps. Every fourth column carries a strap from the row lines down to the drain strap, and two columns on another to the source strap, so a row line carries current over two columns at most (four beside the replica's column).
 
@@ -156,23 +156,23 @@ Most of a gate line's load is its Metal3 lanes, which run beside the other lanes
 | check | result |
 |---|---|
 | drc | no violation in the kit's KLayout deck (main and maximal rule sets), density and antenna rules not run |
-| lvs | 62 devices and 59 ports match; the 292 units on vss are dropped as shorted dummies |
+| lvs | 60 devices and 59 ports match; the units on vss are dropped as shorted dummies |
 | pex | the merged extraction holds all of Magic's wiring capacitance (unit_array.wiring_fF) |
 | fault | tests/faults/replica_extra_unit.patch (a ninth replica unit) is caught by lvs |
 
 LVS compares the layout with the netlisted schematic (build/xschem/unit_array.spice), which has carried no wire estimates since the array was drawn.
 
-A flat extraction gives one device per unit (1008). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay eight devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 62 devices and 462 capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
+A flat extraction gives one device per unit (1008). layout/merge.py turns it into one device with m equal to the count for each group's parallel units (same gate, drain and source nets), leaves out the units on vss and keeps every capacitor. The replica's units stay six devices, as in the schematic, so that each keeps its own mismatch draw. The result, build/layout/unit_array_merged.spice, has 60 devices and its capacitors, and it is what signoff simulates (`extracted`). Magic books a net's whole junction area on one of its devices, so each merged device takes the junction area that most of its units carry (0.204 um² and 1.88 um for a unit's drain).
 
 ### Steps on the extracted array
 
-benches/array.sp drives the array alone through kit inverters on vreg into the ladder and 50 ohm to vterm, with the dummy gates low. vreg is set by a bisection that makes the replica sink 50 uA a unit (400 uA) with 0.7 V on its drain. From `signoff run signoff/unit_array.toml`, merged extraction of the layout:
+benches/array.sp drives the array alone through kit inverters on vreg into the ladder and 50 ohm to vterm, with the dummy gates low. vreg is set by a bisection that makes the replica sink 50 uA a unit (300 uA for its six units) with 0.7 V on its drain. From `signoff run signoff/unit_array.toml`, merged extraction of the layout:
 
 | corner | vreg (V) | 2-bit step error (%) | 3-bit step error (%) | array_steps (%) |
 |---|---|---|---|---|
-| tt_27C_1v20 | 0.7556 | 2.82 | 1.63 | 2.82 |
-| ss_85C_1v08 | 0.8264 | 2.82 | 2.63 | 2.82 |
-| ss_0C_1v08 | 0.8293 | 3.01 | 2.13 | 3.01 |
-| ff_0C_1v32 | 0.6898 | 2.87 | 1.92 | 2.87 |
+| tt_27C_1v20 | 0.7556 | 2.82 | 1.56 | 2.82 |
+| ss_85C_1v08 | 0.8264 | 2.82 | 1.40 | 2.82 |
+| ss_0C_1v08 | 0.8293 | 3.01 | 2.73 | 3.01 |
+| ff_0C_1v32 | 0.6898 | 2.87 | 1.79 | 2.87 |
 
-The row holds at most 15%. These are the ideal-rail figures of the schematic within 0.01 points, as expected of a DC run on an extraction that adds capacitance only. The replica count appears twice, in the script's table and in the bench's target current, because the bench cannot read the layout.
+The row holds at most 15%. The replica count appears twice, in the script's table and in the bench's target current, because the bench cannot read the layout.
