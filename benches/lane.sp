@@ -1,7 +1,11 @@
-lane: clock_buffer driving predriver lanes at the largest group load
+lane: clock_buffer and one predriver of each size class at its largest group
 
 .param per=1.25n vrail=0.8 tmode=10n
 .param tprobe=100n dprobe=1
+.param cpin_tap=4.5f cpin_mid=6.2f cpin_large=7.7f
+* The flops' stored nodes float in a DC operating point with the clock low, which
+* stopped the searches' operating points at ss_0C_1v08.
+.option rshunt=1e12
 .csparam vsupply={vdd}
 .csparam rail={vrail}
 .csparam period={per}
@@ -10,10 +14,18 @@ lane: clock_buffer driving predriver lanes at the largest group load
 * The lane under test and the clock buffer have their own sources for the current figures.
 vdd vdd 0 {vdd}
 vddclock vdd_clock 0 {vdd}
-vddlane vdd_lane 0 {vdd}
-vreglane vreg_lane 0 {vrail}
+vddtap vdd_tap 0 {vdd}
+vddmid vdd_mid 0 {vdd}
+vddlarge vdd_large 0 {vdd}
+vregtap vreg_tap 0 {vrail}
+vregmid vreg_mid 0 {vrail}
+vreglarge vreg_large 0 {vrail}
 vreg vreg 0 {vrail}
-vpad pad 0 0.6
+
+* Drains near the 2-bit levels for the lanes of groups 0 to 3, mid-range of the 3-bit
+* levels for the large class.
+vpad pad 0 1.05
+vpaddeep pad_deep 0 0.7
 
 * BENCH INVERTER
 .subckt bench_inverter in out vdd vss
@@ -32,7 +44,9 @@ xmodein mode_source mode vdd 0 bench_inverter
 xclock ckin mode ck ck_hi clr_hi ck_enc vdd_clock 0 clock_buffer
 cenc ck_enc 0 30f $ 14 encoder flops
 
-* LANE UNDER TEST
+* LANES UNDER TEST
+* One lane of each size class at the largest group it serves, with its gate line. The
+* large class runs on ck here, although it runs at 333 MS/s in the transmitter.
 * PRBS-7 from symbol 2. Each change comes 600 ps after the source clock edge, which
 * lands it between the lane's hold time and the fall of ck at every corner.
 vdata data_source 0 pwl(0.000n {vdd} 7.475n {vdd} 7.515n 0 8.725n 0 8.765n {vdd} 9.975n {vdd} 10.015n 0 11.225n 0
@@ -42,41 +56,60 @@ vdata data_source 0 pwl(0.000n {vdd} 7.475n {vdd} 7.515n 0 8.725n 0 8.765n {vdd}
 + {vdd} 40.015n 0 41.225n 0 41.265n {vdd} 42.475n {vdd} 42.515n 0 43.725n 0 43.765n {vdd}
 + 46.225n {vdd} 46.265n 0 52.475n 0 52.515n {vdd})
 xdatain data_source d vdd 0 bench_inverter
-xlane d ck 0 g gd vdd_lane vreg_lane 0 predriver
-xgroup pad g 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=36
-xdummy 0 gd 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=36
-cg g 0 20f $ wire estimate
-cgd gd 0 20f $ wire estimate
+
+vcktap ck ck_tap 0
+xtap d ck_tap 0 g_tap gd_tap vdd_tap vreg_tap 0 predriver_tap
+xgrouptap pad g_tap 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=12 $ tap1 of group 9 with 20% to spare
+xdummytap 0 gd_tap 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=12
+cgtap g_tap 0 17f $ gate line
+cgdtap gd_tap 0 17f
+
+vckmid ck ck_mid 0
+xmid d ck_mid 0 g_mid gd_mid vdd_mid vreg_mid 0 predriver_mid
+xgroupmid pad g_mid 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=26 $ main group 3
+xdummymid 0 gd_mid 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=26
+cgmid g_mid 0 19f $ gate line
+cgdmid gd_mid 0 19f
+
+vcklarge ck ck_large 0
+xlarge d ck_large 0 g_large gd_large vdd_large vreg_large 0 predriver
+xgrouplarge pad_deep g_large 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=59 $ main group 9
+xdummylarge 0 gd_large 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=59
+cglarge g_large 0 24f $ gate line
+cgdlarge gd_large 0 24f
 
 * PROBE LANE
 * One data edge at tprobe to the level dprobe, moved by the setup and hold searches.
 vprobe probe_source 0 pwl(0 {vdd*dprobe} {tprobe} {vdd*dprobe} {tprobe+40p} {vdd*(1-dprobe)})
 xprobein probe_source d_probe vdd 0 bench_inverter
-xprobe d_probe ck 0 g_probe gd_probe vdd vreg 0 predriver
-xprobegroup pad g_probe 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=36
-xprobedummy 0 gd_probe 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=36
-cgprobe g_probe 0 20f $ wire estimate
-cgdprobe gd_probe 0 20f $ wire estimate
+xprobe d_probe ck 0 g_probe gd_probe vdd vreg 0 predriver_mid
+xprobegroup pad g_probe 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=26
+xprobedummy 0 gd_probe 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=26
+cgprobe g_probe 0 19f $ gate line
+cgdprobe gd_probe 0 19f
 
 * GATED LANE
 * d held high, so g is high when the clock stops and clr must pull it down
 vhigh high_source 0 0
 xhighin high_source d_high vdd 0 bench_inverter
 xhigh d_high ck_hi clr_hi g_high gd_high vdd vreg 0 predriver
-xhighgroup pad g_high 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=36
-xhighdummy 0 gd_high 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=36
-cghigh g_high 0 20f $ wire estimate
-cgdhigh gd_high 0 20f $ wire estimate
+xhighgroup pad_deep g_high 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=59
+xhighdummy 0 gd_high 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=59
+cghigh g_high 0 24f $ gate line
+cgdhigh gd_high 0 24f
 
 * OTHER LANES
-* Pin capacitance of one predriver from its charge per clock edge at tt: ck 8.8 fF, clr 0.9 fF.
-cck ck 0 {13*8.8f}
-cckhi ck_hi 0 {14*8.8f}
+* Clock pin capacitance of each class from its charge per rising ck edge at tt (ck_pin_*_ff).
+* ck carries 12 lanes (4 mid, 8 tap), with the large lane under test standing in for a mid one.
+* ck_hi carries 15 (5 large, 10 tap).
+cck ck 0 {2*cpin_mid + 7*cpin_tap}
+cckhi ck_hi 0 {4*cpin_large + 10*cpin_tap}
 cclr clr_hi 0 {14*0.9f}
 
 .control
-save v(ckin) v(ck) v(ck_enc) v(g) v(gd) v(d_probe) v(g_probe) v(g_high) v(gd_high)
-+ i(vreglane) i(vddlane) i(vddclock)
+save v(ckin) v(ck) v(ck_enc) v(d_probe) v(g_probe) v(g_high) v(gd_high)
++ v(g_tap) v(g_mid) v(g_large) i(vregtap) i(vregmid) i(vreglarge) i(vddtap) i(vddmid) i(vddlarge)
++ i(vddclock) i(vcktap) i(vckmid) i(vcklarge)
 tran 10p 55n
 
 let half = vsupply/2
@@ -86,86 +119,115 @@ let mid = rail/2
 let low = 0.1*rail
 let high = 0.9*rail
 let bad = 0
+let first = -1
+meas tran first when v(ckin)=$&half rise=1 > /dev/null
+let bad = bad + (first lt 0)
 
 * SYMBOL WINDOWS
 * Each window runs from one falling ck edge to the next, so it holds either the
 * rising edge of g or one dummy pulse, never both.
 let windows = 38
-let charge = vector(windows)
-let rising = vector(windows)
-let falling = vector(windows)
-let delay_rise = 0
-let delay_fall = 0
-let edge_rise = 0
-let edge_fall = 0
-let first = -1
-meas tran first when v(ckin)=$&half rise=1 > /dev/null
-let bad = bad + (first lt 0)
+let starts = vector(windows)
 let k = 0
-while k lt windows
+while k lt windows + 1
   let n1 = k + 4
-  let n2 = k + 5
-  let start = -1
-  let stop = -1
-  meas tran start when v(ck)=$&half fall=$&n1 > /dev/null
-  meas tran stop when v(ck)=$&half fall=$&n2 > /dev/null
-  let bad = bad + (start lt 0) + (stop lt 0)
-  meas tran window_charge integ i(vreglane) from=$&start to=$&stop > /dev/null
-  meas tran g_start find v(g) at=$&start > /dev/null
-  meas tran g_stop find v(g) at=$&stop > /dev/null
-  let charge[k] = -window_charge
-  let rising[k] = (g_start lt mid) & (g_stop gt mid)
-  let falling[k] = (g_start gt mid) & (g_stop lt mid)
-  let t_cross = -1
-  let t_from = -1
-  let t_to = -1
-  if rising[k] gt 0
-    meas tran t_cross when v(g)=$&mid rise=1 td=$&start > /dev/null
-    meas tran t_from when v(g)=$&low rise=1 td=$&start > /dev/null
-    meas tran t_to when v(g)=$&high rise=1 td=$&start > /dev/null
-    let bad = bad + (t_cross lt 0) + (t_from lt 0) + (t_to lt 0)
-    let delay = t_cross - first - floor((t_cross - first)/period)*period
-    let edge = t_to - t_from
-    let delay_rise = (delay gt delay_rise)*delay + (delay le delay_rise)*delay_rise
-    let edge_rise = (edge gt edge_rise)*edge + (edge le edge_rise)*edge_rise
-  end
-  if falling[k] gt 0
-    meas tran t_cross when v(g)=$&mid fall=1 td=$&start > /dev/null
-    meas tran t_from when v(g)=$&high fall=1 td=$&start > /dev/null
-    meas tran t_to when v(g)=$&low fall=1 td=$&start > /dev/null
-    let bad = bad + (t_cross lt 0) + (t_from lt 0) + (t_to lt 0)
-    let delay = t_cross - first - floor((t_cross - first)/period)*period
-    let edge = t_to - t_from
-    let delay_fall = (delay gt delay_fall)*delay + (delay le delay_fall)*delay_fall
-    let edge_fall = (edge gt edge_fall)*edge + (edge le edge_fall)*edge_fall
+  let t_fall = -1
+  meas tran t_fall when v(ck)=$&half fall=$&n1 > /dev/null
+  let bad = bad + (t_fall lt 0)
+  if k lt windows
+    let starts[k] = t_fall
   end
   let k = k + 1
 end
-let t_last = stop
+let t_last = t_fall
 
-* CHARGE
-let average = mean(charge)
-let rise_count = mean(rising)*windows
-let fall_count = mean(falling)*windows
-let hold_count = windows - rise_count - fall_count
-let charge_rise = mean(charge*rising)*windows/rise_count
-let charge_fall = mean(charge*falling)*windows/fall_count
-let charge_hold = mean(charge*(1 - rising - falling))*windows/hold_count
-let running = 0
-let running_max = 0
-let k = 0
-while k lt windows
-  let running = running + charge[k] - average
-  let running_max = (abs(running) gt running_max)*abs(running) + (abs(running) le running_max)*running_max
-  let k = k + 1
+foreach lane tap mid large
+  let charge = vector(windows)
+  let rising = vector(windows)
+  let falling = vector(windows)
+  let delay_rise = 0
+  let delay_fall = 0
+  let edge_rise = 0
+  let edge_fall = 0
+  let k = 0
+  while k lt windows
+    let start = starts[k]
+    let stop = t_last
+    if k lt windows - 1
+      let stop = starts[k + 1]
+    end
+    meas tran window_charge integ i(vreg$lane) from=$&start to=$&stop > /dev/null
+    meas tran g_start find v(g_$lane) at=$&start > /dev/null
+    meas tran g_stop find v(g_$lane) at=$&stop > /dev/null
+    let charge[k] = -window_charge
+    let rising[k] = (g_start lt mid) & (g_stop gt mid)
+    let falling[k] = (g_start gt mid) & (g_stop lt mid)
+    let t_cross = -1
+    let t_from = -1
+    let t_to = -1
+    if rising[k] gt 0
+      meas tran t_cross when v(g_$lane)=$&mid rise=1 td=$&start > /dev/null
+      meas tran t_from when v(g_$lane)=$&low rise=1 td=$&start > /dev/null
+      meas tran t_to when v(g_$lane)=$&high rise=1 td=$&start > /dev/null
+      let bad = bad + (t_cross lt 0) + (t_from lt 0) + (t_to lt 0)
+      let delay = t_cross - first - floor((t_cross - first)/period)*period
+      let edge = t_to - t_from
+      let delay_rise = (delay gt delay_rise)*delay + (delay le delay_rise)*delay_rise
+      let edge_rise = (edge gt edge_rise)*edge + (edge le edge_rise)*edge_rise
+    end
+    if falling[k] gt 0
+      meas tran t_cross when v(g_$lane)=$&mid fall=1 td=$&start > /dev/null
+      meas tran t_from when v(g_$lane)=$&high fall=1 td=$&start > /dev/null
+      meas tran t_to when v(g_$lane)=$&low fall=1 td=$&start > /dev/null
+      let bad = bad + (t_cross lt 0) + (t_from lt 0) + (t_to lt 0)
+      let delay = t_cross - first - floor((t_cross - first)/period)*period
+      let edge = t_to - t_from
+      let delay_fall = (delay gt delay_fall)*delay + (delay le delay_fall)*delay_fall
+      let edge_fall = (edge gt edge_fall)*edge + (edge le edge_fall)*edge_fall
+    end
+    let k = k + 1
+  end
+
+  * CHARGE BY STATE
+  * The running charge is the sum of each window's departure from the mean; its
+  * largest excursion is what the rail has to absorb.
+  let average = mean(charge)
+  let rise_count = mean(rising)*windows
+  let fall_count = mean(falling)*windows
+  let hold_count = windows - rise_count - fall_count
+  let running = 0
+  let running_max = 0
+  let k = 0
+  while k lt windows
+    let running = running + charge[k] - average
+    let running_max = (abs(running) gt running_max)*abs(running) + (abs(running) le running_max)*running_max
+    let k = k + 1
+  end
+  let charge_{$lane}_fc = average*1e15
+  let charge_rise_{$lane}_fc = mean(charge*rising)*windows/rise_count*1e15
+  let charge_fall_{$lane}_fc = mean(charge*falling)*windows/fall_count*1e15
+  let charge_hold_{$lane}_fc = mean(charge*(1 - rising - falling))*windows/hold_count*1e15
+  let charge_swing_{$lane}_fc = running_max*1e15
+  let ck_to_g_{$lane}_ps = ((delay_rise gt delay_fall)*delay_rise + (delay_rise le delay_fall)*delay_fall)*1e12
+  let g_rise_{$lane}_ps = edge_rise*1e12
+  let g_fall_{$lane}_ps = edge_fall*1e12
+
+  * CURRENTS AND CLOCK PIN
+  meas tran t_begin when v(ck)=$&half fall=4 > /dev/null
+  meas tran lane_vdd avg i(vdd$lane) from=$&t_begin to=$&t_last > /dev/null
+  meas tran lane_vreg avg i(vreg$lane) from=$&t_begin to=$&t_last > /dev/null
+  meas tran t_edge when v(ck)=$&half rise=20 > /dev/null
+  let pin_from = t_edge - 0.2n
+  let pin_to = t_edge + 0.3n
+  meas tran pin_charge integ i(vck$lane) from=$&pin_from to=$&pin_to > /dev/null
+  let lane_vdd_{$lane}_ua = -lane_vdd*1e6
+  let lane_vreg_{$lane}_ua = -lane_vreg*1e6
+  let ck_pin_{$lane}_ff = pin_charge/vsupply*1e15
 end
 
-* CURRENTS
+* CLOCK CURRENT
 * 2-bit mode from ck fall 12 on, so the clock figure has ck_hi stopped
-meas tran t_begin when v(ck)=$&half fall=4 > /dev/null
 meas tran t_quiet when v(ck)=$&half fall=12 > /dev/null
-meas tran lane_vdd avg i(vddlane) from=$&t_begin to=$&t_last > /dev/null
-meas tran lane_vreg avg i(vreglane) from=$&t_begin to=$&t_last > /dev/null
 meas tran clock_vdd avg i(vddclock) from=$&t_quiet to=$&t_last > /dev/null
 
 * CLOCK EDGES
@@ -193,20 +255,16 @@ meas tran gd_after max v(gd_high) from=12n to=55n > /dev/null
 let clr_ok = (g_before gt high) & (g_after lt low) & (gd_after lt low)
 
 * FIGURES
-let ck_to_g_ps = ((delay_rise gt delay_fall)*delay_rise + (delay_rise le delay_fall)*delay_fall)*1e12
-let g_rise_ps = edge_rise*1e12
-let g_fall_ps = edge_fall*1e12
-let charge_per_symbol_fc = average*1e15
-let charge_spread_pct = running_max/average*100
-let charge_rise_fc = charge_rise*1e15
-let charge_fall_fc = charge_fall*1e15
-let charge_hold_fc = charge_hold*1e15
 let ck_enc_skew_ps = enc_skew*1e12
-let lane_vdd_ua = -lane_vdd*1e6
-let lane_vreg_ua = -lane_vreg*1e6
 let clock_vdd_ua = -clock_vdd*1e6
-print ck_to_g_ps g_rise_ps g_fall_ps charge_per_symbol_fc charge_spread_pct
-print charge_rise_fc charge_fall_fc charge_hold_fc ck_duty_pct ck_edge_ps ck_enc_skew_ps clr_ok lane_vdd_ua lane_vreg_ua clock_vdd_ua
+print ck_to_g_tap_ps ck_to_g_mid_ps ck_to_g_large_ps g_rise_tap_ps g_rise_mid_ps g_rise_large_ps
+print g_fall_tap_ps g_fall_mid_ps g_fall_large_ps
+print charge_tap_fc charge_rise_tap_fc charge_fall_tap_fc charge_hold_tap_fc charge_swing_tap_fc
+print charge_mid_fc charge_rise_mid_fc charge_fall_mid_fc charge_hold_mid_fc charge_swing_mid_fc
+print charge_large_fc charge_rise_large_fc charge_fall_large_fc charge_hold_large_fc charge_swing_large_fc
+print lane_vdd_tap_ua lane_vdd_mid_ua lane_vdd_large_ua lane_vreg_tap_ua lane_vreg_mid_ua lane_vreg_large_ua
+print ck_pin_tap_ff ck_pin_mid_ff ck_pin_large_ff
+print ck_duty_pct ck_edge_ps ck_enc_skew_ps clr_ok clock_vdd_ua
 
 * SETUP AND HOLD
 * Bisection on the probe lane's data edge around ck rise 2. The setup cases move

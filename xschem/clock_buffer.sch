@@ -22,82 +22,82 @@ C {lab_pin.sym} -20 120 0 0 {name=l5 lab=ckin}
 C {lab_pin.sym} 20 90 0 0 {name=l6 lab=ckin_b}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M3 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 0 0 0 {name=l9 lab=ckin_b}
 C {lab_pin.sym} 220 30 0 0 {name=l10 lab=clock}
 C {lab_pin.sym} 220 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 120 0 0 {name=M4 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 120 0 0 {name=l13 lab=ckin_b}
 C {lab_pin.sym} 220 90 0 0 {name=l14 lab=clock}
 C {lab_pin.sym} 220 150 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 220 120 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l17 lab=clock}
 C {lab_pin.sym} 420 30 0 0 {name=l18 lab=clock_b}
 C {lab_pin.sym} 420 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 420 0 0 0 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M6 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 120 0 0 {name=M6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=l21 lab=clock}
 C {lab_pin.sym} 420 90 0 0 {name=l22 lab=clock_b}
 C {lab_pin.sym} 420 150 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 420 120 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M7 l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l25 lab=clock_b}
 C {lab_pin.sym} 620 30 0 0 {name=l26 lab=ck}
 C {lab_pin.sym} 620 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=M8 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 120 0 0 {name=l29 lab=clock_b}
 C {lab_pin.sym} 620 90 0 0 {name=l30 lab=ck}
 C {lab_pin.sym} 620 150 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 620 120 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=M9 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 360 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 360 0 0 {name=l33 lab=clock}
 C {lab_pin.sym} 420 390 0 0 {name=l34 lab=clock_hi_b}
 C {lab_pin.sym} 420 330 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 420 360 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=M10 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 480 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 480 0 0 {name=l37 lab=mode}
 C {lab_pin.sym} 420 510 0 0 {name=l38 lab=clock_hi_b}
 C {lab_pin.sym} 420 450 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 420 480 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M11 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M11 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 600 0 0 {name=l41 lab=clock}
 C {lab_pin.sym} 420 570 0 0 {name=l42 lab=clock_hi_b}
 C {lab_pin.sym} 420 630 0 0 {name=l43 lab=gate_stack}
 C {lab_pin.sym} 420 600 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=M12 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=M12 l=0.13u w=2.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 720 0 0 {name=l45 lab=mode}
 C {lab_pin.sym} 420 690 0 0 {name=l46 lab=gate_stack}
 C {lab_pin.sym} 420 750 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 420 720 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=M13 l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=M13 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 360 0 0 {name=l49 lab=clock_hi_b}
 C {lab_pin.sym} 620 390 0 0 {name=l50 lab=ck_hi}
 C {lab_pin.sym} 620 330 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 620 360 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M14 l=0.13u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 480 0 0 {name=M14 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 480 0 0 {name=l53 lab=clock_hi_b}
 C {lab_pin.sym} 620 450 0 0 {name=l54 lab=ck_hi}
 C {lab_pin.sym} 620 510 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 480 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l57 lab=ck}
 C {lab_pin.sym} 820 30 0 0 {name=l58 lab=encoder_b}
 C {lab_pin.sym} 820 -30 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 120 0 0 {name=l61 lab=ck}
 C {lab_pin.sym} 820 90 0 0 {name=l62 lab=encoder_b}
 C {lab_pin.sym} 820 150 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 820 120 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M17 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l65 lab=encoder_b}
 C {lab_pin.sym} 1020 30 0 0 {name=l66 lab=ck_enc}
 C {lab_pin.sym} 1020 -30 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=M18 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 120 0 0 {name=l69 lab=encoder_b}
 C {lab_pin.sym} 1020 90 0 0 {name=l70 lab=ck_enc}
 C {lab_pin.sym} 1020 150 0 0 {name=l71 lab=vss}
@@ -119,12 +119,12 @@ C {capa.sym} 1200 480 0 0 {name=C2 m=1 value=50f}
 C {lab_pin.sym} 1200 450 0 0 {name=l83 lab=ck_hi}
 C {lab_pin.sym} 1200 510 0 0 {name=l84 lab=vss}
 T {LANE CLOCKS} 40 -170 0 0 0.2 0.2 {}
-T {M7 and M8 drive 15 lanes of 8.8 fF each plus the wire} 640 190 0 0 0.2 0.2 {}
+T {M7 and M8 drive 12 lanes of about 5 fF each plus the wire} 640 190 0 0 0.2 0.2 {}
 T {ck and ck_hi see the same number of stages} 440 238 0 0 0.2 0.2 {}
 T {GATED CLOCK} 440 274 0 0 0.2 0.2 {}
 T {ck_hi stays low in 2-bit mode, the state in which the lanes clear} 440 790 0 0 0.2 0.2 {}
 T {ENCODER CLOCK} 840 -170 0 0 0.2 0.2 {}
 T {ck_enc is taken from ck so that it never leads the lanes} 840 190 0 0 0.2 0.2 {}
 T {MODE} 840 274 0 0 0.2 0.2 {}
-T {wire estimate, 15 lanes over the array} 1240 -2 0 0 0.2 0.2 {}
+T {wire estimate, 12 lanes over the array} 1240 -2 0 0 0.2 0.2 {}
 T {wire estimate} 1240 358 0 0 0.2 0.2 {}
