@@ -2,7 +2,7 @@ lane: clock_buffer and one predriver of each size class at its largest group
 
 .param per=1.25n vrail=0.8 tmode=10n
 .param tprobe=100n dprobe=1
-.param cpin_tap=4.5f cpin_mid=6.2f cpin_large=7.7f
+.param cpin_tap=4.5f cpin_mid=5.4f cpin_large=8.5f
 * The flops' stored nodes float in a DC operating point with the clock low, which
 * stopped the searches' operating points at ss_0C_1v08.
 .option rshunt=1e12

@@ -102,17 +102,17 @@ C {lab_pin.sym} 980 240 0 0 {name=l69 lab=buffer}
 C {lab_pin.sym} 1020 270 0 0 {name=l70 lab=vreg}
 C {lab_pin.sym} 1020 210 0 0 {name=l71 lab=vreg}
 C {lab_pin.sym} 1020 240 0 0 {name=l72 lab=vreg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=M18 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 360 0 0 {name=M18 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 360 0 0 {name=l73 lab=ck}
 C {lab_pin.sym} 620 390 0 0 {name=l74 lab=pulse_stack}
 C {lab_pin.sym} 620 330 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 620 360 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=M19 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 480 0 0 {name=M19 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 480 0 0 {name=l77 lab=gate_drive}
 C {lab_pin.sym} 620 510 0 0 {name=l78 lab=pulse}
 C {lab_pin.sym} 620 450 0 0 {name=l79 lab=pulse_stack}
 C {lab_pin.sym} 620 480 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M20 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M20 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 480 0 0 {name=l81 lab=d}
 C {lab_pin.sym} 820 510 0 0 {name=l82 lab=pulse}
 C {lab_pin.sym} 820 450 0 0 {name=l83 lab=pulse_stack}
@@ -122,18 +122,23 @@ C {lab_pin.sym} 980 480 0 0 {name=l85 lab=precharge}
 C {lab_pin.sym} 1020 510 0 0 {name=l86 lab=pulse}
 C {lab_pin.sym} 1020 450 0 0 {name=l87 lab=pulse_stack}
 C {lab_pin.sym} 1020 480 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M22 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 600 0 0 {name=l89 lab=ck}
 C {lab_pin.sym} 820 630 0 0 {name=l90 lab=vss}
 C {lab_pin.sym} 820 570 0 0 {name=l91 lab=pulse}
 C {lab_pin.sym} 820 600 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 360 0 0 {name=M23 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 360 0 0 {name=M23 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 360 0 0 {name=l93 lab=pulse}
 C {lab_pin.sym} 1220 390 0 0 {name=l94 lab=gd}
 C {lab_pin.sym} 1220 330 0 0 {name=l95 lab=vreg}
 C {lab_pin.sym} 1220 360 0 0 {name=l96 lab=vreg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M24 l=0.13u w=1.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M24 l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 480 0 0 {name=l97 lab=pulse}
 C {lab_pin.sym} 1220 510 0 0 {name=l98 lab=vss}
 C {lab_pin.sym} 1220 450 0 0 {name=l99 lab=gd}
 C {lab_pin.sym} 1220 480 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=M26 l=0.2u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 600 0 0 {name=l101 lab=gd}
+C {lab_pin.sym} 1220 630 0 0 {name=l102 lab=vss}
+C {lab_pin.sym} 1220 570 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vss}
