@@ -142,3 +142,17 @@ C {lab_pin.sym} 1180 600 0 0 {name=l101 lab=gd}
 C {lab_pin.sym} 1220 630 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 1220 570 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l104 lab=vss}
+T {RETIMING FLOP} 40 -170 0 0 0.2 0.2 {}
+T {M5 and M8 clear the flop without a clock edge} 240 550 0 0 0.2 0.2 {}
+T {clock devices at 0.4 um, 12 to 15 lanes load each clock} 40 310 0 0 0.2 0.2 {}
+T {BUFFERS} 640 -170 0 0 0.2 0.2 {}
+T {stored dips at ck rise when d is low, the buffers keep that dip off g} 640 190 0 0 0.2 0.2 {}
+T {G DRIVER} 1040 -170 0 0 0.2 0.2 {}
+T {M16 and M17 sized for 12 units plus 17 fF, 100 ps edges at ss} 1040 190 0 0 0.2 0.2 {}
+T {M25 returns to vreg the charge that M16's gate draws while g is high} 1040 300 0 0 0.2 0.2 {}
+T {DUMMY PULSE} 640 262 0 0 0.2 0.2 {}
+T {gd falls while ck is low unless g is about to rise} 640 670 0 0 0.2 0.2 {}
+T {d must settle before ck falls, or the dummy takes an extra charge} 640 706 0 0 0.2 0.2 {}
+T {M21 pulls pulse high under clr, which holds gd low} 1040 550 0 0 0.2 0.2 {}
+T {GD DRIVER} 1240 262 0 0 0.2 0.2 {}
+T {M23 and M24 at half the g driver, M26 makes up the charge they no longer take} 1240 680 0 0 0.2 0.2 {}
