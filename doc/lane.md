@@ -1,6 +1,6 @@
 # Lane: predriver and clock buffer
 
-Each of the 30 lanes (ten groups, each with main, tap1 and tap2) has one predriver. It retimes the encoder's output on the rising edge of its clock and drives the gate of its unit group (g) and of the matched dummy group (gd) between vss and vreg. One clock buffer feeds all lanes and the encoder. Every figure below comes from benches/lane.sp on the schematics (xschem/predriver.sch, xschem/clock_buffer.sch), run with `signoff sim signoff/clomod.toml lane --corner CORNER`.
+Each of the 27 lanes (main, tap1 and tap2 of groups 0 to 3 and 5 to 9) has one predriver. It retimes the encoder's output on the rising edge of its clock and drives the gate of its unit group (g) and of the group's charge dummy (gd) between vss and vreg. The predriver comes in three size classes, so that a one-unit tap lane does not carry the driver of a 59-unit group. One clock buffer feeds all lanes and the encoder. Lane figures come from benches/lane.sp on the schematics, run with `signoff sim signoff/clomod.toml lane --corner CORNER`. The charge figures of the whole circuit come from benches/rail.py, run with `signoff sim signoff/clomod.toml rail_2b --corner CORNER` (and rail_3b).
 
 ## Predriver
 
@@ -11,80 +11,136 @@ Each of the 30 lanes (ten groups, each with main, tap1 and tap2) has one predriv
 | clr | in | static clear, high holds g and gd low with the clock stopped |
 | g | out | gate of the lane's unit group, 0 to vreg |
 | gd | out | gate of the dummy group, 0 to vreg |
-| vdd, vreg, vss | supply | flop and predrive on vdd, final stages on vreg |
+| vdd, vreg, vss | supply | flop, buffers and dummy pulse on vdd, final stages on vreg |
 
-The flop is a true single-phase clock (TSPC) flop of nine devices on vdd. Two more devices clear it: under clr the precharge path is opened and the middle stage is pulled low, which forces the flop's output high without a clock edge. Two small inverters on vdd follow, and the final inverter sits on vreg with its body on vreg. Because its input swings to vdd, which is above vreg, the final PMOS turns off hard and only the last stage draws from vreg.
+The flop is a true single-phase clock (TSPC) flop of nine devices on vdd, with its clocked devices at 0.4 um. Two more devices clear it: under clr the precharge path is opened and the middle stage is pulled low, which forces the flop's output high without a clock edge. Two small inverters on vdd follow, and the final inverter (M16, M17) sits on vreg with its body on vreg. Its input swings to vdd, which is above vreg, so the final PMOS turns off hard and only the last stage draws from vreg.
 
-The dummy pulse stage is a dynamic stage on vdd. It is pulled low while ck is high and, while ck is low, is pulled up when g is high or the next d is low, or when clr is asserted. Its output drives a copy of the g driver, so gd is high except for a low pulse during the second half of a symbol.
+The dummy pulse stage is a dynamic stage on vdd. It is pulled low while ck is high and, while ck is low, is pulled up when g is high or the next d is low, or when clr is asserted. Its output drives the gd driver (M23, M24), so gd is high except for a low pulse during the second half of a symbol. clr wins with the clock stopped low, which is how the clock buffer holds ck_hi whenever it asserts clr_hi.
 
-clr wins with the clock stopped low, which is how the clock buffer holds ck_hi whenever it asserts clr_hi. If clr were asserted with the clock running, g would stay low but gd would keep pulsing once a symbol.
+### Size classes
 
-| stage | devices | sizes (W/L in um) | reason |
-|---|---|---|---|
-| flop | M1 to M11 | 0.4 to 1.0 / 0.13 | clock pins kept small, 15 lanes share each clock |
-| buffers | M12 to M15 | 1.5/0.75 and 5/2.5 | keep the flop's output dip off g and drive the final stage |
-| g driver | M16, M17 | 24 (4 fingers), 3 | 40 units plus 20 fF at vreg 0.8 V |
-| dummy pulse | M18 to M22 | 2, 0.5 and 1 | drives the gd driver within half a symbol |
-| gd driver | M23, M24 | 24 (4 fingers), 3 | exact copy of the g driver |
+| cell | lanes | sized for | M16, M17 (um) | M23, M24 (um) | M25 (um) | M26 (um) | devices |
+|---|---|---|---|---|---|---|---|
+| predriver_tap | tap1 and tap2 of every group (18) | 12 units plus 17 fF | 12, 1.7 | 6, 0.85 | 5.4 | 2.4/0.2 | 26 |
+| predriver_mid | main 0 to 3 (4) | 26 units plus 19 fF | 18, 2.5 | 9, 1.25 | 8.1 | 3.6/0.2 | 26 |
+| predriver | main 5 to 9 (5) | 59 units plus 24 fF | 32, 4.4 | 32, 4.4 | 14.4 | none | 25 |
 
-The predriver has 24 devices, so the 30 lanes hold 720. Dropping the two buffers would save 120 devices but slows the rise of g by about 40% at the slow corners (see doc/notes/predriver-final-stage-drive.md).
+The tap class covers tap groups up to 12 units, 20% above the largest tap group today, and its load is set mostly by the gate line, so a change of the tap counts does not move a lane out of its class. The buffers and the dummy pulse stage scale with the final stage. The 27 lanes hold 697 devices, against 648 in the first circuit, because the compensator and the trim device were added and none was taken out.
 
 ## Equal load on vreg
 
-Each lane draws one gate charge from vreg in every symbol. When g is about to rise, the dummy pulse is skipped and g takes the charge. In every other symbol gd falls during the second half of the symbol and rises again at the next rising ck edge, which takes the same charge into the dummy. We count the charge in windows from one falling ck edge to the next, so that each window holds exactly one of the two events.
+Each lane draws one gate charge from vreg in every symbol. When g is about to rise, the dummy pulse is skipped and g takes the charge. In every other symbol gd falls during the second half of the symbol and rises again at the next rising ck edge, which takes the same charge into the dummy. The benches count the charge in windows from one falling ck edge to the next, so that each window holds exactly one of the two events.
 
-The g driver's gate coupling to vreg is drawn when g rises and returned when g falls, in a later symbol. This splits the window charge into three values. The average of a rise window and a fall window matches a window without g edges within 1%, so the long-run charge does not depend on the data. charge_spread_pct is the largest departure of the running charge from its mean over the record, in percent of one symbol's charge, and it stays bounded by that coupling charge.
+Two devices keep the windows equal:
+- M25 is a PMOS with source, drain and body on vreg and its gate on the buffer node, which moves against the gate of M16. The gate charge that M16 draws from vreg when g rises, and returns only when g falls some symbols later, is returned at once by M25, and the reverse on a fall. At 0.5 times the width of M16 it overcompensated by 2 to 3 fC in the mid class at tt, and 0.45 is used.
+- In the tap and mid classes the gd driver is half the size of the g driver, which saves about a third of the lane's vdd current because the pulse node toggles in three symbols out of four. The smaller driver takes less overlap and junction charge with gd, and M26, a MOS capacitor of the dummy's own kind on gd, makes it up. The large class runs only in 3-bit mode, where power is not budgeted, and keeps an exact copy.
+
+The lane bench holds the group's drains at 1.05 V for the tap and mid classes (the 2-bit levels) and at 0.7 V for the large class, and the dummies' drains on vss. charge_swing is the largest departure of the running charge from its mean over the record.
 
 | figure (fC) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| charge_per_symbol_fc | 73.7 | 70.2 | 70.3 | 76.9 |
-| charge_rise_fc | 87.8 | 82.4 | 81.9 | 93.5 |
-| charge_fall_fc | 58.4 | 57.2 | 57.8 | 58.6 |
-| charge_hold_fc | 73.6 | 70.0 | 70.1 | 76.8 |
-| charge_spread_pct (%) | 18.8 | 16.5 | 15.8 | 21.3 |
+| charge_tap_fc | 37.0 | 34.8 | 34.8 | 38.3 |
+| charge_rise_tap_fc | 36.9 | 35.8 | 36.0 | 38.3 |
+| charge_fall_tap_fc | 36.7 | 34.9 | 34.9 | 37.7 |
+| charge_hold_tap_fc | 37.1 | 34.3 | 34.2 | 38.6 |
+| charge_swing_tap_fc | 0.6 | 2.6 | 2.9 | 1.1 |
+| charge_mid_fc | 56.6 | 54.0 | 53.7 | 59.1 |
+| charge_rise_mid_fc | 55.9 | 54.8 | 55.3 | 58.4 |
+| charge_fall_mid_fc | 57.2 | 53.8 | 53.0 | 59.3 |
+| charge_hold_mid_fc | 56.6 | 53.7 | 53.2 | 59.4 |
+| charge_swing_mid_fc | 0.5 | 1.6 | 2.3 | 1.1 |
+| charge_large_fc | 105.1 | 100.5 | 100.5 | 110.0 |
+| charge_rise_large_fc | 102.6 | 100.1 | 97.2 | 107.6 |
+| charge_fall_large_fc | 106.2 | 98.4 | 100.0 | 110.4 |
+| charge_hold_large_fc | 106.0 | 101.8 | 102.4 | 111.2 |
+| charge_swing_large_fc | 3.4 | 2.8 | 4.9 | 4.3 |
 
-Note that the bench holds the group's drains at 0.6 V and the dummy's at vss. With the drain at vss a unit takes about 13% more gate charge (0.99 against 0.87 fC at 0.8 V, scratch run at tt). The bench windows show no such difference, so part of it is offset in the drivers, and we have not separated the two. In the link the pad sits at 1.0 to 1.15 V in 2-bit mode, so the dummy may draw more than its group there. Any remainder scales with the rate of rising edges of g and is not yet measured in the link.
+## Charge in the whole circuit
+
+benches/rail.py runs the whole circuit (netlist/clomod.sp with the encoder in Icarus and the cable) with vreg held at its idle value by a bench source, PRBS-7 data through the encoder, and 60 symbols after 20 ns. It integrates the source's current from one falling ck edge to the next and removes the mean and a straight line in time, because the pass device still feeds a slowly drifting current into the held rail. What remains is the data-dependent charge. The servo corrects over about 16 symbols, so the budget (about 8 fC a symbol on 42 pF, 30 fC on 150 pF) compares with the peak-to-peak of the 16-symbol average. The bench then fits the window charge on the units and lanes that rise and fall and on the units held on times the fall of the pad.
+
+| figure (fC a symbol, summed over the lanes) | 2-bit, tt_27C_1v20 | 3-bit, tt_27C_1v20 | 3-bit, ss_85C_1v08 |
+|---|---|---|---|
+| charge_per_symbol_fc | 380.3 | 1110.4 | @@SS1@@ |
+| charge_spread_fc (rms) | 3.86 | 25.5 | @@SS2@@ |
+| charge_ptp_fc | 14.8 | 114.3 | @@SS3@@ |
+| charge_avg16_ptp_fc | 1.62 | 11.6 | @@SS4@@ |
+| fc_per_lane_rise | 1.03 | 0.94 | @@SS5@@ |
+| fc_per_lane_fall | -0.71 | -0.75 | @@SS6@@ |
+| fc_per_unit_rise | 0.041 | 0.202 | @@SS7@@ |
+| fc_per_unit_held_volt | 0.30 | 0.23 | @@SS8@@ |
+
+In the first circuit the same bench gave 58.5 fC for the 3-bit avg16 and a spread of 165 fC, with 27 fC more in a symbol where a lane's g rose and 16 fC less where it fell. The lanes now leave about 1 fC a lane. The 2-bit figures meet the budget on 42 pF. The 3-bit avg16 meets 30 fC on 150 pF and misses 8 fC on 42 pF. It is set by the Miller charge of the units held on while the pad moves over 0.31 to 1.09 V, which the lanes cannot cancel (doc/notes/rail-data-dependent-charge.md).
 
 ## Clock buffer
 
 | port | dir | function |
 |---|---|---|
 | ckin | in | bench clock |
-| mode | in | 1 is 3-bit mode |
-| ck | out | clocks of the 15 predrivers of lanes 0 to 4 |
-| ck_hi | out | clocks of the 15 predrivers of lanes 5 to 9, held low when mode is 0 |
-| clr_hi | out | high when mode is 0, clears lanes 5 to 9 |
+| mode | in | registered mode from the encoder, 1 is 3-bit mode |
+| ck | out | clocks of the 12 predrivers of groups 0 to 3 |
+| ck_hi | out | clocks of the 15 predrivers of groups 5 to 9, held low when mode is 0 |
+| clr_hi | out | high when mode is 0, clears the lanes of groups 5 to 9 |
 | ck_enc | out | encoder clock, taken from ck |
 | vdd, vss | supply | |
 
-Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and mode in place of the third inverter. ck_enc is buffered from ck itself by two inverters, so it can never lead the lanes. clr_hi is mode through one inverter. Each of ck and ck_hi carries a 50 fF wire estimate in the schematic, and the bench adds the pin capacitance of the other lanes (8.8 fF on ck and 0.9 fF on clr per predriver, measured from the charge per clock edge at tt) and 30 fF on ck_enc for the encoder's flops. The cell has 20 devices and the two wire capacitors.
+Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and mode in place of the third inverter. ck_enc is buffered from ck itself by two inverters, so it can never lead the lanes. clr_hi is mode through one inverter. Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and 30 fF on ck_enc for the encoder's flops. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
 
 ## Timing and edges
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| ck_to_g_ps (ckin to g at 50%, worst of rise and fall) | 543 | 868 | 869 | 367 |
-| g_rise_ps (10-90%, 36 units plus 20 fF) | 68.7 | 92.9 | 99.2 | 52.6 |
-| g_fall_ps | 63.7 | 101.0 | 93.5 | 46.8 |
-| setup_ps (d to ck at the pins) | 71 | 127 | 130 | 43 |
-| hold_ps (ck to d at the pins) | 41 | 64 | 61 | 25 |
-| ck_enc_skew_ps (ck_enc after ck) | 112 | 181 | 181 | 75 |
-| ck_duty_pct | 50.4 | 50.3 | 50.3 | 50.4 |
-| ck_edge_ps (10-90%, worst) | 100 | 151 | 143 | 70 |
+| ck_to_g_tap_ps | 570.6 | 920.2 | 923.7 | 382.1 |
+| ck_to_g_mid_ps | 577.5 | 927.8 | 930.1 | 387.9 |
+| ck_to_g_large_ps | 594.9 | 951.4 | 952.0 | 401.0 |
+| g_rise_tap_ps | 71.7 | 98.5 | 105.1 | 53.8 |
+| g_rise_mid_ps | 73.5 | 100.2 | 106.8 | 55.6 |
+| g_rise_large_ps | 75.1 | 101.6 | 107.9 | 57.7 |
+| g_fall_tap_ps | 63.5 | 102.0 | 95.1 | 46.0 |
+| g_fall_mid_ps | 64.2 | 102.1 | 94.6 | 46.9 |
+| g_fall_large_ps | 63.4 | 99.8 | 91.8 | 47.0 |
+| setup_ps | 70.0 | 130.4 | 141.3 | 41.5 |
+| hold_ps | 46.5 | 70.7 | 67.9 | 30.6 |
+| ck_enc_skew_ps | 131.8 | 212.7 | 213.1 | 87.7 |
+| ck_duty_pct | 50.3 | 50.3 | 50.3 | 50.3 |
+| ck_edge_ps | 108.3 | 162.2 | 154.1 | 75.8 |
 | clr_ok | 1 | 1 | 1 | 1 |
 
-Setup and hold come from a seven-step bisection of one data edge on a probe lane, for both data polarities, so they resolve to about 3 ps. At 59 units plus 20 fF (the largest group in the array, used only at 333 MS/s) g rises in 114 ps and falls in 125 ps at ss_85C_1v08 (scratch run with an inverter clock).
+Currents at 800 MS/s, averaged over the PRBS record. The clock figure is for 2-bit mode, with ck_hi stopped. The large lane's figures are at 800 MS/s, which it never runs at in the transmitter.
 
-The dummy pulse evaluates d while ck is low, so d must settle before ck falls, half a symbol after the capturing edge. A later d still gets captured correctly, but the dummy then pulses once more than it should. The bench places every data edge 600 ps after the source clock edge, which is about 350 ps after ck at tt and 210 ps after it at ss_85C_1v08 (ckin to ck is 238 ps and 376 ps). This margin is not yet measured against the encoder's own clock-to-output time.
-
-## Currents at 800 MS/s
-
-Averages over the PRBS record of benches/lane.sp. Lane figures are for the lane under test (36 units plus its dummy). The clock figure is for 2-bit mode, with ck_hi stopped and ck driving 15 lanes and the encoder.
-
-| figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
+| figure (uA, fF) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| lane_vdd_ua | 56.1 | 47.4 | 47.1 | 63.5 |
-| lane_vreg_ua | 59.0 | 56.2 | 56.3 | 61.6 |
-| clock_vdd_ua | 357 | 315 | 316 | 401 |
+| lane_vdd_tap_ua | 24.9 | 20.8 | 20.6 | 28.3 |
+| lane_vdd_mid_ua | 34.3 | 29.1 | 28.8 | 38.9 |
+| lane_vdd_large_ua | 76.5 | 62.4 | 62.1 | 86.8 |
+| lane_vreg_tap_ua | 29.6 | 27.9 | 27.9 | 30.7 |
+| lane_vreg_mid_ua | 45.3 | 43.2 | 43.0 | 47.3 |
+| lane_vreg_large_ua | 84.2 | 80.4 | 80.4 | 88.1 |
+| clock_vdd_ua | 232.4 | 204.6 | 204.9 | 261.4 |
+| ck_pin_tap_ff | 4.5 | 4.1 | 4.1 | 4.8 |
+| ck_pin_mid_ff | 5.4 | 4.9 | 4.9 | 5.8 |
+| ck_pin_large_ff | 8.5 | 7.6 | 7.6 | 9.2 |
 
-These do not fit the power budget. At tt the 15 lanes of 2-bit mode draw about 1.0 mW from vdd against 0.25 mW, because every symbol swings the 27 um gate of one final stage to vdd. The clock draws 0.43 mW against 0.1 mW, and the 50 fF wire estimate on ck with the encoder's 30 fF alone costs 0.09 mW. The vreg charge of the 2-bit lanes, taking 24 fC of driver charge and 16 fC of wire per lane and 0.93 fC per unit for the 91 units of groups 0 to 4, is about 690 fC per symbol, or 0.55 mA and 0.66 mW from vdd through the pass device, against 0.1 mW. Half of it is the fixed charge of the final stages, which every lane carries whatever its group size. The ways out are a final stage sized per lane, or a dummy that toggles only in symbols where g does not toggle, which halves both the pulse rate and the vreg charge at about ten more devices a lane.
+The smaller clock pins and clock buffer cost time at the slow corners. ck_enc now lags ck by up to 213 ps, the lane's setup time reaches 141 ps (ss_0C_1v08) and its hold time 71 ps (ss_85C_1v08), against 181, 130 and 64 ps in the first circuit, so the encoder's SDC must take these figures. A stronger ck_enc path (its two inverters back at 2/1 um and 6/3 um) would recover part of the lag at a few microamperes; it was not run.
+
+Setup and hold come from a seven-step bisection of one data edge on a probe lane of the mid class, for both data polarities, so they resolve to about 3 ps. Edges are 10-90% at the largest group of each class with its gate line. The large class is clocked at 800 MS/s in the bench, although it runs at 333 MS/s in the transmitter.
+
+The dummy pulse evaluates d while ck is low, so d must settle before ck falls, half a symbol after the capturing edge. A later d is still captured correctly, but the dummy then pulses once more than it should. The bench places every data edge 600 ps after the source clock edge, which lands it between the lane's hold time and the fall of ck at every corner.
+
+## Power
+
+At tt_27C_1v20 in 2-bit mode at 800 MS/s, with the 12 lanes of groups 0 to 3 running and the 15 lanes of groups 5 to 9 cleared. All lines are from the schematics and are paid at vdd.
+
+| line | first circuit (mW) | now (mW) | target (mW) | how it is measured |
+|---|---|---|---|---|
+| lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.3 uA), at 1.2 V |
+| vreg charge (units, gate lines, final stages) | about 0.66 | 0.365 | 0.22 | rail_2b: charge_per_symbol_fc (380.3 fC) at 800 MS/s, 304 uA at 1.2 V |
+| clock buffer with its ck and ck_enc loads | 0.43 | 0.279 | 0.15 | lane: clock_vdd_ua (232.4 uA) with ck_hi stopped |
+| total of these lines | about 2.09 | 1.047 | 0.65 | |
+
+The lane lines do not depend on the group, so the lane bench's largest groups do not bias them. The vreg line comes from the whole circuit, so it holds the real groups and gate lines.
+
+None of the three lines meets its target:
+- The vreg line has a floor in the gate lines. Each lane charges either its g line or its gd line in every symbol, and 12 lines of 10 fF plus the array's own 5 to 9 fF take about 150 fC a symbol, 0.14 mW, before any unit or driver. The final stages are set by the 100 ps edges at the slow corners on those lines.
+- The clock line has a floor in its loads. The 50 fF wire estimate on ck, the 30 fF of the encoder's flops and 12 clock pins of 4.5 to 5.4 fF cost about 0.16 mW at 800 MHz with no buffer at all.
+- The lanes on vdd are now led by the dummy pulse, which swings the gate of the gd driver in three symbols out of four, and by the g driver's gate and M25. Halving the gd driver took the tap lane from 32.2 to 24.9 uA and the mid lane from 46.8 to 34.3 uA.
