@@ -11,7 +11,7 @@ lane: clock_buffer and one predriver of each size class at its largest group
 .csparam period={per}
 
 * SUPPLIES
-* The lane under test and the clock buffer have their own sources for the current figures.
+* The lanes under test and the clock buffer have their own sources for the current figures.
 vdd vdd 0 {vdd}
 vddclock vdd_clock 0 {vdd}
 vddtap vdd_tap 0 {vdd}

@@ -57,20 +57,20 @@ The lane bench holds the group's drains at 1.05 V for the tap and mid classes (t
 
 ## Charge in the whole circuit
 
-benches/rail.py runs the whole circuit (netlist/clomod.sp with the encoder in Icarus and the cable) with vreg held at its idle value by a bench source, PRBS-7 data through the encoder, and 60 symbols after 20 ns. It integrates the source's current from one falling ck edge to the next and removes the mean and a straight line in time, because the pass device still feeds a slowly drifting current into the held rail. What remains is the data-dependent charge. The servo corrects over about 16 symbols, so the budget (about 8 fC a symbol on 42 pF, 30 fC on 150 pF) compares with the peak-to-peak of the 16-symbol average. The bench then fits the window charge on the units and lanes that rise and fall and on the units held on times the fall of the pad.
+benches/rail.py runs the whole circuit (netlist/clomod.sp with the encoder in Icarus and the cable) with vreg held at its idle value by a bench source, PRBS-7 data through the encoder, and 60 symbols after 20 ns. It integrates the source's current from one falling ck edge to the next and removes the mean and a straight line in time, because the pass device still feeds a slowly drifting current into the held rail. What remains is the data-dependent charge. The servo corrects over about 16 symbols, so the budget (about 8 fC a symbol on 42 pF, 30 fC on 150 pF) compares with the peak-to-peak of the 16-symbol average. The bench then fits the window charge on the units and lanes that rise and fall and on the units held on times the fall of the pad. A run takes 630 to 1130 s of CPU (cpu_s) on this machine.
 
-| figure (fC a symbol, summed over the lanes) | 2-bit, tt_27C_1v20 | 3-bit, tt_27C_1v20 | 3-bit, ss_85C_1v08 |
-|---|---|---|---|
-| charge_per_symbol_fc | 380.3 | 1110.4 | @@SS1@@ |
-| charge_spread_fc (rms) | 3.86 | 25.5 | @@SS2@@ |
-| charge_ptp_fc | 14.8 | 114.3 | @@SS3@@ |
-| charge_avg16_ptp_fc | 1.62 | 11.6 | @@SS4@@ |
-| fc_per_lane_rise | 1.03 | 0.94 | @@SS5@@ |
-| fc_per_lane_fall | -0.71 | -0.75 | @@SS6@@ |
-| fc_per_unit_rise | 0.041 | 0.202 | @@SS7@@ |
-| fc_per_unit_held_volt | 0.30 | 0.23 | @@SS8@@ |
+| figure (fC a symbol, summed over the lanes) | 2-bit, tt_27C_1v20 | 2-bit, ss_85C_1v08 | 3-bit, tt_27C_1v20 | 3-bit, ss_85C_1v08 | 3-bit, ff_0C_1v32 |
+|---|---|---|---|---|---|
+| charge_per_symbol_fc | 380.3 | 395.5 | 1110.4 | 1159.1 | 1063.3 |
+| charge_spread_fc (rms) | 3.86 | 4.5 | 25.5 | 23.0 | 29.5 |
+| charge_ptp_fc | 14.8 | 18.8 | 114.3 | 103.5 | 129.3 |
+| charge_avg16_ptp_fc | 1.62 | 1.6 | 11.6 | 9.7 | 12.7 |
+| fc_per_lane_rise | 1.03 | 1.00 | 0.94 | 0.20 | 1.34 |
+| fc_per_lane_fall | -0.71 | -0.75 | -0.75 | -0.60 | -0.85 |
+| fc_per_unit_rise | 0.041 | 0.083 | 0.202 | 0.208 | 0.215 |
+| fc_per_unit_held_volt | 0.30 | -0.07 | 0.23 | 0.23 | 0.23 |
 
-In the first circuit the same bench gave 58.5 fC for the 3-bit avg16 and a spread of 165 fC, with 27 fC more in a symbol where a lane's g rose and 16 fC less where it fell. The lanes now leave about 1 fC a lane. The 2-bit figures meet the budget on 42 pF. The 3-bit avg16 meets 30 fC on 150 pF and misses 8 fC on 42 pF. It is set by the Miller charge of the units held on while the pad moves over 0.31 to 1.09 V, which the lanes cannot cancel (doc/notes/rail-data-dependent-charge.md).
+In the first circuit the same bench at tt_27C_1v20 gave 58.5 fC for the 3-bit avg16 and a spread of 165 fC, with 27 fC more in a symbol where a lane's g rose and 16 fC less where it fell. The lanes now leave about 1 fC a lane. The 2-bit figures meet the budget on 42 pF. The 3-bit avg16, 9.7 to 12.7 fC over the three corners run, meets 30 fC on 150 pF and misses 8 fC on 42 pF. It is set by the Miller charge of the units held on while the pad moves over 0.31 to 1.09 V, which the lanes cannot cancel (doc/notes/rail-data-dependent-charge.md). In 2-bit mode the pad moves over only about 0.24 V, so the fit leaves the Miller term poorly determined there (0.30 at tt, -0.07 at ss_85C_1v08).
 
 ## Clock buffer
 
