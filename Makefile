@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := unit_array predriver predriver_mid predriver_tap servo_ota servo_pass clock_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists encoder clean test demo taps crossings ibias
+.PHONY: all setup netlists encoder clean test demo taps crossings ibias rail
 
 all: netlists encoder build/layout/unit_array_merged.spice
 
@@ -58,6 +58,9 @@ CROSSINGS := ss_0C_1v32,ff_85C_1v08,ss_27C_1v20_rcfast,ff_27C_1v20_rcslow
 crossings: all
 	signoff sim benches/crossings.toml levels servo_loop servo_start lane --corner $(CROSSINGS) \
 	  --samples 0 -j 4 --out build/crossings 2>&1 | tee build/crossings.txt
+
+rail: all
+	signoff sim benches/rail.toml rail_2b rail_3b --samples 0 -j 4 --out build/rail 2>&1 | tee build/rail.txt
 
 ibias: all
 	signoff sim signoff/clomod.toml levels --corner tt_27C_1v20 --samples 0 --at ibias_scale=0.95,1.05 \
