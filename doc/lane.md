@@ -39,21 +39,21 @@ The lane bench holds the group's drains at 1.05 V for the tap and mid classes (t
 
 | figure (fC) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| charge_tap_fc | 37.0 | 34.8 | 34.8 | 38.3 |
+| charge_tap_fc | 37.0 | 34.9 | 34.9 | 38.3 |
 | charge_rise_tap_fc | 36.9 | 35.8 | 36.0 | 38.3 |
-| charge_fall_tap_fc | 36.7 | 34.9 | 34.9 | 37.7 |
+| charge_fall_tap_fc | 36.7 | 35.0 | 34.9 | 37.7 |
 | charge_hold_tap_fc | 37.1 | 34.3 | 34.2 | 38.6 |
 | charge_swing_tap_fc | 0.6 | 2.6 | 2.9 | 1.1 |
-| charge_mid_fc | 56.6 | 54.0 | 53.7 | 59.1 |
-| charge_rise_mid_fc | 55.9 | 54.8 | 55.3 | 58.4 |
-| charge_fall_mid_fc | 57.2 | 53.8 | 53.0 | 59.3 |
+| charge_mid_fc | 56.5 | 54.0 | 53.7 | 59.1 |
+| charge_rise_mid_fc | 55.9 | 54.8 | 55.4 | 58.4 |
+| charge_fall_mid_fc | 57.1 | 53.8 | 53.0 | 59.3 |
 | charge_hold_mid_fc | 56.6 | 53.7 | 53.2 | 59.4 |
-| charge_swing_mid_fc | 0.5 | 1.6 | 2.3 | 1.1 |
-| charge_large_fc | 105.1 | 100.5 | 100.5 | 110.0 |
-| charge_rise_large_fc | 102.6 | 100.1 | 97.2 | 107.6 |
-| charge_fall_large_fc | 106.2 | 98.4 | 100.0 | 110.4 |
-| charge_hold_large_fc | 106.0 | 101.8 | 102.4 | 111.2 |
-| charge_swing_large_fc | 3.4 | 2.8 | 4.9 | 4.3 |
+| charge_swing_mid_fc | 0.6 | 1.6 | 2.4 | 1.0 |
+| charge_large_fc | 105.1 | 100.6 | 100.5 | 110.1 |
+| charge_rise_large_fc | 102.4 | 100.2 | 97.3 | 107.7 |
+| charge_fall_large_fc | 106.1 | 98.2 | 99.9 | 110.4 |
+| charge_hold_large_fc | 106.0 | 101.9 | 102.4 | 111.2 |
+| charge_swing_large_fc | 3.5 | 3.1 | 5.0 | 4.0 |
 
 ## Charge in the whole circuit
 
@@ -77,33 +77,37 @@ In the first circuit the same bench at tt_27C_1v20 gave 58.5 fC for the 3-bit av
 | port | dir | function |
 |---|---|---|
 | ckin | in | bench clock |
-| mode | in | registered mode from the encoder, 1 is 3-bit mode |
+| mode | in | the encoder's mode_q: 1 while the current or the previous symbol is a 3-bit symbol |
 | ck | out | clocks of the 12 predrivers of groups 0 to 3 |
 | ck_hi | out | clocks of the 15 predrivers of groups 5 to 9, held low when mode is 0 |
 | clr_hi | out | high when mode is 0, clears the lanes of groups 5 to 9 |
 | ck_enc | out | encoder clock, taken from ck |
 | vdd, vss | supply | |
 
-Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and mode in place of the third inverter. ck_enc is buffered from ck itself by two inverters, so it can never lead the lanes. clr_hi is mode through one inverter. Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and 30 fF on ck_enc for the encoder's flops. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
+Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and enable_hi in place of the third inverter. enable_hi is mode through a latch that is transparent while that stage is low and holds while it is high (M21 to M30, ten devices). mode_q leaves the encoder shortly after ck rises, so without the latch a rising mode would start ck_hi in the middle of a clock phase, with a runt edge at the moment the encoder's outputs change. With the latch a change of mode reaches ck_hi only at the next whole rising edge, the edge at which lanes 5 to 9 capture the first symbol of the new mode. ck_enc is buffered from ck itself by two inverters, so it can never lead the lanes. clr_hi is enable_hi through one inverter, so the lanes are cleared only once their clock has stopped low.
+
+The encoder keeps mode_q high for one symbol after the last 3-bit symbol. Lanes 5 to 9 capture one more symbol, the first 2-bit one, in which their groups are off, before the clear acts. link_2b passes through four of the deepest 3-bit symbols from lanes 5 to 9 preset to a 1 and scores them (doc/notes/link-mode-switch.md).
+
+Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and 30 fF on ck_enc for the encoder's flops. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
 
 ## Timing and edges
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| ck_to_g_tap_ps | 570.6 | 920.2 | 923.7 | 382.1 |
-| ck_to_g_mid_ps | 577.5 | 927.8 | 930.1 | 387.9 |
-| ck_to_g_large_ps | 594.9 | 951.4 | 952.0 | 401.0 |
-| g_rise_tap_ps | 71.7 | 98.5 | 105.1 | 53.8 |
-| g_rise_mid_ps | 73.5 | 100.2 | 106.8 | 55.6 |
-| g_rise_large_ps | 75.1 | 101.6 | 107.9 | 57.7 |
+| ck_to_g_tap_ps | 582.0 | 938.6 | 941.8 | 390.0 |
+| ck_to_g_mid_ps | 589.0 | 946.3 | 948.1 | 395.8 |
+| ck_to_g_large_ps | 606.3 | 969.8 | 969.7 | 408.9 |
+| g_rise_tap_ps | 71.6 | 98.6 | 105.0 | 53.8 |
+| g_rise_mid_ps | 73.4 | 100.2 | 106.7 | 55.6 |
+| g_rise_large_ps | 75.0 | 101.6 | 107.8 | 57.8 |
 | g_fall_tap_ps | 63.5 | 102.0 | 95.1 | 46.0 |
-| g_fall_mid_ps | 64.2 | 102.1 | 94.6 | 46.9 |
-| g_fall_large_ps | 63.4 | 99.8 | 91.8 | 47.0 |
-| setup_ps | 70.0 | 130.4 | 141.3 | 41.5 |
-| hold_ps | 46.5 | 70.7 | 67.9 | 30.6 |
+| g_fall_mid_ps | 64.0 | 102.1 | 94.6 | 46.9 |
+| g_fall_large_ps | 63.4 | 99.8 | 91.8 | 46.9 |
+| setup_ps | 69.9 | 130.5 | 141.3 | 41.4 |
+| hold_ps | 46.5 | 70.7 | 65.0 | 30.6 |
 | ck_enc_skew_ps | 131.8 | 212.7 | 213.1 | 87.7 |
-| ck_duty_pct | 50.3 | 50.3 | 50.3 | 50.3 |
-| ck_edge_ps | 108.3 | 162.2 | 154.1 | 75.8 |
+| ck_duty_pct | 50.3 | 50.2 | 50.2 | 50.3 |
+| ck_edge_ps | 108.2 | 162.2 | 154.3 | 75.9 |
 | clr_ok | 1 | 1 | 1 | 1 |
 
 Currents at 800 MS/s, averaged over the PRBS record. The clock figure is for 2-bit mode, with ck_hi stopped. The large lane's figures are at 800 MS/s, which it never runs at in the transmitter.
@@ -112,11 +116,11 @@ Currents at 800 MS/s, averaged over the PRBS record. The clock figure is for 2-b
 |---|---|---|---|---|
 | lane_vdd_tap_ua | 24.9 | 20.8 | 20.6 | 28.3 |
 | lane_vdd_mid_ua | 34.3 | 29.1 | 28.8 | 38.9 |
-| lane_vdd_large_ua | 76.5 | 62.4 | 62.1 | 86.8 |
+| lane_vdd_large_ua | 76.5 | 62.4 | 62.0 | 86.8 |
 | lane_vreg_tap_ua | 29.6 | 27.9 | 27.9 | 30.7 |
-| lane_vreg_mid_ua | 45.3 | 43.2 | 43.0 | 47.3 |
-| lane_vreg_large_ua | 84.2 | 80.4 | 80.4 | 88.1 |
-| clock_vdd_ua | 232.4 | 204.6 | 204.9 | 261.4 |
+| lane_vreg_mid_ua | 45.3 | 43.3 | 43.0 | 47.3 |
+| lane_vreg_large_ua | 84.1 | 80.5 | 80.4 | 88.1 |
+| clock_vdd_ua | 234.5 | 206.3 | 206.6 | 263.8 |
 | ck_pin_tap_ff | 4.5 | 4.1 | 4.1 | 4.8 |
 | ck_pin_mid_ff | 5.4 | 4.9 | 4.9 | 5.8 |
 | ck_pin_large_ff | 8.5 | 7.6 | 7.6 | 9.2 |
@@ -135,8 +139,8 @@ At tt_27C_1v20 in 2-bit mode at 800 MS/s, with the 12 lanes of groups 0 to 3 run
 |---|---|---|---|---|
 | lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.3 uA), at 1.2 V |
 | vreg charge (units, gate lines, final stages) | about 0.66 | 0.365 | 0.22 | rail_2b: charge_per_symbol_fc (380.3 fC) at 800 MS/s, 304 uA at 1.2 V |
-| clock buffer with its ck and ck_enc loads | 0.43 | 0.279 | 0.15 | lane: clock_vdd_ua (232.4 uA) with ck_hi stopped |
-| total of these lines | about 2.09 | 1.047 | 0.65 | |
+| clock buffer with its ck and ck_enc loads | 0.43 | 0.281 | 0.15 | lane: clock_vdd_ua (234.5 uA) with ck_hi stopped |
+| total of these lines | about 2.09 | 1.049 | 0.65 | |
 
 The lane lines do not depend on the group, so the lane bench's largest groups do not bias them. The vreg line comes from the whole circuit, so it holds the real groups and gate lines.
 
