@@ -44,7 +44,7 @@ LINK_RUN := build/signoff/clomod.sim.link_2b/spec/link_2b/tt_27C_1v20
 demo: setup all
 	signoff sim signoff/clomod.toml link_2b --corner tt_27C_1v20
 	@mkdir -p build/demo
-	$(PYTHON) -m clomod.plot $(LINK_RUN) build/demo/eye_2b_tt.png --title "link_2b, tt_27C_1v20, schematic"
+	$(PYTHON) -m clomod.plot $(LINK_RUN) build/demo/eye_2b_tt.png --title "link_2b, tt_27C_1v20, extracted array"
 	@echo "eye diagram: build/demo/eye_2b_tt.png"
 
 # TAP WEIGHTS (about a minute of ngspice)

@@ -35,7 +35,8 @@ xltap2_7 tap2_7 ck_hi clr_hi g_tap2_7 gd_tap2_7 vdd vreg vss predriver_tap
 xltap2_8 tap2_8 ck_hi clr_hi g_tap2_8 gd_tap2_8 vdd vreg vss predriver_tap
 xltap2_9 tap2_9 ck_hi clr_hi g_tap2_9 gd_tap2_9 vdd vreg vss predriver_tap
 
-* gate line wiring, estimated 10 fF a line, the dummy's line as long as its group's
+* gate lines from the lanes to the array's edge, estimated 10 fF a line, the dummy's line as long
+* as its group's; the lines inside the array come with its extraction
 cw_main0 g_main0 vss 10f
 cw_main1 g_main1 vss 10f
 cw_main2 g_main2 vss 10f
@@ -96,10 +97,12 @@ xarray drain g_main0 g_main1 g_main2 g_main3 g_main5 g_main6 g_main7 g_main8 g_m
 + gd_main0 gd_main1 gd_main2 gd_main3 gd_main5 gd_main6 gd_main7 gd_main8 gd_main9 gd_tap1_0 gd_tap1_1 gd_tap1_2 gd_tap1_3 gd_tap1_5 gd_tap1_6 gd_tap1_7 gd_tap1_8 gd_tap1_9 gd_tap2_0 gd_tap2_1 gd_tap2_2 gd_tap2_3 gd_tap2_5 gd_tap2_6 gd_tap2_7 gd_tap2_8 gd_tap2_9
 + vreg rep rep_source vss_array unit_array
 
-* Drain bus to the pad and the array's shared source return, both estimated from the
-* planned layout. The replica returns on its own line to the vss pin (Kelvin).
-rbus drain pad 0.5
-rreturn vss_array vss 0.1
+* The array's extraction holds capacitance only, so the drain bus and the shared source return
+* are hand figures from the drawn layout's sheet resistances (doc/unit_array.md): the bus's worst
+* path, and the source straps' lift of the top row at full current. The replica returns on its
+* own line to the vss pin (Kelvin).
+rbus drain pad 0.29
+rreturn vss_array vss 0.12
 rkelvin rep_source vss 0.02
 
 * SERVO
