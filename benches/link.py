@@ -18,7 +18,7 @@ from clomod import eye, netlist, prbs, rail, wave  # noqa: E402
 
 # link_2b passes through the deepest 3-bit symbol (hazard) before its 2-bit record: tb/link_source.sv
 MODES = {
-    "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 100e-9},
+    "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 120e-9},
     "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "hazard": 0, "preroll": 120e-9},
 }
 DEEP_FROM, DEEP_COUNT = 2, 4    # sent symbols 2 to 5 are the deepest 3-bit symbol when hazard is set

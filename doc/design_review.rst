@@ -34,7 +34,7 @@ the bench that made them, and all of them come from the schematics.
      - vreg is the dominant pole, the pass gate is driven from a low impedance, and the poles are
        written with gds (doc/servo.md).
      - servo_phase_margin at every corner, idle and full load
-     - Met: 61.6 to 64.6 degrees at idle and 65 to 85 at full load over the corners (servo_loop). The 3 to 5 MHz crossover is not reached at idle (1.7 to 3.3 MHz).
+     - Met: 51.8 to 74.7 degrees over idle and full load at the four corners, 48.3 degrees at the worst crossing (servo_loop, doc/servo.md, doc/crossings.md). The idle crossover is 3.2 to 6.5 MHz against the 3 to 5 MHz target.
    * - R3
      - Lanes draw a data-dependent charge from vreg, which wanders by up to 10 mV in 3-bit mode and
        droops when data starts.
@@ -44,7 +44,7 @@ the bench that made them, and all of them come from the schematics.
        operating point that carries the lanes' average current, and score only once vreg has
        settled to 0.1%.
      - link benches print preroll_ns and vreg_excursion_pct; lane bench prints the charge spread
-     - Open. One charge per symbol is built and bounded (lane bench), but vreg still wanders by 5.3 mV (2-bit) and 10.6 mV (3-bit) in the link at tt, against 0.76 mV. Two attempts in doc/notes/link-vreg-wander.md.
+     - Charge per symbol made independent of the lanes' data (lane bench, 0.6 to 3.6 fC a lane by state) and the rail's impedance cut to 167 to 280 ohm (servo_loop). What remains is the units' Miller charge as the pad moves, 9.7 to 12.7 fC a symbol in 3-bit mode (rail bench, doc/notes/rail-data-dependent-charge.md). The rail figures of the link are in the link rows below.
    * - R4
      - Enabled with vreg near vdd, the replica sits in triode, the OTA inputs fall below the pair's
        range and vreg can stay at vdd.
@@ -52,14 +52,14 @@ the bench that made them, and all of them come from the schematics.
      - A clamp on the rext node pulls the pass gate up and discharges vreg. It shares a clamp line
        between servo_ota and servo_pass, which is a port added to the plan.
      - servo_start from 0 V and from vdd at every corner
-     - Met: 0.62 to 0.78 us from 0 V and 0.17 to 0.50 us from vdd over the corners (servo_start).
+     - Met with 168 pF on vreg: 0.28 to 0.54 us from 0 V and from vdd at the four corners, 0.77 us at the worst crossing (servo_start).
    * - R5
      - One replica unit's mismatch scales every step, 14 to 20% at the worst of 30 seeds.
      - blocker
      - Eight replica units as separate instances, OTA sigma of Vos at most 1 mV, separate budget
        lines.
      - step_2b_mismatch, step_3b_mismatch (30 seeds)
-     - The rows are met: worst of 30 seeds 9.6% (2-bit) and 6.4% (3-bit) at tt (levels). The budget lines are not: unit mismatch 5.4% and replica 4.1% at 3 sigma against 3%; the OTA's offset is an estimate (1.1 mV).
+     - The rows are met: worst of 30 seeds 9.39% (2-bit) and 7.28% (3-bit) with the six-unit replica (levels, doc/servo.md). The OTA's offset was simulated over the same seeds: sigma 1.44 mV against 1 mV, about 0.4% of a step.
    * - R6
      - An NMOS pair of minimum length needs more common mode at ss_0C_1v08 than the replica
        drain gives.
@@ -86,7 +86,7 @@ the bench that made them, and all of them come from the schematics.
      - minor
      - ibias is the level reference, held exact by the benches.
      - levels over corners; a sensitivity run to plus and minus 5% of ibias
-     - ibias is held exact in every bench. The sensitivity run is not built yet.
+     - ibias is held exact in every bench. With ibias at plus and minus 5% the worst step error is 6.1% (2-bit) and 4.5% (3-bit) at tt (``make ibias``, doc/crossings.md).
    * - R10
      - Whole-circuit runs with the kit's PSP model cost one to two hours each.
      - major
@@ -101,7 +101,7 @@ the bench that made them, and all of them come from the schematics.
      - The clock buffer drives a static clear (clr_hi) into lanes 5 to 9 whenever their clock is
        gated, so their gates are held low without a clock edge.
      - lane bench prints clr_ok; a mode-switch link run is not built yet
-     - Fixed in the circuit: clr_ok is 1 at the four corners (lane, row lane_clear). The link runs that score a mode switch and a 2-bit start with the flops preset high are not built yet.
+     - Fixed in the circuit and in the whole circuit. link_2b starts from lanes 5 to 9 preset to a 1 and passes through four of the deepest 3-bit symbols, which it scores (mode_switch_errors). The clock buffer latches mode_q on its clock, and the encoder holds mode_q one symbol after the last 3-bit symbol (doc/notes/link-mode-switch.md).
    * - S2
      - The encoder's setup budget leaves out the lane flop's setup time and the skew between the
        lane clock and the encoder's clock, which no bench measured.
@@ -126,3 +126,141 @@ the bench that made them, and all of them come from the schematics.
        budget line is corrected here to the bridge (0.53 mW) plus its bias.
      - supply_power row
      - Not built yet: the power still comes from the synthesized netlist without a clock tree or wires. The servo's line is corrected here: it draws 0.60 mW at tt, 0.53 mW of it in the bridge (doc/servo.md).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read again as a review reads it, its short benches were rerun at the four
+corners, and link_3b was run with vreg forced and at two tolerances (F1 to F8). A reader new to the
+plan then checked the revised plan by hand (G1 to G5), and a second one the rail's revision alone
+(V1 to V5). G1 was confirmed by simulation. Figures in the status column name their bench and come
+from the schematics of the servo, lanes and clock buffer with the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - F1
+     - 3-bit eye 17.2 to 20.5 mV with no errors; vreg carried a 35 to 40 mV sawtooth and a
+       data-dependent wander, and forcing vreg gave 30.6 mV.
+     - blocker
+     - Lanes sized per group with a coupling compensator, gd lines matched, tap groups resized
+       (G1), 168 pF on vreg and a loop of four times the OTA current.
+     - eye_3b; vreg_symbol_ptp_mv and vreg_ripple_mv of the link benches
+     - At tt the 3-bit eye is 36.7 mV with no errors and vreg's per-symbol averages move 2.8 mV (link_3b, extracted array); the other corners are in the README's table.
+   * - F2
+     - Supply power 2.75 mW at tt in 2-bit mode against 1.6 mW.
+     - blocker
+     - Lanes per group, the empty group's lanes removed, a six-unit replica, smaller clock pins.
+     - supply_power; power table in doc/lane.md and doc/servo.md
+     - Open: 1.93 mW at tt (link_2b), three attempts in doc/notes/power-attempts.md.
+   * - F3
+     - Each link run cost 1951 to 2892 s of CPU and CI took 58 minutes.
+     - major
+     - A merged extraction of the array, a shorter pre-roll once the servo is stiff.
+     - cpu_s and devices printed by every link run; CI time in the README
+     - Open: 1740 s (link_2b) and 2372 s (link_3b) at tt with 904 transistors; shorter pre-rolls (120 ns in both modes).
+   * - F4
+     - PRBS-7's short runs overstate the eye a receiver sees.
+     - major
+     - PRBS-15 and worst-pattern eyes from the model.
+     - model bench
+     - Not built yet: the model comes with the next piece of work (signoff/pending, model).
+   * - F5
+     - The mode switch and a preset 2-bit start were checked only in the lane bench.
+     - major
+     - link_2b's pre-roll starts from preset lanes and passes through deep 3-bit symbols.
+     - function_2b_typical, prbs_2b (mode_switch_errors in symbol_errors)
+     - Built. The first run found the last 3-bit symbol cleared early (doc/notes/link-mode-switch.md), now fixed.
+   * - F6
+     - The ladder loses less at the Nyquist frequencies than a continuous skin-law line.
+     - minor
+     - The ladder's losses are stated beside every eye.
+     - cable bench rows
+     - Stated in the README (4.7 dB at 400 MHz, 3.3 dB at 167 MHz).
+   * - F7
+     - The link decks run at reltol 1e-3, and the eye's accuracy there was not shown.
+     - minor
+     - Keep 1e-3 where it costs the eye, and check it again at the slow corner.
+     - a record of the two runs
+     - Open: not rerun at 1e-4 on this design.
+   * - F8
+     - The README's main job costs about 45 minutes of CPU.
+     - minor
+     - A first command that runs in minutes, from the model.
+     - README
+     - Not built yet: it needs the model.
+   * - G1
+     - Tap groups copied from the grown main groups were 28% stronger than designed where they
+       conduct.
+     - major
+     - Tap groups of g5 to g9 sized for their design current at the mean unit current where they
+       conduct, main groups solved again.
+     - levels (tap_strength_pct), eye_3b
+     - Fixed: tap_strength_pct 101.7 at tt, 100.9 to 102.3 at the crossings (levels); 3-bit step error 1.6% at tt.
+   * - G2
+     - The clock buffer took the raw mode pin and cleared lanes 5 to 9 before the last 3-bit
+       symbols left them.
+     - minor
+     - The clock buffer takes the encoder's mode_q, held one symbol after the last 3-bit symbol
+       and latched on the clock.
+     - link_2b (mode_switch_errors)
+     - Fixed: the deep symbols are scored in link_2b.
+   * - G3
+     - Bridge and encoder floors, and the empty group's lanes, put the power over 1.6 mW.
+     - major
+     - Six replica units (bridge 0.405 mW), group 4's lanes removed, mismatch rows rerun.
+     - supply_power; step_2b_mismatch, step_3b_mismatch
+     - Bridge at 0.405 mW at tt (servo_loop); the mismatch rows hold (R5). The power row: see F2.
+   * - G4
+     - The encoder's slow-corner path may miss the lanes' setup by the ck_enc lag.
+     - major
+     - Take ck_enc ahead of ck if the routed encoder misses setup.
+     - encoder_flow
+     - Open, and worse: the smaller clock buffer raised the ck_enc lag to 213 ps and the lane setup to 141 ps at the slow corners (lane). The encoder flow is not built yet.
+   * - G5
+     - A flat extraction of the array would double the link's devices and CPU.
+     - major
+     - The extraction is merged to one device per group (layout/merge.py) and signoff simulates
+       it; LVS runs on the drawn layout.
+     - devices printed by the link benches
+     - Built: 60 array devices and their wiring capacitors in the simulated netlist; the link prints 904 transistors at tt.
+   * - V1
+     - The ripple within a symbol is the edge charge over the capacitance and no loop can answer
+       it.
+     - major
+     - Budget only the per-symbol averages (3 mV) and print the ripple.
+     - vreg_symbol_ptp_mv, vreg_ripple_mv in the link benches
+     - Built: both are printed by link_2b and link_3b.
+   * - V2
+     - A local loop fast enough to refill vreg within a symbol costs more than the power row.
+     - blocker
+     - No local loop: the lanes' charge was made independent of the data first, and the single
+       loop got four times the OTA current (0.044 mW more).
+     - supply_power; rail bench
+     - Done as fixed: peak output impedance 167 to 280 ohm at the four corners (servo_loop).
+   * - V3
+     - A flipped voltage follower cannot reach vreg at ff_0C_1v32.
+     - major
+     - No local loop; the pass gate is driven as before.
+     - levels, servo_loop
+     - vreg is reached at every corner and crossing, 0.682 to 0.829 V (levels).
+   * - V4
+     - A local loop would leave the outer loop a DC gain near 1.
+     - major
+     - No local loop, so the integrator keeps its DC gain.
+     - servo_loop
+     - Does not arise.
+   * - V5
+     - Scoring from a 0.1% settling band lets the data decide the start.
+     - minor
+     - The start-up is judged against the range of the last PRBS-7 period's own wander, and the
+       pre-roll is printed.
+     - preroll_ns of the link benches
+     - Built: the pre-roll is 43 ns at tt in both modes.

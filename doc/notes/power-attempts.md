@@ -1,0 +1,11 @@
+# Power: 2-bit supply above 1.6 mW
+
+supply_power is link_2b's core supply plus the synthesized encoder's, at tt_27C_1v20 in 2-bit mode at 800 MS/s, line current excluded.
+
+| attempt | core (mW) | encoder (mW) | supply_power (mW) | run |
+|---|---|---|---|---|
+| 1: first circuit, 30 lanes sized for the largest group, eight-unit replica | 2.42 | 0.33 | 2.75 | CI of the first circuit |
+| 2: six-unit replica and faster servo, lanes of the first circuit, array extracted | 2.14 | 0.34 | 2.48 | link_2b at tt, run outside CI |
+| 3: as 2 with 27 lanes in three size classes, half-size gd drivers, a smaller clock buffer with its gate latch | 1.59 | 0.34 | 1.93 | link_2b at tt, run outside CI |
+
+The lines of attempt 3 are in doc/lane.md and doc/servo.md: bridge 0.405 mW (at its floor for six units at 50 uA), OTA, bias and bleeder 0.118 mW, lanes on vdd 0.40 mW, vreg charge 0.37 mW, clock buffer 0.28 mW, encoder 0.34 mW. The lanes' vreg charge and the clock have floors in their wire loads (doc/notes/lane-power.md), and the drawn array's gate lines are longer than those estimates. What is left to take is about 0.33 mW plus the 0.15 mW that the routed encoder will add, larger than any single line but the bridge.
