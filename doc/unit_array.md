@@ -41,20 +41,20 @@ The weights of each step after rounding are below, against 1.30, 0.22 and 0.08. 
 
 ## Levels at tt
 
-Far-end DC levels with the taps at their steady state, printed by benches/levels.sp (`signoff sim signoff/clomod.toml levels --corner tt_27C_1v20`) on the schematics of unit_array, servo_ota and servo_pass. The servo settled at vreg = 0.7558 V with 398.5 uA in the replica.
+Far-end DC levels with the taps at their steady state, printed by benches/levels.sp (`signoff sim signoff/clomod.toml levels --corner tt_27C_1v20 --samples 0`) on the extracted array and the schematics of servo_ota and servo_pass. The servo settled at vreg = 0.7555 V with 298.4 uA in the six replica units.
 
 | level | 2-bit (V) | 3-bit (V) |
 |---|---|---|
-| 0 | 1.1528 | 1.0049 |
-| 1 | 1.1040 | 0.9353 |
-| 2 | 1.0538 | 0.8664 |
-| 3 | 1.0024 | 0.7965 |
-| 4 | | 0.7265 |
-| 5 | | 0.6576 |
-| 6 | | 0.5879 |
-| 7 | | 0.5185 |
+| 0 | 1.1529 | 1.0307 |
+| 1 | 1.1042 | 0.9602 |
+| 2 | 1.0540 | 0.8902 |
+| 3 | 1.0027 | 0.8214 |
+| 4 | | 0.7520 |
+| 5 | | 0.6812 |
+| 6 | | 0.6110 |
+| 7 | | 0.5409 |
 
-The 2-bit levels sit within 3 mV of the level table. The 3-bit levels sit 48 mV below it, because the larger deep groups bring proportionally larger taps and so more standing tap current. The steps, which are what the specification holds, are unaffected.
+The 2-bit levels sit within 3 mV of the level table. The 3-bit levels sit about 26 mV below it, because the deep groups' taps still carry more standing current than the table assumed. The steps, which are what the specification holds, are unaffected.
 
 ## Step errors
 
