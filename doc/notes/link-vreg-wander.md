@@ -9,3 +9,5 @@ Attempts on the 3-bit eye, each a link_3b run at tt_27C_1v20 on the schematic:
 - 2: dummy units narrowed to w = 0.52 um to match the group's charge at the pad's voltage. The lanes' average draw fell from 405 to 395 uA, but the wander grew to 11.5 mV, the eye fell to 13.9 mV and one symbol was wrong; link_2b gave 34.3 mV against 34.9 mV. The dummy's charge is therefore not the main cause, and the change was dropped.
 
 What is left is the predriver's own charge: its final stage draws 88 fC on a rise of g and 58 fC on a fall, 74 fC on a dummy pulse, so the rail carries an offset that follows the number of groups that are on, which the servo corrects only over about 100 ns. A larger vreg capacitor, a final stage sized per lane, or a predriver whose final stage sees the same edges whatever the data are the next candidates.
+
+Fix: the lanes' own coupling was cancelled in each lane (M25) and the gd lines given the same wire load as the g lines, which leaves about 1 fC a lane (doc/notes/rail-data-dependent-charge.md). The rest is the units' Miller charge, which the rail now absorbs: 168 pF on vreg and a loop of four times the OTA current bring the per-symbol averages to 2.1 mV (link_2b) and 2.8 mV (link_3b) at tt, and the 3-bit eye to 36.7 mV (extracted array, run outside CI).

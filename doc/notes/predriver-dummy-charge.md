@@ -5,3 +5,5 @@ The dummy pulse first drove gd through a final inverter half the size of the g d
 The gd driver is now an exact copy of the g driver (M23 and M24 against M16 and M17). The pulse stage was widened to drive it (2 um PMOS, 1 um NMOS).
 
 The per-symbol figures still differ, because the g driver's gate-to-vreg coupling is drawn when g rises and returned when it falls, in a later symbol. The average of a rise and a fall symbol now matches a dummy symbol within 1%, and the running charge stays within one coupling charge (about 14 fC) of its mean.
+
+The lanes are now in three size classes. In the tap and mid classes the gd driver is half size again, and a MOS capacitor on gd (M26) makes up the charge that it no longer takes, so the balance holds within 1.5 fC a lane at every corner (benches/lane.sp) while the dummy pulse costs less on vdd.
