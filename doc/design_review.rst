@@ -73,7 +73,7 @@ the bench that made them, and all of them come from the schematics.
      - link_2b adds a second run of the synthesized encoder on the kit's cells, driven by the
        same PRBS-7 words; the lanes of groups unused in 2-bit mode have their clocks gated.
      - supply_power row
-     - Built: the encoder adds 0.33 mW at tt. The row is open at 2.75 mW against 1.6 mW (link_2b).
+     - Built: the encoder adds 0.34 mW at tt. The row is open at 1.93 mW against 1.6 mW (link_2b).
    * - R8
      - A shared source return lifts the replica's source with the code; the DC bench hides it.
      - major
@@ -93,7 +93,7 @@ the bench that made them, and all of them come from the schematics.
      - Under 900 devices, a damped ladder, bench-computed initial conditions, reltol 1e-3 in the
        link runs; every link bench prints its CPU seconds.
      - cpu_s of link_2b and link_3b
-     - Open: the scored runs take 1951 to 2892 s over the corners (link_2b, link_3b), against 900 s. doc/notes/link-cpu.md.
+     - Open: the scored runs take 1318 to 2310 s over the corners (link_2b, link_3b), against 900 s, with 904 transistors and the merged extraction of the array. doc/notes/link-cpu.md.
    * - S1
      - Switching from 3-bit to 2-bit mode stops the clocks of lanes 5 to 9 before the encoder's
        zeros reach them, and at power-up in 2-bit mode those flops never see a clock.
@@ -125,7 +125,7 @@ the bench that made them, and all of them come from the schematics.
      - The power figure is to be taken on the routed encoder once the flow exists; the servo's
        budget line is corrected here to the bridge (0.53 mW) plus its bias.
      - supply_power row
-     - Not built yet: the power still comes from the synthesized netlist without a clock tree or wires. The servo's line is corrected here: it draws 0.60 mW at tt, 0.53 mW of it in the bridge (doc/servo.md).
+     - Not built yet: the power still comes from the synthesized netlist without a clock tree or wires. With the six-unit replica the servo draws 0.52 mW at tt, 0.405 mW of it in the bridge (doc/servo.md).
 
 Review of the first circuit
 ---------------------------
@@ -153,19 +153,19 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - Lanes sized per group with a coupling compensator, gd lines matched, tap groups resized
        (G1), 168 pF on vreg and a loop of four times the OTA current.
      - eye_3b; vreg_symbol_ptp_mv and vreg_ripple_mv of the link benches
-     - At tt the 3-bit eye is 36.7 mV with no errors and vreg's per-symbol averages move 2.8 mV (link_3b, extracted array); the other corners are in the README's table.
+     - Met: 3-bit eye 36.0 to 38.1 mV with no errors at the four corners, vreg's per-symbol averages 2.7 to 3.0 mV in 3-bit mode and 1.5 to 2.1 mV in 2-bit mode, held by the project rows rail_symbol_2b and rail_symbol_3b (link_2b, link_3b, .ci/run of 2026-12-21, extracted array).
    * - F2
      - Supply power 2.75 mW at tt in 2-bit mode against 1.6 mW.
      - blocker
      - Lanes per group, the empty group's lanes removed, a six-unit replica, smaller clock pins.
      - supply_power; power table in doc/lane.md and doc/servo.md
-     - Open: 1.93 mW at tt (link_2b), three attempts in doc/notes/power-attempts.md.
+     - Open: 1.93 mW at tt (link_2b, .ci/run of 2026-12-21), three attempts in doc/notes/power-attempts.md.
    * - F3
      - Each link run cost 1951 to 2892 s of CPU and CI took 58 minutes.
      - major
      - A merged extraction of the array, a shorter pre-roll once the servo is stiff.
      - cpu_s and devices printed by every link run; CI time in the README
-     - Open: 1740 s (link_2b) and 2372 s (link_3b) at tt with 904 transistors; shorter pre-rolls (120 ns in both modes).
+     - Improved, still over the plan's 15 minutes: 1318 to 2189 s (link_2b) and 1662 to 2310 s (link_3b) over the corners with 904 transistors, and CI took 43 minutes on 8 cores (.ci/run of 2026-12-21).
    * - F4
      - PRBS-7's short runs overstate the eye a receiver sees.
      - major
@@ -263,4 +263,4 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - The start-up is judged against the range of the last PRBS-7 period's own wander, and the
        pre-roll is printed.
      - preroll_ns of the link benches
-     - Built: the pre-roll is 43 ns at tt in both modes.
+     - Built: the pre-roll is 92 to 112 ns in link_2b, which recovers from its deep 3-bit symbols, and 43 to 53 ns in link_3b, within 120 ns allowed (.ci/run of 2026-12-21).

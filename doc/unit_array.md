@@ -58,20 +58,20 @@ The 2-bit levels sit within 3 mV of the level table. The 3-bit levels sit about 
 
 ## Step errors
 
-The worst step error of each mode, from the same bench on the same schematics at each corner. The servo column is the deck as it stands. The ideal-rail column comes from an earlier revision of the deck, in which a bench source set vreg so that the replica sank exactly 400 uA at 0.7 V and a plain 11.25 ohm resistor stood for the cable. The difference between the two columns is the servo's residue over corners.
+The worst step error of each mode at each corner. The servo columns come from the levels bench in the .ci/run of 2026-12-21 (extracted array, schematics of the servo). The ideal-rail columns come from the array bench (benches/array.sp), which sets vreg by a search so that the replica sinks exactly 50 uA a unit at 0.7 V, with no servo. The difference between the two is the servo's residue over corners.
 
 | corner | 2-bit, servo (%) | 3-bit, servo (%) | vreg (V) | replica (uA) | 2-bit, ideal rail (%) | 3-bit, ideal rail (%) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 2.90 | 1.57 | 0.756 | 398.5 | 2.83 | 1.62 |
-| ss_85C_1v08 | 4.12 | 2.54 | 0.823 | 393.1 | 2.83 | 2.63 |
-| ss_0C_1v08 | 4.47 | 2.58 | 0.826 | 392.0 | 3.02 | 2.13 |
-| ff_0C_1v32 | 3.93 | 1.34 | 0.692 | 402.8 | 2.87 | 1.91 |
+| tt_27C_1v20 | 2.75 | 1.61 | 0.755 | 298.4 | 2.82 | 1.56 |
+| ss_85C_1v08 | 4.30 | 2.49 | 0.823 | 294.0 | 2.82 | 1.40 |
+| ss_0C_1v08 | 4.85 | 2.59 | 0.825 | 292.8 | 3.01 | 2.73 |
+| ff_0C_1v32 | 3.93 | 1.88 | 0.692 | 301.9 | 2.87 | 1.79 |
 
-The tt error is the rounding, and it is set by 2-bit step 3 (g3 alone), which carries 20 net units against a target of 19.5.
+The tt error is the rounding, and it is set by 2-bit step 3 (g3 alone), which carries 20 net units against a target of 19.5. At the slow corners the bridge's mirror has less headroom at 1.08 V, so the replica sinks 2% less and the servo adds up to 1.8 points (doc/servo.md).
 
 ### Mismatch
 
-The mismatch figures come from 30 runs at tt_27C_1v20 of the deck that signoff writes for a sample (the kit's mismatch libraries, seed = sample number, seeds 1 to 30). They were run directly with ngspice, two at a time, because signoff starts eight at once. The two lower rows used the ideal-rail revision with the cable ladder, the lowest with the rail source fixed at its nominal value.
+The mismatch figures of the first circuit below come from 30 runs at tt_27C_1v20 of the deck that signoff writes for a sample (the kit's mismatch libraries, seed = sample number, seeds 1 to 30). They were run directly with ngspice, two at a time, because signoff starts eight at once. The two lower rows used the ideal-rail revision with the cable ladder, the lowest with the rail source fixed at its nominal value.
 
 | run | worst 2-bit (%) | worst 3-bit (%) | sigma of a 2-bit step (%) | sigma of a 3-bit step (%) |
 |---|---|---|---|---|
@@ -80,6 +80,8 @@ The mismatch figures come from 30 runs at tt_27C_1v20 of the deck that signoff w
 | rail fixed at 0.7556 V, units alone | 6.65 | 4.78 | 1.8 | 1.2 to 1.6 |
 
 The ideal-rail row was also run once through `signoff sim --samples 30` (with the 11.25 ohm resistor for the cable), which gave 8.83% and 5.32%.
+
+On the design as it stands (re-solved taps, six-unit replica, extracted array) the .ci/run of 2026-12-21 gave 7.78% (2-bit, sample 15) and 7.28% (3-bit, sample 14) as the worst of the 30 seeds (rows step_2b_mismatch and step_3b_mismatch). The servo's own run of the same rows on the schematic array with the earlier taps gave 9.39% and 7.28% (doc/servo.md).
 
 ## Budget
 
