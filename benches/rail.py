@@ -58,7 +58,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=sorted(MODES))
     arguments = parser.parse_args()
-    setup = MODES[arguments.mode]
+    # the plain PRBS-7 record, without link_2b's pass through deep 3-bit symbols
+    setup = dict(MODES[arguments.mode], hazard=0)
     period = setup["period"]
 
     folder = Path(environment("SIGNOFF_DIR"))
