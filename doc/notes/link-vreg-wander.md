@@ -11,3 +11,14 @@ Attempts on the 3-bit eye, each a link_3b run at tt_27C_1v20 on the schematic:
 What is left is the predriver's own charge: its final stage draws 88 fC on a rise of g and 58 fC on a fall, 74 fC on a dummy pulse, so the rail carries an offset that follows the number of groups that are on, which the servo corrects only over about 100 ns. A larger vreg capacitor, a final stage sized per lane, or a predriver whose final stage sees the same edges whatever the data are the next candidates.
 
 Fix: the lanes' own coupling was cancelled in each lane (M25) and the gd lines given the same wire load as the g lines, which leaves about 1 fC a lane (doc/notes/rail-data-dependent-charge.md). The rest is the units' Miller charge, which the rail now absorbs: 168 pF on vreg and a loop of four times the OTA current bring the per-symbol averages to 2.1 mV (link_2b) and 2.8 mV (link_3b) at tt, and the 3-bit eye to 36.7 mV (extracted array, run outside CI).
+
+Eye and rail of each step, link_3b at tt_27C_1v20, each run once outside CI:
+
+| design | 3-bit eye (mV) | vreg per-symbol averages, peak to peak (mV) | in-symbol ripple (mV) |
+|---|---|---|---|
+| first circuit (42 pF, lanes sized for the largest group) | 17.2 | 19.5 | 33.2 |
+| 168 pF and the faster servo, first circuit's lanes and taps, schematic array | 30.1 | 3.9 to 5.0 (read from the waveform) | |
+| as above with the re-solved taps and the extracted array | 36.0 | 4.13 | 8.91 |
+| as above with the lanes in size classes and the clock gate latch | 36.7 | 2.82 | 7.50 |
+
+The .ci/run of 2026-12-21 on the last design gave 36.0 to 38.1 mV and 2.7 to 3.0 mV over the four corners.
