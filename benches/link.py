@@ -43,6 +43,29 @@ def environment(name):
     return value
 
 
+def signoff_corner():
+    """The corner that signoff runs this bench at, from its environment."""
+    return {
+        "name": environment("SIGNOFF_CORNER"),
+        "vdd": float(environment("SIGNOFF_VDD")),
+        "vterm": float(environment("SIGNOFF_VTERM")),
+        "rext_scale": float(environment("SIGNOFF_REXT_SCALE")),
+        "header": environment("SIGNOFF_HEADER"),
+        "netlist": environment("SIGNOFF_NETLIST"),
+    }
+
+
+def compile_source(folder):
+    """The PRBS source and encoder for d_cosim, compiled into the run folder."""
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "link_source.vvp"),
+                    str(ROOT / "tb/link_source.sv"), str(ROOT / "rtl/encoder.sv")], check=True)
+
+
+def deep_end(setup):
+    """Symbols after reset up to the end of a hazard run's deep 3-bit symbols."""
+    return DEEP_FROM + DEEP_COUNT if setup["hazard"] else 0
+
+
 def latency(period):
     """Encoder and lane pipeline plus the cable's flight time."""
     return CABLE_DELAY + (RESET_CYCLES + 3) * period
@@ -261,8 +284,8 @@ def score(folder, setup, stop, vdd, scored):
 
     sent = sent_levels(setup, count + int(stop / period) + 20)
     nominal = int(round((start - delay) / period)) - RESET_CYCLES
-    first = DEEP_FROM + DEEP_COUNT if setup["hazard"] else 0
-    found = eye.measure(time, far, sent, 2 ** bits, period, start, count, range(max(first, nominal - 16), nominal + 16))
+    found = eye.measure(time, far, sent, 2 ** bits, period, start, count,
+                        range(max(deep_end(setup), nominal - 16), nominal + 16))
     switch_errors = deep_errors(time, far, setup, start, found) if setup["hazard"] else 0
     print(f"symbol_errors = {found.errors + switch_errors}")
     print(f"record_errors = {found.errors}")
@@ -298,17 +321,8 @@ def main():
     period, bits = setup["period"], setup["bits"]
 
     folder = Path(environment("SIGNOFF_DIR"))
-    corner = {
-        "name": environment("SIGNOFF_CORNER"),
-        "vdd": float(environment("SIGNOFF_VDD")),
-        "vterm": float(environment("SIGNOFF_VTERM")),
-        "rext_scale": float(environment("SIGNOFF_REXT_SCALE")),
-        "header": environment("SIGNOFF_HEADER"),
-        "netlist": environment("SIGNOFF_NETLIST"),
-    }
-
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "link_source.vvp"),
-                    str(ROOT / "tb/link_source.sv"), str(ROOT / "rtl/encoder.sv")], check=True)
+    corner = signoff_corner()
+    compile_source(folder)
 
     preroll = setup["preroll"] if arguments.preroll is None else arguments.preroll
     stop = preroll + latency(period) + (arguments.scored + 12) * period
@@ -318,7 +332,7 @@ def main():
     idle = float(measure(folder, "idle", deck(setup, corner, 0, analysis=[
         ".control", "op", "let idle_vreg = v(xdut.vreg)", 'echo "idle_vreg = $&idle_vreg"', ".endc"]), "idle_vreg"))
     # after the deep 3-bit symbols of a hazard run
-    first = RESET_CYCLES + 4 + (DEEP_FROM + DEEP_COUNT if setup["hazard"] else 0)
+    first = RESET_CYCLES + 4 + deep_end(setup)
     window = first * period, (first + 8) * period
     load = -float(measure(folder, "load", deck(setup, corner, 0, hold=idle, analysis=[
         ".save i(vhold)", ".control", f"tran 5p {window[1]} 0 20p",

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from clomod import wave  # noqa: E402
-from link import MODES, deck, environment, lanes, measure  # noqa: E402
+from link import MODES, compile_source, deck, environment, lanes, measure, signoff_corner  # noqa: E402
 
 SETTLE = 20e-9          # reset and pipeline fill before the first window
 SYMBOLS = 60
@@ -63,19 +63,11 @@ def main():
     period = setup["period"]
 
     folder = Path(environment("SIGNOFF_DIR"))
-    corner = {
-        "name": environment("SIGNOFF_CORNER"),
-        "vdd": float(environment("SIGNOFF_VDD")),
-        "vterm": float(environment("SIGNOFF_VTERM")),
-        "rext_scale": float(environment("SIGNOFF_REXT_SCALE")),
-        "header": environment("SIGNOFF_HEADER"),
-        "netlist": environment("SIGNOFF_NETLIST"),
-    }
+    corner = signoff_corner()
     units = unit_counts(corner["netlist"])
     names = lanes()
 
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "link_source.vvp"),
-                    str(ROOT / "tb/link_source.sv"), str(ROOT / "rtl/encoder.sv")], check=True)
+    compile_source(folder)
 
     # RAIL HELD AT ITS IDLE VALUE
     idle = float(measure(folder, "idle", deck(setup, corner, 0, analysis=[

@@ -44,8 +44,8 @@ module encoder (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            current   <= 3'b000;
-            previous  <= 3'b000;
+            current    <= 3'b000;
+            previous   <= 3'b000;
             earlier    <= 3'b000;
             three_bit  <= 1'b0;
             lanes_high <= 1'b0;
