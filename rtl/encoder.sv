@@ -38,34 +38,39 @@ module encoder (
     endfunction
 
     // SYMBOL HISTORY
+    // Each symbol keeps the mode it was sent in, so the taps after a mode change decode it correctly.
     logic [2:0] current, previous, earlier;
-    logic       three_bit;
+    logic       three_bit, previous_three_bit, earlier_three_bit;
     logic       lanes_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            current    <= 3'b000;
-            previous   <= 3'b000;
-            earlier    <= 3'b000;
-            three_bit  <= 1'b0;
-            lanes_high <= 1'b0;
+            current            <= 3'b000;
+            previous           <= 3'b000;
+            earlier            <= 3'b000;
+            three_bit          <= 1'b0;
+            previous_three_bit <= 1'b0;
+            earlier_three_bit  <= 1'b0;
+            lanes_high         <= 1'b0;
         end else begin
-            current    <= mode ? data : {1'b0, data[1:0]};
-            previous   <= current;
-            earlier    <= previous;
-            three_bit  <= mode;
-            lanes_high <= mode | three_bit;
+            current            <= mode ? data : {1'b0, data[1:0]};
+            previous           <= current;
+            earlier            <= previous;
+            three_bit          <= mode;
+            previous_three_bit <= three_bit;
+            earlier_three_bit  <= previous_three_bit;
+            lanes_high         <= mode | three_bit;
         end
     end
 
     // DECODE
-    // Taps carry the complement of the two previous symbols, limited to the mode's groups.
+    // Taps carry the complement of the two previous symbols, limited to the current mode's groups.
     logic [9:0] mask;
     assign mask = three_bit ? 10'b11_1111_1111 : 10'b00_0001_1111;
 
     assign main = groups(three_bit, current);
-    assign tap1 = mask & ~groups(three_bit, previous);
-    assign tap2 = mask & ~groups(three_bit, earlier);
+    assign tap1 = mask & ~groups(previous_three_bit, previous);
+    assign tap2 = mask & ~groups(earlier_three_bit, earlier);
 
     // CLOCK GATE OF LANES 5 TO 9
     // The lanes capture these outputs one clock later, so the gate stays open for one symbol after
