@@ -6,7 +6,7 @@ PYTHON ?= python3
 CELLS := unit_array predriver predriver_mid predriver_tap servo_ota servo_pass clock_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists encoder clean test demo taps crossings ibias rail
+.PHONY: all setup netlists encoder clean test demo taps crossings ibias rail plots
 
 all: netlists encoder build/layout/unit_array_merged.spice
 
@@ -65,6 +65,17 @@ rail: all
 ibias: all
 	signoff sim signoff/clomod.toml levels --corner tt_27C_1v20 --samples 0 --at ibias_scale=0.95,1.05 \
 	  --out build/ibias 2>&1 | tee build/ibias.txt
+
+# DATASHEET PLOTS
+# The block benches run here at the four corners; the eyes come from the link runs of the last
+# `signoff run signoff/clomod.toml` (LINKS).
+LINKS ?= build/signoff/clomod/spec
+BLOCK_CORNERS := tt_27C_1v20,ss_85C_1v08,ss_0C_1v08,ff_0C_1v32
+
+plots: all
+	signoff sim signoff/clomod.toml levels servo_loop servo_start --corner $(BLOCK_CORNERS) \
+	  --samples 0 -j 4 --out build/plots > build/plots.txt 2>&1 || { tail build/plots.txt; exit 1; }
+	$(PYTHON) -m clomod.plots build/plots/spec doc/plots --links $(LINKS)
 
 # SET-UP
 setup: build/.setup

@@ -7,6 +7,7 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from clomod import eye, netlist, prbs, rail, wave  # noqa: E402
+from clomod import eye, model, netlist, prbs, rail, wave  # noqa: E402
 
 # link_2b passes through the deepest 3-bit symbol (hazard) before its 2-bit record: tb/link_source.sv
 MODES = {
@@ -34,6 +35,7 @@ IBIAS = 10e-6           # level reference, sunk from the ibias pin
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LANE_INPUT = "5f"       # a predriver's d input with its wire, estimated
 ENCODER_CYCLES = 24
+STRETCH_PERIOD = 1 / 533e6     # 3-bit mode at 533 MS/s, judged on the model alone
 
 
 def environment(name):
@@ -265,6 +267,17 @@ def deep_errors(time, far, setup, start, found):
     return errors
 
 
+def model_runs(folder, corner, setup):
+    """The model at this corner from its own block runs: PRBS-7 in the bench's mode, and in
+    3-bit mode a PRBS-15 record at 533 MS/s."""
+    folder.mkdir(exist_ok=True)
+    parameters = model.block_runs(folder, corner)
+    found = {"prbs7": model.eye(parameters, folder, setup["bits"], setup["period"], "prbs7")}
+    if setup["bits"] == 3:
+        found["stretch"] = model.eye(parameters, folder, 3, STRETCH_PERIOD, "prbs15")
+    return found
+
+
 def score(folder, setup, stop, vdd, scored):
     """Figures of a finished run from its wave.txt: pre-roll, errors, eye, levels, vreg, core power."""
     period, bits = setup["period"], setup["bits"]
@@ -272,7 +285,7 @@ def score(folder, setup, stop, vdd, scored):
     columns = wave.read(folder / "wave.txt", ["v(far)", "v(xdut.vreg)", "i(vvdd)"], until=stop)
     time, far, vreg, supply = columns["time"], columns["v(far)"], columns["v(xdut.vreg)"], columns["i(vvdd)"]
 
-    settle, running, wander = settled(time, vreg, period, SCORED)
+    settle, running, wander = settled(time, vreg, period, scored)
     print(f"preroll_ns = {settle * 1e9:.2f}")
     print(f"vreg_wander_mv = {wander * 1e3:.2f}")
     start = max(settle, RESET_CYCLES * period) + delay
@@ -308,21 +321,28 @@ def score(folder, setup, stop, vdd, scored):
     current = np.sum((supply[window][1:] + supply[window][:-1]) / 2 * np.diff(time[window])) / np.ptp(time[window])
     power = -current * vdd
     print(f"core_power_mw = {power * 1e3:.4f}")
-    return power
+    return power, found
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=sorted(MODES))
     parser.add_argument("--preroll", type=float, help="s of run allowed for the servo to settle")
-    parser.add_argument("--scored", type=int, default=SCORED, help="symbols to score (short runs while designing)")
+    parser.add_argument("--scored", type=int, default=SCORED, help="symbols to score (short runs)")
+    parser.add_argument("--plain", action="store_true", help="PRBS-7 alone, without the mode hazard")
     arguments = parser.parse_args()
-    setup = MODES[arguments.mode]
-    period, bits = setup["period"], setup["bits"]
+    setup = dict(MODES[arguments.mode])
+    if arguments.plain:
+        setup["hazard"] = 0
+    period = setup["period"]
 
     folder = Path(environment("SIGNOFF_DIR"))
     corner = signoff_corner()
     compile_source(folder)
+
+    # The model's block runs and records take one more thread beside the transistor run.
+    background = ThreadPoolExecutor(max_workers=1)
+    modelled = background.submit(model_runs, folder / "model", corner, setup)
 
     preroll = setup["preroll"] if arguments.preroll is None else arguments.preroll
     stop = preroll + latency(period) + (arguments.scored + 12) * period
@@ -344,18 +364,28 @@ def main():
     kinds = netlist.tally(folder / "link.sp")
     print(f"devices = {sum(kinds.values())}")
     print(f"transistors = {sum(number for kind, number in kinds.items() if kind.startswith('sg13_lv_'))}")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run = subprocess.run(["ngspice", "-b", "link.sp"], cwd=folder, stdout=open(folder / "link.log", "w"),
-                         stderr=subprocess.STDOUT)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"cpu_s = {cpu:.1f}")
-    log = (folder / "link.log").read_text(errors="replace")
-    if run.returncode != 0 or "simulation interrupted" in log.lower() or "timestep too small" in log.lower():
+    with open(folder / "link.log", "w") as log:
+        run = subprocess.Popen(["ngspice", "-b", "link.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(run.pid, 0)
+    print(f"cpu_s = {usage.ru_utime:.1f}")
+    text = (folder / "link.log").read_text(errors="replace").lower()
+    if os.waitstatus_to_exitcode(status) != 0 or "simulation interrupted" in text or "timestep too small" in text:
         sys.exit(f"link: ngspice failed, see {folder / 'link.log'}")
 
-    power = score(folder, setup, stop, corner["vdd"], arguments.scored)
+    power, found = score(folder, setup, stop, corner["vdd"], arguments.scored)
 
-    if arguments.mode == "2b":
+    # MODEL AGAINST TRANSISTORS
+    # Both eyes are the smallest opening of one whole PRBS-7 period at the best phase.
+    figures = modelled.result()
+    background.shutdown()
+    modelled_eye = figures["prbs7"].eye
+    print(f"model_eye_mv = {modelled_eye * 1e3:.2f}")
+    print(f"model_eye_error_pct = {abs(modelled_eye - found.eye) / found.eye * 100:.2f}")
+    if "stretch" in figures:
+        print(f"model_eye_533_mv = {figures['stretch'].eye * 1e3:.2f}")
+        print(f"model_errors_533 = {figures['stretch'].errors}")
+
+    if setup["bits"] == 2:
         encoder = -float(measure(folder, "encoder", encoder_deck(corner, ENCODER_CYCLES), "encoder_current")) * corner["vdd"]
         print(f"encoder_power_mw = {encoder * 1e3:.4f}")
         print(f"supply_power_mw = {(power + encoder) * 1e3:.4f}")

@@ -36,6 +36,8 @@ xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * OPERATING POINT AT IDLE
 op
@@ -58,6 +60,7 @@ let ti = i(vinj)/(1-i(vinj))
 let loop = (ac1.tv*ti-1)/(ac1.tv+ti+2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop_idle.txt loop_db loop_deg
 meas ac f_idle when loop_db=0 fall=1
 meas ac ph_idle find loop_deg at=f_idle
 
@@ -87,6 +90,7 @@ let ti = i(vinj)/(1-i(vinj))
 let loop = (ac4.tv*ti-1)/(ac4.tv+ti+2)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
+wrdata loop_full.txt loop_db loop_deg
 meas ac f_full when loop_db=0 fall=1
 meas ac ph_full find loop_deg at=f_full
 

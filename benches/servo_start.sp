@@ -36,10 +36,13 @@ xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vreg) v(enable)
 
 * FROM 0 V
 tran 1n 2u
+wrdata start_zero.txt v(vreg) v(enable)
 let vfinal = v(vreg)[length(v(vreg))-1]
 let error = abs(v(vreg)/vfinal-1)
 meas tran t_enable_zero when v(enable)=0.5*vfinal rise=1
@@ -51,6 +54,7 @@ let vreg_start_zero = v(vreg)[0]
 alterparam start_fraction=1
 reset
 tran 1n 2u
+wrdata start_vdd.txt v(vreg) v(enable)
 let vfinal = v(vreg)[length(v(vreg))-1]
 let error = abs(v(vreg)/vfinal-1)
 meas tran t_enable_vdd when v(enable)=0.5*vfinal rise=1
