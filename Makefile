@@ -38,13 +38,19 @@ build/encoder/encoder.json: rtl/encoder.sv
 build/encoder/encoder_gates.sp: build/encoder/encoder.json clomod/gates.py
 	$(PYTHON) -m clomod.gates $< $(STDCELL)/spice/sg13g2_stdcell.spice -o $@
 
-# MAIN JOB: 2-bit link at typical, with its far-end eye
-LINK_RUN := build/signoff/clomod.sim.link_2b/spec/link_2b/tt_27C_1v20
+# MAIN JOB
+# The model's eyes at tt from that corner's block runs, beside a short transistor run of the
+# 2-bit link (40 symbols, no mode hazard). The full link runs are in CI (signoff run).
+DEMO_LINK := build/demo/link/spec/link_2b_short/tt_27C_1v20
 
 demo: setup all
-	signoff sim signoff/clomod.toml link_2b --corner tt_27C_1v20
 	@mkdir -p build/demo
-	$(PYTHON) -m clomod.plot $(LINK_RUN) build/demo/eye_2b_tt.png --title "link_2b, tt_27C_1v20, extracted array"
+	signoff sim signoff/clomod.toml model --corner tt_27C_1v20 --samples 0 --out build/demo/model \
+	  > build/demo/model.txt 2>&1 & model=$$!; \
+	signoff sim benches/demo.toml link_2b_short --corner tt_27C_1v20 --samples 0 --out build/demo/link \
+	  > build/demo/link.txt 2>&1; link=$$?; wait $$model; status=$$?; \
+	cat build/demo/model.txt build/demo/link.txt; test $$link -eq 0 -a $$status -eq 0
+	$(PYTHON) -m clomod.plot $(DEMO_LINK) build/demo/eye_2b_tt.png --title "link_2b, 40 symbols, tt_27C_1v20, extracted array"
 	@echo "eye diagram: build/demo/eye_2b_tt.png"
 
 # TAP WEIGHTS (about a minute of ngspice)
