@@ -1,0 +1,348 @@
+// Self-checking encoder testbench: random and PRBS traffic, mode changes and resets against encoder_reference.
+`timescale 1ps/1ps
+module encoder_bench;
+
+    localparam int PERIOD = 1250;       // ps, 800 MS/s
+    localparam int SEED = 20613;
+    localparam int SHOWN = 5;           // failure cases printed for each word and kind
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;           // no reset edge at power-up
+    logic       mode = 1'bx;
+    logic [2:0] data = 3'bxxx;
+    logic [9:0] main, tap1, tap2;
+    logic       mode_q;
+
+    logic [9:0] expected_main, expected_tap1, expected_tap2;
+    logic       expected_mode_q;
+    logic [3:0] known;
+
+    encoder dut (
+        .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
+        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+    );
+
+    encoder_reference reference (
+        .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
+        .main(expected_main), .tap1(expected_tap1), .tap2(expected_tap2), .mode_q(expected_mode_q),
+        .known(known)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // COUNTS
+    int seed = SEED;
+    int cycles, checks, failures, unknown_outputs, excused;
+    int failed [4];
+    int unknown [4];
+    int mixed_mode_checks, changes_to_3b, changes_to_2b, resets_in_traffic;
+    int power_up_unknown_words, power_up_symbols_to_known;
+    bit seen_2b [16];
+    bit seen_3b [64];
+    string segment = "power-up";
+
+    always @(posedge clk) cycles++;
+
+    function automatic int below(input int count);
+        return $unsigned($random(seed)) % count;
+    endfunction
+
+    // FAILURE REPORTS
+    function automatic string word_name(input int word);
+        case (word)
+            0:       return "main";
+            1:       return "tap1";
+            2:       return "tap2";
+            default: return "mode_q";
+        endcase
+    endfunction
+
+    function automatic string entry(input logic [5:0] symbol);
+        if (symbol[5:4] !== 2'b11)
+            return "unknown";
+        return $sformatf("%0db L%0d", symbol[3] ? 3 : 2, symbol[2:0]);
+    endfunction
+
+    task automatic show(input string kind, input int word, input logic [9:0] got, input logic [9:0] want,
+                        input string when);
+        $display("%s %s, %s, %s at %0d ps: last inputs mode %b data %b, sent %s / %s / %s, got %b expected %b",
+                 kind, word_name(word), segment, when, $time, reference.last_mode, reference.last_data,
+                 entry(reference.sent[0]), entry(reference.sent[1]), entry(reference.sent[2]), got, want);
+    endtask
+
+    // CHECKS
+    task automatic judge(input int word, input logic [9:0] got, input logic [9:0] want, input string when);
+        if (!known[word]) begin
+            excused++;
+            return;
+        end
+        checks++;
+        if ($isunknown(got)) begin
+            unknown_outputs++;
+            unknown[word]++;
+            if (unknown[word] <= SHOWN)
+                show("UNKNOWN", word, got, want, when);
+        end else if (got !== want) begin
+            failures++;
+            failed[word]++;
+            if (failed[word] <= SHOWN)
+                show("FAIL", word, got, want, when);
+        end
+    endtask
+
+    task automatic compare(input string when);
+        logic [5:0] now, previous, earlier;
+        judge(0, main, expected_main, when);
+        judge(1, tap1, expected_tap1, when);
+        judge(2, tap2, expected_tap2, when);
+        judge(3, {9'b0, mode_q}, {9'b0, expected_mode_q}, when);
+        now     = reference.sent[0];
+        previous  = reference.sent[1];
+        earlier = reference.sent[2];
+        if (known[1] && previous[3] !== now[3])
+            mixed_mode_checks++;
+        if (known[2] && earlier[3] !== now[3])
+            mixed_mode_checks++;
+    endtask
+
+    // Every output word is compared once a symbol, in the low phase of the clock.
+    int captures_seen;
+
+    always @(negedge clk) begin
+        logic [5:0] now, previous;
+        compare("symbol");
+        if (reference.captures != captures_seen) begin
+            captures_seen = reference.captures;
+            now    = reference.sent[0];
+            previous = reference.sent[1];
+            if (now[5:4] === 2'b11 && previous[5:4] === 2'b11) begin
+                if (now[3] && !previous[3])
+                    changes_to_3b++;
+                if (!now[3] && previous[3])
+                    changes_to_2b++;
+                if (!now[3] && !previous[3])
+                    seen_2b[{previous[1:0], now[1:0]}] = 1'b1;
+                if (now[3] && previous[3])
+                    seen_3b[{previous[2:0], now[2:0]}] = 1'b1;
+            end
+        end
+    end
+
+    // STIMULUS
+    // Inputs change on the falling edge and are captured on the next rising edge.
+    task automatic send(input logic next_mode, input logic [2:0] next_data);
+        @(negedge clk);
+        mode = next_mode;
+        data = next_data;
+    endtask
+
+    function automatic logic [2:0] random_word(input logic three_bit);
+        return three_bit ? 3'(below(8)) : {1'(below(2)), 2'(below(4))};
+    endfunction
+
+    // Asserted at a random point of the symbol, never on a clock edge, and released in a low phase.
+    task automatic reset_pulse(input bit unknown_inputs, input int held);
+        int offset;
+        offset = 1 + below(PERIOD - 2);
+        if (offset == PERIOD / 2)
+            offset++;
+        #(offset);
+        rst_n = 1'b0;
+        #1 compare("reset asserted");
+        repeat (held) begin
+            @(negedge clk);
+            mode = unknown_inputs ? 1'bx : 1'(below(2));
+            data = unknown_inputs ? 3'bxxx : 3'(below(8));
+        end
+        @(negedge clk);
+        mode = 1'(below(2));
+        data = random_word(mode);
+        #(1 + below(PERIOD / 2 - 3));
+        rst_n = 1'b1;
+        #1 compare("reset released");
+    endtask
+
+    task automatic maybe_reset(input int odds);
+        if (below(odds) == 0) begin
+            resets_in_traffic++;
+            reset_pulse(below(4) == 0, 1 + below(3));
+        end
+    endtask
+
+    // PRBS
+    // Fibonacci LFSR, seed all ones, one new bit a step, sent most significant first as clomod/prbs.py
+    // sends it: x^7 + x^6 + 1 or x^15 + x^14 + 1.
+    logic [14:0] lfsr;
+    int          order;
+
+    task automatic prbs_start(input int length);
+        order = length;
+        lfsr  = '1;
+    endtask
+
+    task automatic prbs_word(input int bits, output logic [2:0] word);
+        logic fresh;
+        word = 3'b000;
+        repeat (bits) begin
+            fresh = lfsr[order - 1] ^ lfsr[order - 2];
+            lfsr  = {lfsr[13:0], fresh};
+            word  = {word[1:0], fresh};
+        end
+    endtask
+
+    // Levels of the first PRBS-7 period in either mode, for comparison with clomod/prbs.py
+    int    level_file;
+    string level_path;
+
+    task automatic prbs_record(input int length, input logic three_bit, input int count, input int reset_odds,
+                               input bit dump);
+        logic [2:0] word;
+        logic [5:0] now;
+        prbs_start(length);
+        repeat (count) begin
+            prbs_word(three_bit ? 3 : 2, word);
+            send(three_bit, word);
+            if (dump && level_file) begin
+                @(posedge clk);
+                #1 now = reference.sent[0];
+                $fdisplay(level_file, "%0d %0d", three_bit ? 3 : 2, now[2:0]);
+            end
+            if (reset_odds)
+                maybe_reset(reset_odds);
+        end
+    endtask
+
+    task automatic random_record(input logic three_bit, input int count, input int reset_odds);
+        repeat (count) begin
+            send(three_bit, random_word(three_bit));
+            maybe_reset(reset_odds);
+        end
+    endtask
+
+    // Mode flips at random symbols, the LFSR giving 2 or 3 bits a symbol as tb/link_source.sv does.
+    task automatic mixed_record(input bit prbs, input int count, input int flip_odds, input int reset_odds);
+        logic       three_bit;
+        logic [2:0] word;
+        three_bit = 1'(below(2));
+        prbs_start(7);
+        repeat (count) begin
+            if (below(flip_odds) == 0)
+                three_bit = !three_bit;
+            if (prbs)
+                prbs_word(three_bit ? 3 : 2, word);
+            else
+                word = random_word(three_bit);
+            send(three_bit, word);
+            maybe_reset(reset_odds);
+        end
+    endtask
+
+    // RUN
+    initial begin
+        level_file = $value$plusargs("levels=%s", level_path) ? $fopen(level_path, "w") : 0;
+
+        // Power-up, no reset yet: the flops are unknown until the first reset or until three
+        // known symbols have passed through the history.
+        #(PERIOD / 4);
+        power_up_unknown_words = $isunknown(main) + $isunknown(tap1) + $isunknown(tap2) + $isunknown(mode_q);
+        $display("power-up, no reset edge: main %b tap1 %b tap2 %b mode_q %b", main, tap1, tap2, mode_q);
+        mode = 1'b0;
+        data = random_word(1'b0);
+        power_up_symbols_to_known = 0;
+        while ($isunknown({main, tap1, tap2, mode_q}) && power_up_symbols_to_known < 8) begin
+            @(posedge clk);
+            #1 power_up_symbols_to_known++;
+            data = random_word(1'b0);
+        end
+        repeat (4) send(1'b0, random_word(1'b0));
+
+        segment = "reset, inputs unknown";
+        send(1'bx, 3'bxxx);
+        reset_pulse(1'b1, 4);
+
+        segment = "reset held, mode unknown";
+        send(1'b1, 3'b100);
+        #(PERIOD / 4) rst_n = 1'b0;
+        #1 compare("reset asserted");
+        repeat (3) send(1'bx, random_word(1'b1));
+
+        segment = "reset held, data unknown";
+        send(1'b1, 3'bxxx);
+        send(1'b0, 3'bxxx);
+        send(1'b1, 3'bx0x);
+
+        segment = "reset released, inputs unknown";
+        send(1'bx, 3'bxxx);
+        #(PERIOD / 4) rst_n = 1'b1;
+        #1 compare("reset released");
+        mode = 1'b1;
+        data = 3'b100;
+        repeat (3) send(1'b1, random_word(1'b1));
+
+        segment = "2-bit, data[2] unknown";
+        repeat (256) send(1'b0, {1'bx, 2'(below(4))});
+
+        segment = "random 2-bit";
+        random_record(1'b0, 4000, 500);
+        segment = "random 3-bit";
+        random_record(1'b1, 4000, 500);
+
+        segment = "PRBS-7 2-bit";
+        prbs_record(7, 1'b0, 127, 0, 1'b1);
+        prbs_record(7, 1'b0, 127, 0, 1'b0);
+        segment = "PRBS-7 3-bit";
+        prbs_record(7, 1'b1, 127, 0, 1'b1);
+        prbs_record(7, 1'b1, 127, 0, 1'b0);
+
+        segment = "PRBS-15 2-bit";
+        prbs_record(15, 1'b0, 32767, 4000, 1'b0);
+        segment = "PRBS-15 3-bit";
+        prbs_record(15, 1'b1, 32767, 4000, 1'b0);
+
+        segment = "random, mode changes";
+        mixed_record(1'b0, 8000, 6, 400);
+        segment = "PRBS-7, mode changes";
+        mixed_record(1'b1, 4000, 5, 400);
+
+        // The deepest 3-bit symbols, then 2-bit mode, as link_2b's pre-roll sends them
+        segment = "deep 3-bit, then 2-bit";
+        repeat (8) begin
+            repeat (4) send(1'b1, 3'b100);
+            repeat (1 + below(4)) send(1'b0, random_word(1'b0));
+            repeat (1 + below(4)) send(1'b1, random_word(1'b1));
+        end
+
+        send(1'b0, 3'b000);
+        @(negedge clk);
+        if (level_file)
+            $fclose(level_file);
+
+        for (int word = 0; word < 4; word++)
+            $display("%s: %0d failed, %0d unknown", word_name(word), failed[word], unknown[word]);
+        $display("encoder_bench finished at %0d ps", $time);
+        $display("cycles = %0d", cycles);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("excused_words = %0d", excused);
+        $display("power_up_unknown_words = %0d", power_up_unknown_words);
+        $display("power_up_symbols_to_known = %0d", power_up_symbols_to_known);
+        $display("resets_in_traffic = %0d", resets_in_traffic);
+        $display("changes_to_3b = %0d", changes_to_3b);
+        $display("changes_to_2b = %0d", changes_to_2b);
+        $display("mixed_mode_checks = %0d", mixed_mode_checks);
+        $display("transitions_2b = %0d", count_seen(1'b0));
+        $display("transitions_3b = %0d", count_seen(1'b1));
+        $finish;
+    end
+
+    function automatic int count_seen(input logic three_bit);
+        int total = 0;
+        if (three_bit)
+            foreach (seen_3b[index]) total += seen_3b[index];
+        else
+            foreach (seen_2b[index]) total += seen_2b[index];
+        return total;
+    endfunction
+
+endmodule
