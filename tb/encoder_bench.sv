@@ -1,4 +1,4 @@
-// Self-checking encoder testbench: random and PRBS traffic, mode changes and resets against encoder_reference.
+// Encoder testbench, checked against encoder_reference once a symbol.
 `timescale 1ps/1ps
 module encoder_bench;
 
@@ -65,8 +65,8 @@ module encoder_bench;
 
     task automatic show(input string kind, input int word, input logic [9:0] got, input logic [9:0] want,
                         input string when);
-        $display("%s %s, %s, %s at %0d ps: last inputs mode %b data %b, sent %s / %s / %s, got %b expected %b",
-                 kind, word_name(word), segment, when, $time, reference.last_mode, reference.last_data,
+        $display("%s %s, %s, %s at %0d ps: rst_n %b mode %b data %b, sent %s / %s / %s, got %b expected %b",
+                 kind, word_name(word), segment, when, $time, rst_n, mode, data,
                  entry(reference.sent[0]), entry(reference.sent[1]), entry(reference.sent[2]), got, want);
     endtask
 

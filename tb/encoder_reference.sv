@@ -30,8 +30,6 @@ module encoder_reference (
     // Newest first, each {mode known, level known, three_bit, level}. A symbol sent with its mode
     // or one of its data bits unknown stays in the queue as unknown until it drops out.
     logic [5:0] sent [$];
-    logic       last_mode;   // inputs of the last capture, for failure reports
-    logic [2:0] last_data;
     int         captures;
 
     function automatic logic [5:0] symbol(input logic three_bit, input logic [2:0] word);
@@ -89,8 +87,6 @@ module encoder_reference (
 
     always @(posedge clk) begin
         if (rst_n === 1'b1) begin
-            last_mode = mode;
-            last_data = data;
             captures++;
             sent.push_front(symbol(mode, data));
             void'(sent.pop_back());
