@@ -1,0 +1,52 @@
+# Encoder bench: the reference decode and what it checks
+
+The encoder bench (encoder_sim) runs rtl/encoder.sv in Icarus beside tb/encoder_reference.sv and compares the four output words (main, tap1, tap2, mode_q) with the reference once a symbol, in the low phase of the clock. The words are also compared 1 ps after each reset edge, because rst_n acts asynchronously. benches/encoder_sim.py compiles both into the run folder and fails on a compile error, a non-zero exit of vvp, a missing summary line or zero checks.
+
+The reference shares no code with the RTL. It holds the level table of the architecture as arrays and keeps a queue of the symbols sent, newest first, each with the mode it was sent in:
+
+| word | expected |
+|---|---|
+| main | groups on for the newest symbol, counted up from g0 |
+| tap1, tap2 | groups of the current mode, less the groups on for the symbol one or two back, decoded in the mode that symbol was sent in |
+| mode_q | 1 when the newest or the one before was sent in 3-bit mode |
+
+The groups on are 0, 1, 3 and 5 for the 2-bit levels and 0, 2, 4, 6, 7, 8, 9 and 10 for the 3-bit levels. Level 3 of 2-bit mode therefore includes group 4, as the level table counts it, although group 4 holds no units and has no lane (doc/notes/unit_array-group4.md). The groups of the current mode are g0 to g4 in 2-bit mode and all ten in 3-bit mode.
+
+Reset fills the queue with level 0 in 2-bit mode, so main is all off and both taps have g0 to g4 on, the standing tap current of a steady level 0. A symbol sent with its mode or one of its used data bits unknown stays unknown in the queue until it drops out, and a word that depends on it is not compared (excused_words). Every other word that is unknown counts in unknown_outputs, and every known word that differs counts in failures.
+
+## Records
+
+The clock runs at 1.25 ns in both modes. Inputs change on the falling edge.
+
+| record | symbols | what it holds |
+|---|---|---|
+| power-up | until every word is known, then 4 | rst_n high from time 0 and inputs unknown, then 2-bit symbols with no reset |
+| reset | 17 | reset asserted with mode and data unknown, held with only mode or only data unknown, released with both unknown |
+| 2-bit, data[2] unknown | 256 | data[2] is ignored in 2-bit mode, so every word must be known |
+| random | 4000 in each mode | fixed seed, data[2] random in 2-bit mode |
+| PRBS-7 | 254 in each mode | x^7 + x^6 + 1, seed all ones, two or three bits a symbol as clomod/prbs.py sends them |
+| PRBS-15 | 32767 in each mode | x^15 + x^14 + 1, seed all ones |
+| mode changes | 8000 random, 4000 PRBS-7 | the mode flips at random symbols (one in 6 and one in 5), the PRBS-7 source giving 2 or 3 bits a symbol as tb/link_source.sv does |
+| deep 3-bit, then 2-bit | 8 rounds of 6 to 12 | four of the deepest 3-bit symbols before 2-bit symbols, as in link_2b's pre-roll |
+
+Resets are asserted at random points of the random, PRBS-15 and mode-change records (a quarter of them with the inputs unknown while held), and released in a low phase. The first PRBS-7 period of each mode is written out with `+levels=FILE`, and tests/test_encoder_sim.py compares it with clomod.prbs.
+
+## Results
+
+`signoff sim signoff/clomod.toml encoder_sim`, RTL in Icarus (no corner applies):
+
+| figure | value |
+|---|---|
+| cycles | 86570 |
+| checks (words compared) | 346780 |
+| failures | 0 |
+| unknown_outputs | 0 |
+| excused_words | 4 |
+| resets_in_traffic | 61 |
+| mode changes to 3-bit / to 2-bit | 1142 / 1110 |
+| mixed_mode_checks (tap words whose symbol was sent in the other mode) | 5901 |
+| level transitions sent, 2-bit / 3-bit | 16 of 16 / 64 of 64 |
+
+The project rows encoder_checks, encoder_mode_history, encoder_traffic_resets, encoder_transitions_2b and encoder_transitions_3b hold floors under these counts, so a bench that stops sending or comparing fails.
+
+The planted fault tests/faults/tap2_mode_slip.patch decodes tap2's symbol in the mode of the symbol after it. `signoff run signoff/clomod.toml --only faults` reports it caught by encoder_bench with 1534 failures, all on tap2. The first is in the 2-bit record with data[2] unknown, where the symbol two back is the last 3-bit symbol of the reset record.
