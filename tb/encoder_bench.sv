@@ -33,8 +33,8 @@ module encoder_bench;
     // COUNTS
     int seed = SEED;
     int cycles, checks, failures, unknown_outputs, excused;
-    int failed [4];
-    int unknown [4];
+    int failed_words [4];
+    int unknown_words [4];
     int mixed_mode_checks, changes_to_3b, changes_to_2b, resets_in_traffic;
     int power_up_unknown_words, power_up_symbols_to_known;
     bit seen_2b [16];
@@ -42,6 +42,12 @@ module encoder_bench;
     string segment = "power-up";
 
     always @(posedge clk) cycles++;
+
+    // Icarus 13 gives $isunknown of a concatenation as 1 for known bits once a file has been opened,
+    // so unknowns are found by reduction instead.
+    function automatic bit unknown(input logic [9:0] value);
+        return (^value) === 1'bx;
+    endfunction
 
     function automatic int below(input int count);
         return $unsigned($random(seed)) % count;
@@ -77,15 +83,15 @@ module encoder_bench;
             return;
         end
         checks++;
-        if ($isunknown(got)) begin
+        if (unknown(got)) begin
             unknown_outputs++;
-            unknown[word]++;
-            if (unknown[word] <= SHOWN)
+            unknown_words[word]++;
+            if (unknown_words[word] <= SHOWN)
                 show("UNKNOWN", word, got, want, when);
         end else if (got !== want) begin
             failures++;
-            failed[word]++;
-            if (failed[word] <= SHOWN)
+            failed_words[word]++;
+            if (failed_words[word] <= SHOWN)
                 show("FAIL", word, got, want, when);
         end
     endtask
@@ -191,8 +197,7 @@ module encoder_bench;
     endtask
 
     // Levels of the first PRBS-7 period in either mode, for comparison with clomod/prbs.py
-    int    level_file;
-    string level_path;
+    bit show_levels;
 
     task automatic prbs_record(input int length, input logic three_bit, input int count, input int reset_odds,
                                input bit dump);
@@ -202,10 +207,10 @@ module encoder_bench;
         repeat (count) begin
             prbs_word(three_bit ? 3 : 2, word);
             send(three_bit, word);
-            if (dump && level_file) begin
+            if (dump && show_levels) begin
                 @(posedge clk);
                 #1 now = reference.sent[0];
-                $fdisplay(level_file, "%0d %0d", three_bit ? 3 : 2, now[2:0]);
+                $display("PRBS-7 level %0d %0d", three_bit ? 3 : 2, now[2:0]);
             end
             if (reset_odds)
                 maybe_reset(reset_odds);
@@ -239,17 +244,18 @@ module encoder_bench;
 
     // RUN
     initial begin
-        level_file = $value$plusargs("levels=%s", level_path) ? $fopen(level_path, "w") : 0;
+        show_levels = $test$plusargs("levels");
 
         // Power-up, no reset yet: the flops are unknown until the first reset or until three
         // known symbols have passed through the history.
         #(PERIOD / 4);
-        power_up_unknown_words = $isunknown(main) + $isunknown(tap1) + $isunknown(tap2) + $isunknown(mode_q);
+        power_up_unknown_words = unknown(main) + unknown(tap1) + unknown(tap2) + unknown({9'b0, mode_q});
         $display("power-up, no reset edge: main %b tap1 %b tap2 %b mode_q %b", main, tap1, tap2, mode_q);
         mode = 1'b0;
         data = random_word(1'b0);
         power_up_symbols_to_known = 0;
-        while ($isunknown({main, tap1, tap2, mode_q}) && power_up_symbols_to_known < 8) begin
+        while ((unknown(main) || unknown(tap1) || unknown(tap2) || unknown({9'b0, mode_q}))
+               && power_up_symbols_to_known < 8) begin
             @(posedge clk);
             #1 power_up_symbols_to_known++;
             data = random_word(1'b0);
@@ -314,11 +320,9 @@ module encoder_bench;
 
         send(1'b0, 3'b000);
         @(negedge clk);
-        if (level_file)
-            $fclose(level_file);
 
         for (int word = 0; word < 4; word++)
-            $display("%s: %0d failed, %0d unknown", word_name(word), failed[word], unknown[word]);
+            $display("%s: %0d failed, %0d unknown", word_name(word), failed_words[word], unknown_words[word]);
         $display("encoder_bench finished at %0d ps", $time);
         $display("cycles = %0d", cycles);
         $display("checks = %0d", checks);
@@ -344,5 +348,91 @@ module encoder_bench;
             foreach (seen_2b[index]) total += seen_2b[index];
         return total;
     endfunction
+
+endmodule
+
+
+// FAR END THROUGH THE TRANSMITTER MODEL
+// The encoder runs on ck_enc, which lags the lane clock, and the model takes the words at the lane clock.
+module encoder_far_end;
+
+    localparam int ENCODER_LAG = 150;   // ps, ck_enc after ck
+    localparam int RESET_CYCLES = 2;
+    localparam int SEED = 4099;
+
+    int    bits = 2;                    // +bits=2 or 3
+    int    period = 1250;               // +period=PS
+    int    lead = 100;                  // +lead=N, random symbols ahead of the scored ones
+    int    scored = 400;                // +scored=N, one PRBS-7 period, then random symbols
+    int    seed = SEED;
+
+    logic       lane_clk = 1'b0;
+    logic       encoder_clk;
+    logic       rst_n;
+    logic       mode;
+    logic [2:0] data = 3'b000;
+    logic [9:0] main, tap1, tap2;
+    logic       mode_q;
+    real        far;
+    logic [6:0] lfsr = 7'h7f;
+
+    assign #(ENCODER_LAG) encoder_clk = lane_clk;
+
+    encoder link_encoder (
+        .clk(encoder_clk), .rst_n(rst_n), .mode(mode), .data(data),
+        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+    );
+
+    transmitter_model model (.clk(lane_clk), .main(main), .tap1(tap1), .tap2(tap2), .far(far));
+
+    task automatic clock();
+        lane_clk = 1'b1;
+        #(period / 2) lane_clk = 1'b0;
+        #(period - period / 2);
+    endtask
+
+    // One symbol a lane clock, set while the encoder's clock is low and listed as it is sent
+    task automatic send(input logic [2:0] word);
+        data = word;
+        $display("sent %0d %0d", bits, word);
+        clock();
+    endtask
+
+    function automatic logic [2:0] prbs_word();
+        logic [2:0] word;
+        logic       fresh;
+        word = 3'b000;
+        repeat (bits) begin
+            fresh = lfsr[6] ^ lfsr[5];
+            lfsr  = {lfsr[5:0], fresh};
+            word  = {word[1:0], fresh};
+        end
+        return word;
+    endfunction
+
+    initial begin
+        void'($value$plusargs("bits=%d", bits));
+        void'($value$plusargs("period=%d", period));
+        void'($value$plusargs("lead=%d", lead));
+        void'($value$plusargs("scored=%d", scored));
+        if ((bits != 2 && bits != 3) || period < 4 * ENCODER_LAG || lead < 0 || scored < 127)
+            $fatal(1, "encoder_far_end: +bits=2|3 +period=PS +lead=N +scored=N");
+        mode = bits == 3;
+
+        // Reset is asserted 1 ps in, because an edge at time 0 can come before the encoder waits for it.
+        #1 rst_n = 1'b0;
+        #(period / 2 - 1);
+        repeat (RESET_CYCLES) clock();
+        rst_n = 1'b1;
+        repeat (lead) send(3'($unsigned($random(seed)) % (1 << bits)));
+        repeat (127) send(prbs_word());
+        repeat (scored - 127) send(3'($unsigned($random(seed)) % (1 << bits)));
+
+        // the last symbols travel the line before the record ends
+        data = 3'b000;
+        repeat (lead) clock();
+        $display("encoder_far_end: %0d symbols sent", lead + scored);
+        $finish;
+    end
 
 endmodule

@@ -32,15 +32,20 @@ module encoder_reference (
     logic [5:0] sent [$];
     int         captures;
 
+    // Reduction rather than $isunknown, which Icarus 13 gets wrong on some concatenations
+    function automatic bit unknown(input logic [2:0] value);
+        return (^value) === 1'bx;
+    endfunction
+
     function automatic logic [5:0] symbol(input logic three_bit, input logic [2:0] word);
-        if ($isunknown(three_bit))
+        if (three_bit !== 1'b0 && three_bit !== 1'b1)
             return 6'b00_x_xxx;
         if (three_bit) begin
-            if ($isunknown(word))
+            if (unknown(word))
                 return 6'b10_1_xxx;
             return {3'b111, 3'(level_3b[word])};
         end
-        if ($isunknown(word[1:0]))
+        if (unknown({1'b0, word[1:0]}))
             return 6'b10_0_xxx;
         return {3'b110, 3'(level_2b[word[1:0]])};
     endfunction

@@ -43,10 +43,11 @@ def test_compile_error_exits_non_zero(tmp_path, monkeypatch):
     assert stop.value.code != 0
 
 
-def test_prbs7_levels_sent_as_the_link_source_sends_them(tmp_path, monkeypatch):
+def test_prbs7_levels_sent_as_the_link_source_sends_them(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    encoder_sim.main([f"+levels={tmp_path / 'levels.txt'}"])
-    rows = np.loadtxt(tmp_path / "levels.txt", dtype=int)
+    encoder_sim.main(["+levels"])
+    rows = np.array([line.split()[2:] for line in capsys.readouterr().out.splitlines()
+                     if line.startswith("PRBS-7 level ")], dtype=int)
     for bits in (2, 3):
         sent = rows[rows[:, 0] == bits, 1]
         assert np.array_equal(sent, prbs.levels(bits, 127))
