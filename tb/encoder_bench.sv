@@ -102,16 +102,16 @@ module encoder_bench;
         judge(1, tap1, expected_tap1, when);
         judge(2, tap2, expected_tap2, when);
         judge(3, {9'b0, mode_q}, {9'b0, expected_mode_q}, when);
-        now     = reference.sent[0];
-        previous  = reference.sent[1];
-        earlier = reference.sent[2];
+        now      = reference.sent[0];
+        previous = reference.sent[1];
+        earlier  = reference.sent[2];
         if (known[1] && previous[3] !== now[3])
             mixed_mode_checks++;
         if (known[2] && earlier[3] !== now[3])
             mixed_mode_checks++;
     endtask
 
-    // Every output word is compared once a symbol, in the low phase of the clock.
+    // Every output word is compared once a symbol, at the falling edge.
     int captures_seen;
 
     always @(negedge clk) begin
@@ -119,7 +119,7 @@ module encoder_bench;
         compare("symbol");
         if (reference.captures != captures_seen) begin
             captures_seen = reference.captures;
-            now    = reference.sent[0];
+            now      = reference.sent[0];
             previous = reference.sent[1];
             if (now[5:4] === 2'b11 && previous[5:4] === 2'b11) begin
                 if (now[3] && !previous[3])

@@ -65,9 +65,9 @@ module encoder_reference (
     // EXPECTED WORDS
     task automatic decode();
         logic [5:0] now, previous, earlier;
-        now     = sent[0];
-        previous  = sent[1];
-        earlier = sent[2];
+        now      = sent[0];
+        previous = sent[1];
+        earlier  = sent[2];
         known[0] = now[5] && now[4];
         known[1] = now[5] && previous[5] && previous[4];
         known[2] = now[5] && earlier[5] && earlier[4];
@@ -78,7 +78,7 @@ module encoder_reference (
         mode_q = known[3] ? now[3] | previous[3] : 1'bx;
     endtask
 
-    // Power-up leaves the history unknown; reset fills it with level 0 in 2-bit mode.
+    // Power-up leaves the history unknown, and reset fills it with level 0 in 2-bit mode.
     task automatic fill(input logic [5:0] entry);
         sent.delete();
         repeat (3) sent.push_back(entry);
