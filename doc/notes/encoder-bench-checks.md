@@ -53,15 +53,15 @@ The project rows encoder_checks, encoder_mode_history, encoder_traffic_resets, e
 
 A second bench, encoder_far (`benches/encoder_sim.py far`), drives the transmitter model (model/transmitter_model.sv) from a second encoder. The encoder runs on a clock 150 ps after the lane clock, as ck_enc follows ck, and the model takes its words at the lane clock. It makes its own block runs at the corner through clomod.model, because benches share no results, and then sends in each mode a lead of random symbols as long as the line's settling, one PRBS-7 period and 273 more random symbols. clomod.eye samples the far end once a symbol at the phase with the widest smallest sub-eye, slices at thresholds midway between the level means there, and compares the decisions with the levels sent, taken from the Gray tables of clomod.prbs rather than from the RTL. The 2-bit record runs at 1.25 ns a symbol and the 3-bit record at 3 ns.
 
-It needs the model and clomod/model.py, and it fails where they are missing. With the model's enable check changed as doc/notes/encoder-bench-isunknown.md describes, in a scratch copy, `signoff sim signoff/clomod.toml encoder_far --corner tt_27C_1v20` gave:
+It needs the model and clomod/model.py, and it fails where they are missing. In a copy that holds both, `signoff sim signoff/clomod.toml encoder_far --corner tt_27C_1v20` gave:
 
 | figure | 2-bit, 800 MS/s | 3-bit, 333 MS/s |
 |---|---|---|
 | symbols scored | 400 | 400 |
 | symbols decoded wrong | 0 | 0 |
-| smallest eye (model) | 31.13 mV | 23.82 mV |
+| smallest eye (model) | 31.29 mV | 31.65 mV |
 
-The block runs and both records took 55 s of CPU. With a Gray bit of the 2-bit decode swapped in the same copy, encoder_sim reported 64418 failures and encoder_far stopped in the model's block runs, whose levels deck did not find the encoder's words.
+The block runs and both records took about 70 s of CPU. The eyes are the model's, from its block runs on the schematic lanes and the extracted array, and are printed only to show that the record is open. The link benches and the model's own bench hold the eye rows. With a Gray bit of the 2-bit decode swapped in the same copy, encoder_sim reported 64418 failures and encoder_far stopped in the model's block runs, whose levels deck did not find the encoder's words.
 
 ## Planted fault
 

@@ -15,4 +15,4 @@ end
 
 The encoder bench and its reference now find unknown bits by reduction, `(^value) === 1'bx`, which is plain four-state logic and gives the same figures as before on the clean RTL (346780 checks, no failure, no unknown output). The PRBS-7 levels for tests/test_encoder_sim.py and the far-end part's list of sent symbols go to standard output, so the testbench opens no file.
 
-The transmitter model still checks its enables with `$isunknown({main, tap1, tap2})`, and it opens its own parameter and far-end files, so the check can stop a run whose enables are known. With that one line changed to `(^{main, tap1, tap2}) === 1'bx` in a scratch copy, encoder_far ran at tt_27C_1v20 with the model's block runs and decoded every symbol (far_end_errors 0 of 800, model). The change belongs to model/transmitter_model.sv and has not been made there.
+The transmitter model checks its enables by reduction as well, so it no longer stops on known words.
