@@ -1,0 +1,438 @@
+"""Real-number transmitter model: its block runs in ngspice, its records in Icarus and its eyes."""
+
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import eye as eyes
+from . import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_SOURCES = ["model/model_bench.sv", "model/transmitter_model.sv", "rtl/encoder.sv"]
+STATE_SOURCES = ["model/encoder_states.sv", "rtl/encoder.sv"]
+PATTERNS = {"prbs7": (7, 127), "prbs15": (15, 32767)}
+TAPS = {7: (6, 5), 15: (14, 13)}
+
+RESET_CYCLES = 2        # model/model_bench.sv
+PIPELINE = 2            # source register and encoder register ahead of the lanes
+POINTS = 32             # far-end points per symbol
+STEP_DT = 5e-12         # fine grid of the step response
+STEP_LENGTH = 100e-9    # the response has settled to 0.01% of its final value by then
+STEP_AT = 1.005e-9      # middle of model_step's current edge
+STEP_CURRENT = 2e-3
+EDGE_PERIOD = 1.25e-9   # model_edges
+EDGE_SLOTS = {"mid": (2, "v(ck)"), "large": (4, "v(ck_hi)"), "tap": (6, "v(ck_hi)")}
+GATES = [f"{kind}{k}" for kind in ("am", "at1_", "at2_") for k in (0, 1, 2, 3, 5, 6, 7, 8, 9)]
+
+
+class ModelError(Exception):
+    """A block run, a parameter file or a record that the model can't use."""
+
+
+@dataclass
+class Parameters:
+    corner: str
+    vterm: float
+    rise: float             # s, 10-90% of the pad current
+    fall: float
+    rise_delay: float       # s, 50% of the pad current after the lane clock
+    fall_delay: float
+    step_dt: float
+    step: np.ndarray        # V per A of pad current, far end, step at 0
+    states: list            # (bits, current, previous, earlier level, main, tap1, tap2, pad current A)
+    path: Path = None
+    figures: dict = field(default_factory=dict)
+
+    def write(self, path):
+        lines = [f"corner {self.corner}", f"vterm {self.vterm:.6f}",
+                 f"rise {self.rise:.6e}", f"fall {self.fall:.6e}",
+                 f"rise_delay {self.rise_delay:.6e}", f"fall_delay {self.fall_delay:.6e}",
+                 f"step {self.step_dt:.6e} {len(self.step)}"]
+        lines += [f"{value:.7f}" for value in self.step]
+        # the model looks words up by bisection, so the states go in ascending order of their words
+        ordered = sorted(self.states, key=lambda state: (state[4] << 20) | (state[5] << 10) | state[6])
+        lines.append(f"states {len(ordered)}")
+        lines += [f"{bits} {current} {previous} {earlier} {main:03x} {tap1:03x} {tap2:03x} {amps:.9e}"
+                  for bits, current, previous, earlier, main, tap1, tap2, amps in ordered]
+        lines.append("end")
+        Path(path).write_text("\n".join(lines) + "\n")
+        self.path = Path(path)
+
+    @classmethod
+    def read(cls, path):
+        path = Path(path)
+        try:
+            words = path.read_text().split()
+        except OSError as error:
+            raise ModelError(f"cannot read {path}: {error}") from error
+        values, states, step, position = {}, [], None, 0
+
+        def take(count=1):
+            nonlocal position
+            if position + count > len(words):
+                raise ModelError(f"{path} ends before its end line")
+            taken = words[position:position + count]
+            position += count
+            return taken
+
+        try:
+            while True:
+                key = take()[0]
+                if key == "end":
+                    break
+                if key == "corner":
+                    values["corner"] = take()[0]
+                elif key in ("vterm", "rise", "fall", "rise_delay", "fall_delay"):
+                    values[key] = float(take()[0])
+                elif key == "step":
+                    spacing, count = float(take()[0]), int(take()[0])
+                    values["step_dt"] = spacing
+                    step = np.array([float(word) for word in take(count)])
+                elif key == "states":
+                    for _ in range(int(take()[0])):
+                        row = take(8)
+                        states.append(tuple(int(word) for word in row[:4])
+                                      + tuple(int(word, 16) for word in row[4:7]) + (float(row[7]),))
+                else:
+                    raise ModelError(f"unknown entry {key} in {path}")
+        except ValueError as error:
+            raise ModelError(f"{path} is garbled: {error}") from error
+        missing = [key for key in ("corner", "vterm", "rise", "fall", "rise_delay", "fall_delay", "step_dt")
+                   if key not in values]
+        if missing or step is None or not states:
+            raise ModelError(f"{path} lacks {', '.join(missing) or 'the step response or the states'}")
+        return cls(values["corner"], values["vterm"], values["rise"], values["fall"], values["rise_delay"],
+                   values["fall_delay"], values["step_dt"], step, states, path)
+
+    def currents(self, bits):
+        """Pad current by the levels of the current, previous and earlier symbol."""
+        count = 2 ** bits
+        table = np.full((count, count, count), np.nan)
+        for state in self.states:
+            if state[0] == bits:
+                table[state[1], state[2], state[3]] = state[7]
+        if np.isnan(table).any():
+            raise ModelError(f"the parameters lack states of {bits}-bit mode")
+        return table
+
+
+# BLOCK RUNS
+
+def _run_ngspice(folder, name, corner, includes, parameters=()):
+    """Write the corner's deck around a bench fragment, run it, and return its log."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    lines = [f"* {name} at {corner['name']}", f".include {corner['header']}", f".include {corner['netlist']}"]
+    lines += [f".include {ROOT / include}" for include in includes]
+    lines += [f".param {key}={value}" for key, value in parameters]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n" + text + "\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"{name}.log").write_text(log)
+    lowered = log.lower()
+    if run.returncode != 0 or "error" in lowered or "simulation interrupted" in lowered or "timestep too small" in lowered:
+        raise SystemExit(f"model: the {name} run failed, see {folder / name}.log")
+    return log
+
+
+def _columns(path, names):
+    try:
+        table = np.genfromtxt(path, names=True)
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"model: cannot read {path}: {error}")
+    # wrdata headers keep the brackets, genfromtxt drops them
+    found = {}
+    for name in names:
+        key = name.replace("(", "").replace(")", "").replace("#", "")
+        if table.dtype.names is None or key not in table.dtype.names:
+            raise SystemExit(f"model: {path} has no column {name}")
+        found[name] = np.atleast_1d(table[key])
+    found["time"] = np.atleast_1d(table[table.dtype.names[0]])
+    return found
+
+
+def encoder_states(folder):
+    """Words of every state that rtl/encoder.sv makes, by bits and symbol levels."""
+    image = folder / "encoder_states.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in STATE_SOURCES],
+                   check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    states = {}
+    for line in run.stdout.splitlines():
+        fields = line.split()
+        if len(fields) != 7 or not fields[0].isdigit():
+            continue
+        bits = int(fields[0])
+        gray = prbs.GRAY_2B if bits == 2 else prbs.GRAY_3B
+        levels = tuple(gray[int(word)] for word in fields[1:4])
+        states[(bits,) + levels] = tuple(int(word, 16) for word in fields[4:7])
+    if len(states) != 4 ** 3 + 8 ** 3:
+        raise SystemExit(f"model: the encoder listed {len(states)} states, not {4 ** 3 + 8 ** 3}")
+    return states
+
+
+def sweep_order():
+    """(bits, current, previous, earlier) at each point of model_levels' sweep."""
+    order = []
+    for bits in (2, 3):
+        count = 2 ** bits
+        order += [(bits, current, previous, earlier) for current in range(count)
+                  for previous in range(count) for earlier in range(count)]
+    return order
+
+
+def level_table(folder, corner, words):
+    """Pad current of every state from the DC sweep, checked against the encoder's words."""
+    _run_ngspice(folder, "model_levels", corner, ["netlist/awg42.sp"])
+    names = ["i(vsense)", "v(far)", "v(vreg)"] + [f"v({gate})" for gate in GATES]
+    table = _columns(folder / "levels.txt", names)
+    order = sweep_order()
+    if len(table["time"]) != len(order):
+        raise SystemExit(f"model: the levels sweep gave {len(table['time'])} of {len(order)} states")
+    states = []
+    for index, key in enumerate(order):
+        main, tap1, tap2 = words[key]
+        # the gate inputs that the deck applied, low for a group that is on
+        applied = [table[f"v({gate})"][index] < corner["vdd"] / 2 for gate in GATES]
+        wanted = [bool(word >> k & 1) for word in (main, tap1, tap2) for k in (0, 1, 2, 3, 5, 6, 7, 8, 9)]
+        if applied != wanted:
+            raise SystemExit(f"model: the levels deck's state {key} is not the encoder's ({main:03x} {tap1:03x} {tap2:03x})")
+        states.append(key + (main, tap1, tap2, float(table["i(vsense)"][index])))
+    return states, table
+
+
+def crossing(time, values, level, start, stop, rising):
+    """First time after start where values cross level in the given direction, linear between samples."""
+    window = np.nonzero((time >= start) & (time <= stop))[0]
+    if window.size < 2:
+        return None
+    before, after = values[window[:-1]], values[window[1:]]
+    found = np.nonzero((before < level) & (after >= level) if rising else (before > level) & (after <= level))[0]
+    if found.size == 0:
+        return None
+    k = window[found[0]]
+    return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
+
+
+def edges(time, current, clock, slot, period, vdd):
+    """Rise and fall (10-90%) of a pad current pulse captured at clock edge slot and released at
+    the next, and the delay of its 50% points from the clock's rising 50% points."""
+    on, off = (slot + 0.5) * period, (slot + 1.5) * period
+    quiet = 0.1 * period
+
+    def level(at):
+        return np.mean(current[(time > at - quiet) & (time <= at)])
+
+    low, high, after = level(on), level(off), level(off + period)
+    figures = {}
+    for name, start, first, second, rising in (("rise", on, low, high, True), ("fall", off, high, after, False)):
+        clocked = crossing(time, clock, vdd / 2, start - period / 2, start + period / 2, True)
+        points = [crossing(time, current, first + share * (second - first), start - quiet, start + period, rising)
+                  for share in (0.1, 0.5, 0.9)]
+        if clocked is None or None in points or abs(second - first) < 1e-5:
+            raise SystemExit(f"model: the {name} of the pulse at clock edge {slot} was not found")
+        figures[name] = points[2] - points[0]
+        figures[f"{name}_delay"] = points[1] - clocked
+    figures["current"] = high - low
+    return figures
+
+
+def edge_rates(folder, corner, rail):
+    _run_ngspice(folder, "model_edges", corner, ["benches/drivers.sp"], [("rail", f"{rail:.6f}")])
+    table = _columns(folder / "edges.txt", ["v(ck)", "v(ck_hi)", "i(vsense)"])
+    # vsense's current flows from the pad into the array as a negative number
+    sunk = -table["i(vsense)"]
+    return {lane: edges(table["time"], sunk, table[clock], slot, EDGE_PERIOD, corner["vdd"])
+            for lane, (slot, clock) in EDGE_SLOTS.items()}
+
+
+def step_response(folder, corner):
+    _run_ngspice(folder, "model_step", corner, ["netlist/awg42.sp"])
+    table = _columns(folder / "step.txt", ["v(far)"])
+    time, far = table["time"], table["v(far)"]
+    if time[-1] < STEP_AT + STEP_LENGTH:
+        raise SystemExit("model: the step run stopped before the response settled")
+    before = np.interp(STEP_AT - 0.02e-9, time, far)
+    grid = np.arange(0, STEP_LENGTH, STEP_DT)
+    return (np.interp(STEP_AT + grid, time, far) - before) / STEP_CURRENT
+
+
+def block_runs(folder: Path, corner: dict) -> Parameters:
+    """The three block runs at the corner, and the model's parameter file (model.txt) from them."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    words = encoder_states(folder)
+    states, table = level_table(folder, corner, words)
+    rail = float(np.median(table["v(vreg)"]))
+    lanes = edge_rates(folder, corner, rail)
+    step = step_response(folder, corner)
+
+    # one edge for every group: the mean of the three lane classes
+    mean = {name: float(np.mean([lane[name] for lane in lanes.values()]))
+            for name in ("rise", "fall", "rise_delay", "fall_delay")}
+    parameters = Parameters(corner["name"], corner["vterm"], mean["rise"], mean["fall"], mean["rise_delay"],
+                            mean["fall_delay"], STEP_DT, step, states)
+    figures = {"vreg_v": rail, "step_final_v_per_a": float(step[-1]),
+               "step_delay_ns": float(np.argmax(step < step[-1] / 2) * STEP_DT * 1e9)}
+    for lane, found in lanes.items():
+        figures.update({f"{name}_{lane}_ps": found[name] * 1e12 for name in ("rise", "fall", "rise_delay", "fall_delay")})
+    for name, value in mean.items():
+        figures[f"{name}_ps"] = value * 1e12
+    parameters.figures = figures
+    parameters.write(folder / "model.txt")
+    return parameters
+
+
+# RECORDS
+
+def pattern_bits(order, count):
+    """PRBS bits as model/model_bench.sv sends them: x^7 + x^6 + 1 or x^15 + x^14 + 1, seed all ones."""
+    first, second = TAPS[order]
+    mask = (1 << order) - 1
+    state, bits = mask, np.empty(count, dtype=np.int8)
+    for index in range(count):
+        bit = ((state >> first) ^ (state >> second)) & 1
+        state = ((state << 1) | bit) & mask
+        bits[index] = bit
+    return bits
+
+
+def pattern_levels(bits_per_symbol, order, count):
+    bits = pattern_bits(order, bits_per_symbol * count).reshape(count, bits_per_symbol)
+    words = bits @ (1 << np.arange(bits_per_symbol - 1, -1, -1))
+    table = prbs.GRAY_2B if bits_per_symbol == 2 else prbs.GRAY_3B
+    return np.array([table[int(word)] for word in words], dtype=np.int64)
+
+
+def _parameter_path(parameters):
+    path = parameters.path if isinstance(parameters, Parameters) else Path(parameters)
+    if path is None or not Path(path).is_file():
+        raise ModelError("the parameters have no file; write them first")
+    return Path(path).resolve()
+
+
+def compile_bench(folder):
+    image = Path(folder) / "model_bench.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in BENCH_SOURCES],
+                   check=True)
+    return image
+
+
+def first_symbol_edge(period):
+    """Time of the lane clock edge from which the first symbol after reset flows in the pad."""
+    return (RESET_CYCLES + PIPELINE + 0.5) * period
+
+
+def record(parameters, folder, bits, period, pattern, symbols, points=POINTS):
+    """Far end of the model in Icarus on pattern through rtl/encoder.sv: time (s), far (V) and the
+    levels sent, first symbol after reset first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    order = PATTERNS[pattern][0] if pattern in PATTERNS else None
+    if order is None:
+        raise ModelError(f"unknown pattern {pattern}")
+    image = compile_bench(folder)
+    output = folder / f"far_{pattern}_{bits}b_{period * 1e12:.0f}ps.txt"
+    output.unlink(missing_ok=True)
+    run = subprocess.run(["vvp", "-n", str(image), f"+model={_parameter_path(parameters)}", f"+far={output}",
+                          f"+bits={bits}", f"+period={period * 1e12:.4f}", f"+prbs={order}",
+                          f"+symbols={symbols}", f"+points={points}"],
+                         capture_output=True, text=True, cwd=folder)
+    (output.with_suffix(".log")).write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout or not output.is_file():
+        raise ModelError(f"the model stopped: {(run.stdout + run.stderr).strip()[-600:]}")
+    data = np.loadtxt(output, ndmin=2)
+    if data.shape[0] < points * 2:
+        raise ModelError(f"the model wrote {data.shape[0]} points to {output}")
+    sent = pattern_levels(bits, order, symbols)
+    return data[:, 0] * 1e-12, data[:, 1], sent
+
+
+def settle_symbols(parameters, period):
+    """Symbols after the first one before the line's tail has settled, rounded up."""
+    length = len(parameters.step) * parameters.step_dt + max(parameters.rise_delay, parameters.fall_delay)
+    return int(np.ceil(length / period)) + 1
+
+
+def eye(parameters, folder, bits, period, pattern):
+    """Eye of one whole pattern period, scored by clomod/eye.py once the line's tail has settled."""
+    length = PATTERNS[pattern][1]
+    if not isinstance(parameters, Parameters):
+        parameters = Parameters.read(parameters)
+    settle = settle_symbols(parameters, period)
+    time, far, sent = record(parameters, folder, bits, period, pattern, settle + length + 8)
+    start = first_symbol_edge(period) + settle * period
+    # the symbol in flight over the first scored period
+    nominal = settle - int(round((parameters.rise_delay + np.argmax(parameters.step < parameters.step[-1] / 2)
+                                  * parameters.step_dt) / period))
+    return eyes.measure(time, far, sent, 2 ** bits, period, start, length, range(nominal - 4, nominal + 5))
+
+
+# WORST PATTERN
+
+def kernel(parameters):
+    """The model's response per ampere to a ramped change of pad current at a clock edge, as a
+    function of (rising, times)."""
+    step, spacing = parameters.step, parameters.step_dt
+    grid = np.arange(len(step)) * spacing
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * spacing * (step[1:] + step[:-1]))))
+
+    def integral_at(t):
+        inside = np.interp(t, grid, integral)
+        beyond = integral[-1] + step[-1] * (t - grid[-1])
+        return np.where(t <= 0, 0.0, np.where(t >= grid[-1], beyond, inside))
+
+    def response(rising, times):
+        width = (parameters.rise if rising else parameters.fall) / 0.8
+        delay = parameters.rise_delay if rising else parameters.fall_delay
+        times = np.asarray(times, float)
+        return (integral_at(times - delay + width / 2) - integral_at(times - delay - width / 2)) / width
+
+    return response
+
+
+def worst_eye(parameters, bits, period, phases=32):
+    """Worst-pattern eye (V) by peak distortion at the best phase.
+
+    The pad current of each symbol depends on its own level and the two before it, so the worst
+    sequence is found exactly by dynamic programming over the last three levels, with the same
+    superposition of shaped steps as the model. Every sub-eye is taken at one phase.
+    """
+    if not isinstance(parameters, Parameters):
+        parameters = Parameters.read(parameters)
+    table = parameters.currents(bits)
+    count = 2 ** bits
+    settle = settle_symbols(parameters, period)
+    response = kernel(parameters)
+    pulse = response(True, np.arange(0, settle * period, period / phases))
+    pulse = pulse - np.concatenate((np.zeros(phases), pulse[:-phases]))
+    peak = np.argmax(np.abs(pulse)) * period / phases
+    # dI of a symbol of levels (x0, x1, x2) after one of (x1, x2, x3), indexed [x0, x1, x2, x3]
+    change = table[:, :, :, None] - table[None, :, :, :]
+    rising = change > 0
+
+    best = -np.inf
+    for phase in peak - period / 2 + period * np.arange(phases) / phases:
+        # symbol k before the cursor is sampled (k periods + phase) after its edge
+        ahead = int(np.ceil(phase / period))
+        offsets = phase + period * np.arange(settle, -ahead - 1, -1)
+        gains = list(zip(response(True, offsets), response(False, offsets)))
+        cursor = settle
+
+        def extreme(level, worst):
+            # value[x0, x1, x2]: the far end summed up to the symbol x0, from the settled current before
+            value = parameters.step[-1] * table
+            for index, (gain_rise, gain_fall) in enumerate(gains[1:], start=1):
+                term = change * np.where(rising, gain_rise, gain_fall)
+                value = worst(value[None, :, :, :] + term, axis=3)
+                if index == cursor:
+                    mask = np.full(count, np.inf if worst is np.min else -np.inf)
+                    mask[level] = 0.0
+                    value = value + mask[:, None, None]
+            return float(worst(value))
+
+        openings = [extreme(level, np.min) - extreme(level + 1, np.max) for level in range(count - 1)]
+        best = max(best, min(openings))
+    return best
