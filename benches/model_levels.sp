@@ -1,13 +1,15 @@
-* model_levels: pad current of every encoder state, DC, servo closed
+* model_levels: pad current and output conductance of every encoder state, DC, servo closed
 
 * clomod/model.py runs this after the corner's header, the cells and netlist/awg42.sp.
 * One DC sweep steps through the states: each point starts from the previous solution,
-* where an op after every alter needs gmin stepping (2.7 s a state at tt).
+* where an op after every alter needs gmin stepping (2.7 s a state at tt). A second sweep
+* with the far end raised by 50 mV gives each state's output conductance at the pad.
 
 * SUPPLIES AND LINE
 vdd vdd 0 {vdd}
 vterm term 0 {vterm}
-rterm term far 50
+vraise term raised 0
+rterm raised far 50
 xcable pad far 0 awg42
 
 * SERVO
@@ -125,8 +127,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 dc vstate 0 575 1
-wrdata levels.txt i(vsense) v(far) v(vreg)
+wrdata levels.txt i(vsense) v(pad) v(far) v(vreg)
 + v(am0) v(am1) v(am2) v(am3) v(am5) v(am6) v(am7) v(am8) v(am9)
 + v(at1_0) v(at1_1) v(at1_2) v(at1_3) v(at1_5) v(at1_6) v(at1_7) v(at1_8) v(at1_9)
 + v(at2_0) v(at2_1) v(at2_2) v(at2_3) v(at2_5) v(at2_6) v(at2_7) v(at2_8) v(at2_9)
+alter vraise dc = -0.05
+dc vstate 0 575 1
+wrdata raised.txt i(vsense) v(pad)
 .endc

@@ -17,7 +17,7 @@ TAPS = {7: (6, 5), 15: (14, 13)}
 
 RESET_CYCLES = 2        # model/model_bench.sv
 PIPELINE = 2            # source register and encoder register ahead of the lanes
-POINTS = 32             # far-end points per symbol
+POINTS = 16             # far-end points per symbol
 STEP_DT = 5e-12         # fine grid of the step response
 STEP_LENGTH = 100e-9    # the response has settled to 0.01% of its final value by then
 STEP_AT = 1.005e-9      # middle of model_step's current edge
@@ -41,7 +41,8 @@ class Parameters:
     fall_delay: float
     step_dt: float
     step: np.ndarray        # V per A of pad current, far end, step at 0
-    states: list            # (bits, current, previous, earlier level, main, tap1, tap2, pad current A)
+    pad: np.ndarray         # V per A, pad voltage, the same step
+    states: list            # (bits, current, previous, earlier level, main, tap1, tap2, pad current A, S)
     path: Path = None
     figures: dict = field(default_factory=dict)
 
@@ -50,12 +51,12 @@ class Parameters:
                  f"rise {self.rise:.6e}", f"fall {self.fall:.6e}",
                  f"rise_delay {self.rise_delay:.6e}", f"fall_delay {self.fall_delay:.6e}",
                  f"step {self.step_dt:.6e} {len(self.step)}"]
-        lines += [f"{value:.7f}" for value in self.step]
+        lines += [f"{far:.7f} {pad:.7f}" for far, pad in zip(self.step, self.pad)]
         # the model looks words up by bisection, so the states go in ascending order of their words
         ordered = sorted(self.states, key=lambda state: (state[4] << 20) | (state[5] << 10) | state[6])
         lines.append(f"states {len(ordered)}")
-        lines += [f"{bits} {current} {previous} {earlier} {main:03x} {tap1:03x} {tap2:03x} {amps:.9e}"
-                  for bits, current, previous, earlier, main, tap1, tap2, amps in ordered]
+        lines += [f"{bits} {current} {previous} {earlier} {main:03x} {tap1:03x} {tap2:03x} {amps:.9e} {siemens:.6e}"
+                  for bits, current, previous, earlier, main, tap1, tap2, amps, siemens in ordered]
         lines.append("end")
         Path(path).write_text("\n".join(lines) + "\n")
         self.path = Path(path)
@@ -67,7 +68,7 @@ class Parameters:
             words = path.read_text().split()
         except OSError as error:
             raise ModelError(f"cannot read {path}: {error}") from error
-        values, states, step, position = {}, [], None, 0
+        values, states, step, pad, position = {}, [], None, None, 0
 
         def take(count=1):
             nonlocal position
@@ -89,12 +90,13 @@ class Parameters:
                 elif key == "step":
                     spacing, count = float(take()[0]), int(take()[0])
                     values["step_dt"] = spacing
-                    step = np.array([float(word) for word in take(count)])
+                    samples = np.array([float(word) for word in take(2 * count)]).reshape(count, 2)
+                    step, pad = samples[:, 0], samples[:, 1]
                 elif key == "states":
                     for _ in range(int(take()[0])):
-                        row = take(8)
+                        row = take(9)
                         states.append(tuple(int(word) for word in row[:4])
-                                      + tuple(int(word, 16) for word in row[4:7]) + (float(row[7]),))
+                                      + tuple(int(word, 16) for word in row[4:7]) + (float(row[7]), float(row[8])))
                 else:
                     raise ModelError(f"unknown entry {key} in {path}")
         except ValueError as error:
@@ -104,18 +106,19 @@ class Parameters:
         if missing or step is None or not states:
             raise ModelError(f"{path} lacks {', '.join(missing) or 'the step response or the states'}")
         return cls(values["corner"], values["vterm"], values["rise"], values["fall"], values["rise_delay"],
-                   values["fall_delay"], values["step_dt"], step, states, path)
+                   values["fall_delay"], values["step_dt"], step, pad, states, path)
 
     def currents(self, bits):
-        """Pad current by the levels of the current, previous and earlier symbol."""
+        """Pad current and output conductance by the levels of the current, previous and earlier symbol."""
         count = 2 ** bits
-        table = np.full((count, count, count), np.nan)
+        current, conductance = np.full((count, count, count), np.nan), np.full((count, count, count), np.nan)
         for state in self.states:
             if state[0] == bits:
-                table[state[1], state[2], state[3]] = state[7]
-        if np.isnan(table).any():
+                current[state[1:4]] = state[7]
+                conductance[state[1:4]] = state[8]
+        if np.isnan(current).any():
             raise ModelError(f"the parameters lack states of {bits}-bit mode")
-        return table
+        return current, conductance
 
 
 # BLOCK RUNS
@@ -184,13 +187,17 @@ def sweep_order():
 
 
 def level_table(folder, corner, words):
-    """Pad current of every state from the DC sweep, checked against the encoder's words."""
+    """Pad current and output conductance of every state from the DC sweeps, checked against the
+    encoder's words."""
     _run_ngspice(folder, "model_levels", corner, ["netlist/awg42.sp"])
-    names = ["i(vsense)", "v(far)", "v(vreg)"] + [f"v({gate})" for gate in GATES]
+    names = ["i(vsense)", "v(pad)", "v(far)", "v(vreg)"] + [f"v({gate})" for gate in GATES]
     table = _columns(folder / "levels.txt", names)
+    raised = _columns(folder / "raised.txt", ["i(vsense)", "v(pad)"])
     order = sweep_order()
-    if len(table["time"]) != len(order):
-        raise SystemExit(f"model: the levels sweep gave {len(table['time'])} of {len(order)} states")
+    for found in (table, raised):
+        if len(found["time"]) != len(order):
+            raise SystemExit(f"model: a levels sweep gave {len(found['time'])} of {len(order)} states")
+    conductance = (raised["i(vsense)"] - table["i(vsense)"]) / (raised["v(pad)"] - table["v(pad)"])
     states = []
     for index, key in enumerate(order):
         main, tap1, tap2 = words[key]
@@ -199,7 +206,7 @@ def level_table(folder, corner, words):
         wanted = [bool(word >> k & 1) for word in (main, tap1, tap2) for k in (0, 1, 2, 3, 5, 6, 7, 8, 9)]
         if applied != wanted:
             raise SystemExit(f"model: the levels deck's state {key} is not the encoder's ({main:03x} {tap1:03x} {tap2:03x})")
-        states.append(key + (main, tap1, tap2, float(table["i(vsense)"][index])))
+        states.append(key + (main, tap1, tap2, float(table["i(vsense)"][index]), float(conductance[index])))
     return states, table
 
 
@@ -250,13 +257,13 @@ def edge_rates(folder, corner, rail):
 
 def step_response(folder, corner):
     _run_ngspice(folder, "model_step", corner, ["netlist/awg42.sp"])
-    table = _columns(folder / "step.txt", ["v(far)"])
-    time, far = table["time"], table["v(far)"]
+    table = _columns(folder / "step.txt", ["v(far)", "v(pad)"])
+    time = table["time"]
     if time[-1] < STEP_AT + STEP_LENGTH:
         raise SystemExit("model: the step run stopped before the response settled")
-    before = np.interp(STEP_AT - 0.02e-9, time, far)
     grid = np.arange(0, STEP_LENGTH, STEP_DT)
-    return (np.interp(STEP_AT + grid, time, far) - before) / STEP_CURRENT
+    return [(np.interp(STEP_AT + grid, time, table[name]) - np.interp(STEP_AT - 0.02e-9, time, table[name]))
+            / STEP_CURRENT for name in ("v(far)", "v(pad)")]
 
 
 def block_runs(folder: Path, corner: dict) -> Parameters:
@@ -267,14 +274,14 @@ def block_runs(folder: Path, corner: dict) -> Parameters:
     states, table = level_table(folder, corner, words)
     rail = float(np.median(table["v(vreg)"]))
     lanes = edge_rates(folder, corner, rail)
-    step = step_response(folder, corner)
+    step, pad = step_response(folder, corner)
 
     # one edge for every group: the mean of the three lane classes
     mean = {name: float(np.mean([lane[name] for lane in lanes.values()]))
             for name in ("rise", "fall", "rise_delay", "fall_delay")}
     parameters = Parameters(corner["name"], corner["vterm"], mean["rise"], mean["fall"], mean["rise_delay"],
-                            mean["fall_delay"], STEP_DT, step, states)
-    figures = {"vreg_v": rail, "step_final_v_per_a": float(step[-1]),
+                            mean["fall_delay"], STEP_DT, step, pad, states)
+    figures = {"vreg_v": rail, "step_final_v_per_a": float(step[-1]), "pad_final_v_per_a": float(pad[-1]),
                "step_delay_ns": float(np.argmax(step < step[-1] / 2) * STEP_DT * 1e9)}
     for lane, found in lanes.items():
         figures.update({f"{name}_{lane}_ps": found[name] * 1e12 for name in ("rise", "fall", "rise_delay", "fall_delay")})
@@ -372,17 +379,23 @@ def eye(parameters, folder, bits, period, pattern):
 
 # WORST PATTERN
 
-def kernel(parameters):
-    """The model's response per ampere to a ramped change of pad current at a clock edge, as a
-    function of (rising, times)."""
-    step, spacing = parameters.step, parameters.step_dt
-    grid = np.arange(len(step)) * spacing
-    integral = np.concatenate(([0.0], np.cumsum(0.5 * spacing * (step[1:] + step[:-1]))))
+def _integral(samples, spacing):
+    grid = np.arange(len(samples)) * spacing
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * spacing * (samples[1:] + samples[:-1]))))
 
-    def integral_at(t):
+    def at(t):
+        t = np.asarray(t, float)
         inside = np.interp(t, grid, integral)
-        beyond = integral[-1] + step[-1] * (t - grid[-1])
+        beyond = integral[-1] + samples[-1] * (t - grid[-1])
         return np.where(t <= 0, 0.0, np.where(t >= grid[-1], beyond, inside))
+
+    return at
+
+
+def kernel(parameters):
+    """The model's far-end response per ampere to a ramped change of pad current at a clock edge,
+    as a function of (rising, times)."""
+    integral_at = _integral(parameters.step, parameters.step_dt)
 
     def response(rising, times):
         width = (parameters.rise if rising else parameters.fall) / 0.8
@@ -393,16 +406,57 @@ def kernel(parameters):
     return response
 
 
-def worst_eye(parameters, bits, period, phases=32):
-    """Worst-pattern eye (V) by peak distortion at the best phase.
+def wander(parameters, period, count):
+    """w(m): the pad response averaged over the m-th symbol after a change, less its final value."""
+    integral_at = _integral(parameters.pad, parameters.step_dt)
+    edges = integral_at(period * np.arange(count + 1))
+    return np.diff(edges) / period - parameters.pad[-1]
 
-    The pad current of each symbol depends on its own level and the two before it, so the worst
-    sequence is found exactly by dynamic programming over the last three levels, with the same
-    superposition of shaped steps as the model. Every sub-eye is taken at one phase.
+
+def superpose(parameters, bits, sequences, period, cursor, offset):
+    """The model's far end offset after the clock edge of symbol cursor, for each row of
+    sequences (levels in the order sent, the first standing long before), by the model's equations."""
+    current, conductance = parameters.currents(bits)
+    sequences = np.atleast_2d(np.asarray(sequences, dtype=int))
+    settle = settle_symbols(parameters, period)
+    lead = settle + 2
+    levels = np.concatenate((np.repeat(sequences[:, :1], lead, axis=1), sequences), axis=1)
+    previous = np.concatenate((levels[:, :1], levels[:, :-1]), axis=1)
+    earlier = np.concatenate((levels[:, :1], previous[:, :-1]), axis=1)
+    source, siemens = current[levels, previous, earlier], conductance[levels, previous, earlier]
+    gamma = siemens / (1 - siemens * parameters.pad[-1])
+    weights = wander(parameters, period, settle + 1)
+
+    # pad current of each symbol with the correction for the pad's distance from its DC voltage
+    count = levels.shape[1]
+    change = np.zeros(levels.shape)
+    correction, last_source, present = np.zeros(len(levels)), np.zeros(len(levels)), np.zeros(len(levels))
+    for k in range(count):
+        span = min(k, settle)
+        history = change[:, k - span:k][:, ::-1] @ weights[1:span + 1] if span else 0.0
+        correction = gamma[:, k] * (weights[0] * (source[:, k] - last_source - correction) + history) \
+            / (1 - gamma[:, k] * weights[0])
+        last_source = source[:, k]
+        change[:, k] = last_source + correction - present
+        present = last_source + correction
+
+    response = kernel(parameters)
+    times = offset + period * (cursor + lead - np.arange(count))
+    rise, fall = response(True, times), response(False, times)
+    return parameters.vterm + np.sum(change * np.where(change > 0, rise, fall), axis=1)
+
+
+def worst_eye(parameters, bits, period, phases=32):
+    """Worst-pattern eye (V) by peak distortion at the best phase, every sub-eye at one phase.
+
+    Each symbol's DC current depends on its own level and the two before it, so the sequences
+    that push each level furthest are found exactly by dynamic programming over the last three
+    levels, with the model's shaped steps and the DC currents. Those sequences are then run
+    through the model's full equations, output conductance included, for the eye.
     """
     if not isinstance(parameters, Parameters):
         parameters = Parameters.read(parameters)
-    table = parameters.currents(bits)
+    current, _ = parameters.currents(bits)
     count = 2 ** bits
     settle = settle_symbols(parameters, period)
     response = kernel(parameters)
@@ -410,29 +464,38 @@ def worst_eye(parameters, bits, period, phases=32):
     pulse = pulse - np.concatenate((np.zeros(phases), pulse[:-phases]))
     peak = np.argmax(np.abs(pulse)) * period / phases
     # dI of a symbol of levels (x0, x1, x2) after one of (x1, x2, x3), indexed [x0, x1, x2, x3]
-    change = table[:, :, :, None] - table[None, :, :, :]
+    change = current[:, :, :, None] - current[None, :, :, :]
     rising = change > 0
 
     best = -np.inf
     for phase in peak - period / 2 + period * np.arange(phases) / phases:
-        # symbol k before the cursor is sampled (k periods + phase) after its edge
-        ahead = int(np.ceil(phase / period))
+        ahead = max(0, int(np.floor(phase / period)))
         offsets = phase + period * np.arange(settle, -ahead - 1, -1)
-        gains = list(zip(response(True, offsets), response(False, offsets)))
-        cursor = settle
+        rise, fall = response(True, offsets), response(False, offsets)
 
-        def extreme(level, worst):
-            # value[x0, x1, x2]: the far end summed up to the symbol x0, from the settled current before
-            value = parameters.step[-1] * table
-            for index, (gain_rise, gain_fall) in enumerate(gains[1:], start=1):
-                term = change * np.where(rising, gain_rise, gain_fall)
-                value = worst(value[None, :, :, :] + term, axis=3)
-                if index == cursor:
-                    mask = np.full(count, np.inf if worst is np.min else -np.inf)
-                    mask[level] = 0.0
-                    value = value + mask[:, None, None]
-            return float(worst(value))
+        def extreme(level, pick):
+            # value[x0, x1, x2]: far end summed up to symbol x0, the first state long settled
+            value = parameters.step[-1] * current
+            choices = []
+            for index in range(1, len(offsets)):
+                total = value[None, :, :, :] + change * np.where(rising, rise[index], fall[index])
+                choice = (np.argmin if pick == "low" else np.argmax)(total, axis=3)
+                value = np.take_along_axis(total, choice[..., None], axis=3)[..., 0]
+                if index == settle:
+                    keep = np.zeros(count, bool)
+                    keep[level] = True
+                    value = np.where(keep[:, None, None], value, np.inf if pick == "low" else -np.inf)
+                choices.append(choice)
+            state = np.unravel_index((np.argmin if pick == "low" else np.argmax)(value), value.shape)
+            sequence = list(state[::-1])
+            for choice in reversed(choices):
+                sequence.insert(0, int(choice[tuple(sequence[2::-1])]))
+            return sequence
 
-        openings = [extreme(level, np.min) - extreme(level + 1, np.max) for level in range(count - 1)]
-        best = max(best, min(openings))
+        rows = [extreme(level, "low") for level in range(count - 1)] + \
+               [extreme(level, "high") for level in range(1, count)]
+        # sequences start two symbols before the first offset's
+        values = superpose(parameters, bits, rows, period, settle + 2, phase)
+        openings = values[:count - 1] - values[count - 1:]
+        best = max(best, float(openings.min()))
     return best
