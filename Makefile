@@ -103,3 +103,10 @@ build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/xschem/u
 
 doc/plots/unit_array_layout.png: build/layout/unit_array.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# MODEL
+# The model bench at the four corners, about 4 minutes of CPU each; two at a time.
+.PHONY: model
+
+model: all
+	signoff sim signoff/clomod.toml model --samples 0 -j 2 --out build/model 2>&1 | tee build/model.txt

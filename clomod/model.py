@@ -268,7 +268,7 @@ def step_response(folder, corner):
 
 def block_runs(folder: Path, corner: dict) -> Parameters:
     """The three block runs at the corner, and the model's parameter file (model.txt) from them."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     words = encoder_states(folder)
     states, table = level_table(folder, corner, words)
@@ -335,7 +335,7 @@ def first_symbol_edge(period):
 def record(parameters, folder, bits, period, pattern, symbols, points=POINTS):
     """Far end of the model in Icarus on pattern through rtl/encoder.sv: time (s), far (V) and the
     levels sent, first symbol after reset first."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     order = PATTERNS[pattern][0] if pattern in PATTERNS else None
     if order is None:
