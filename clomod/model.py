@@ -210,8 +210,9 @@ def level_table(folder, corner, words):
     return states, table
 
 
-def crossing(time, values, level, start, stop, rising):
-    """First time after start where values cross level in the given direction, linear between samples."""
+def crossing(time, values, level, start, stop, rising, last=False):
+    """First (or last) time between start and stop where values cross level in the given
+    direction, linear between samples."""
     window = np.nonzero((time >= start) & (time <= stop))[0]
     if window.size < 2:
         return None
@@ -219,7 +220,7 @@ def crossing(time, values, level, start, stop, rising):
     found = np.nonzero((before < level) & (after >= level) if rising else (before > level) & (after <= level))[0]
     if found.size == 0:
         return None
-    k = window[found[0]]
+    k = window[found[-1] if last else found[0]]
     return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
 
 
@@ -236,12 +237,17 @@ def edges(time, current, clock, slot, period, vdd):
     figures = {}
     for name, start, first, second, rising in (("rise", on, low, high, True), ("fall", off, high, after, False)):
         clocked = crossing(time, clock, vdd / 2, start - period / 2, start + period / 2, True)
-        points = [crossing(time, current, first + share * (second - first), start - quiet, start + period, rising)
-                  for share in (0.1, 0.5, 0.9)]
-        if clocked is None or None in points or abs(second - first) < 1e-5:
+        middle = crossing(time, current, (first + second) / 2, start - quiet, start + period, rising)
+        if clocked is None or middle is None or abs(second - first) < 1e-5:
             raise SystemExit(f"model: the {name} of the pulse at clock edge {slot} was not found")
-        figures[name] = points[2] - points[0]
-        figures[f"{name}_delay"] = points[1] - clocked
+        # The clock and the dummy's gate couple into the pad ahead of a small group's edge, so
+        # the 10% and 90% points are taken on either side of the edge's own 50% point.
+        early = crossing(time, current, first + 0.1 * (second - first), start - quiet, middle, rising, last=True)
+        late = crossing(time, current, first + 0.9 * (second - first), middle, start + period, rising)
+        if early is None or late is None:
+            raise SystemExit(f"model: the {name} of the pulse at clock edge {slot} has no 10% or 90% point")
+        figures[name] = late - early
+        figures[f"{name}_delay"] = middle - clocked
     figures["current"] = high - low
     return figures
 

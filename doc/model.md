@@ -1,0 +1,178 @@
+# Transmitter model
+
+The real-number model (model/transmitter_model.sv) stands for the whole transmitter from the
+lane clock to the far end. It looks up the pad current of each encoder state, shapes every change
+of that current with the lanes' edges, and convolves the changes with the ladder's far-end step
+response. All of its numbers come from three block runs of the transistors at the corner in
+question (clomod/model.py), written to one parameter file, so one compiled image serves every
+corner. It runs in Icarus (iverilog -g2012) behind the real encoder (rtl/encoder.sv) and gives
+the long-pattern eyes that a whole-circuit run cannot reach: PRBS-15 and the worst pattern.
+
+## Equations
+
+Symbol n is the state captured at the n-th rising edge of clk: the levels of the current,
+previous and earlier symbol, as the words main, tap1 and tap2. The DC table gives the state's
+pad current Is(n) at its own DC pad voltage and its output conductance g(n) there.
+
+The pad does not sit at its DC voltage during a record. The line looks like about 50 ohm for the
+first nanosecond after a step and 61.25 ohm at DC, so the pad stays above its DC voltage for a
+while after each increase of current, and the deep 3-bit states, whose units are near triode,
+sink more than Is. The model corrects each symbol's current by the pad's distance from its DC
+voltage, averaged over the symbol:
+
+- pad response per ampere z(t) from the step run, z_final its final value;
+- w(m) = mean of z over the m-th symbol after a change, less z_final;
+- gamma(n) = g(n) / (1 - g(n) z_final);
+- d(n) = gamma(n) (w(0) (Is(n) - Is(n-1) - d(n-1)) + sum over m > 0 of dI(n-m) w(m)) / (1 - gamma(n) w(0));
+- I(n) = Is(n) + d(n) and dI(n) = I(n) - I(n-1).
+
+Each change ramps linearly over w = t(10-90%) / 0.8, centred td after the clock edge, with the
+rise figures when dI(n) > 0 (more current sunk) and the fall figures otherwise. With s(t) the
+far-end step response per ampere and S(t) its integral from 0, the shaped response is
+
+    k(t) = (S(t - td + w/2) - S(t - td - w/2)) / w
+
+and the far end is
+
+    far(t) = vterm + sum over n of dI(n) k(t - t(n)).
+
+Changes older than the 100 ns table contribute s_final I(n) together. To keep Icarus fast, k is
+sampled once on the symbol grid: the symbols up to 1.5 ns past the response's 50% point at every
+output point, the rest up to 32 ns at points at most 400 ps apart, and the far tail at the ends of
+each symbol, linear in between (within 0.016 V/A of the exact k at tt_27C_1v20). The far end
+holds vterm until the second clock edge, which sets the period, and the period must then hold to
+1 ps.
+
+## Interface
+
+| port | direction | type | function |
+|---|---|---|---|
+| clk | input | logic | lane capture clock; the words present at its rising edge act from it |
+| main, tap1, tap2 | input | logic [9:0] | encoder enables |
+| far | output | real | far-end voltage, V, updated at the output points |
+
+| plusarg | function |
+|---|---|
+| +model=FILE | parameter file, read at time 0 (required) |
+| +far=FILE | writes every output point as time (ps) and far (V) |
+| +points=N | output points per symbol, 2 to 64, 16 by default |
+
+The model stops with $fatal on an enable word with an X or Z bit, on a word that has no state in
+the table, on a missing or garbled parameter file and on a change of the clock period.
+
+## Parameter file
+
+Plain text, one entry after another, ended by `end`. clomod.model.Parameters writes and reads it.
+
+| entry | contents |
+|---|---|
+| corner NAME | the corner of the block runs |
+| vterm V | far-end termination voltage |
+| rise S, fall S | 10-90% time of the pad current |
+| rise_delay S, fall_delay S | its 50% point after the rising edge of the lane clock |
+| step DT COUNT | COUNT lines of far-end and pad voltage per ampere, DT apart, for a pad current step at 0 |
+| states COUNT | COUNT lines: bits, levels of the current, previous and earlier symbol, main, tap1, tap2 (hex), pad current (A), output conductance (S) |
+
+States are written in ascending order of {main, tap1, tap2}. The all-off word is a state of
+either mode and appears twice with one current.
+
+## Block runs
+
+clomod.model.block_runs(folder, corner) runs three decks at the corner, each a fragment in
+benches/ that it completes with the corner's header and cells, and exits non-zero when a run or a
+measure fails.
+
+- **model_levels** (DC): the levels bench's circuit with the closed servo, the drawn array,
+  the bus and return resistances of netlist/clomod.sp, the ESD diodes, the ladder and 50 ohm to
+  vterm. A DC sweep of a state index steps the gate inputs through the 64 states of 2-bit mode
+  and the 512 of 3-bit mode, and a second sweep with the far end 50 mV higher gives each state's
+  output conductance. The words of each state come from rtl/encoder.sv in Icarus
+  (model/encoder_states.sv), and every gate input that the deck applied is checked against them.
+- **model_edges** (transient): one lane of each class (predriver_mid on main group 3, predriver
+  on main group 9, predriver_tap on tap1 of group 9) on the drawn array, vreg held at the servo's
+  value from model_levels and the pad held at 0.9 V. Each lane turns its group on for one symbol.
+  The model takes the mean of the three classes.
+- **model_step** (transient): netlist/awg42.sp with the drawn array on the pad, all gates low,
+  the ESD diodes and bond pad, 50 ohm to vterm, and a 2 mA step of pad current on 4 mA, read per
+  ampere at the far end and at the pad for 100 ns.
+
+Block-run figures (model bench, drawn and extracted array; edges in ps):
+
+| corner | vreg (V) | rise | fall | rise delay | fall delay | tap lane rise / fall | step 50% (ns) | s_final (V/A) | z_final (V/A) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 0.7553 | 92 | 90 | 405 | 331 | 87 / 177 | 8.61 | -50.005 | -61.27 |
+| ss_85C_1v08 | 0.8225 | 185 | 237 | 563 | 537 | 341 / 561 | 8.61 | -50.005 | -61.27 |
+| ss_0C_1v08 | 0.8251 | 179 | 231 | 584 | 535 | 323 / 571 | 8.61 | -50.005 | -61.27 |
+| ff_0C_1v32 | FF_VREG | FF_RISE | FF_FALL | FF_RD | FF_FD | FF_TAP | 8.61 | -50.005 | -61.27 |
+
+The tap lanes are the slow ones: at the slow corners their pad current falls in 560 to 570 ps,
+against 60 to 76 ps for the main lanes. Weighting the classes by their units instead of the
+plain mean moved the PRBS-7 eyes at ss_85C_1v08 by 0.05 mV (2-bit) and 0.7 mV (3-bit).
+
+## Eyes
+
+clomod.model.eye scores one whole pattern period with clomod/eye.py once the line's tail has
+settled (the symbols of the 100 ns table), and clomod.model.worst_eye gives the worst-pattern eye.
+Each symbol's DC current depends on three levels, so the worst sequence for each level is found
+exactly by dynamic programming over the last three levels with the DC currents and the shaped
+steps. Those sequences are then run through the model's full equations, output conductance
+included, and the eye is the smallest sub-eye at the best phase. The conductance couples symbols
+far apart, so a sequence that is worse under it alone may exist; the figure is the eye of the
+worst sequences without it.
+
+Eyes in mV, every one from the model (model bench, drawn and extracted array). PRBS-7 scores one
+period, PRBS-15 one period of 32767 symbols; 533 MS/s is a symbol of 1.875 ns. No record had a
+symbol error.
+
+| corner | PRBS-7 2-bit | PRBS-15 2-bit | worst 2-bit | PRBS-7 3-bit | PRBS-15 3-bit | worst 3-bit | PRBS-15 3-bit 533 MS/s | worst 3-bit 533 MS/s |
+|---|---|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 33.47 | 26.46 | 16.75 | 36.95 | 22.09 | 8.96 | 15.47 | -9.43 |
+| ss_85C_1v08 | 32.55 | 26.50 | 17.31 | 38.31 | 22.74 | 8.52 | 22.49 | -2.12 |
+| ss_0C_1v08 | 32.06 | 26.28 | 16.77 | 37.65 | 23.54 | 9.03 | 20.46 | -2.28 |
+| ff_0C_1v32 | FF_E1 | FF_E2 | FF_E3 | FF_E4 | FF_E5 | FF_E6 | FF_E7 | FF_E8 |
+
+The specification's eye limits are 15 mV in 2-bit mode and 25 mV in 3-bit mode. In 2-bit mode the
+PRBS-15 and worst-pattern eyes meet them at every corner; in 3-bit mode neither does, and the
+worst pattern leaves less than half the limit.
+
+### Against the transistors
+
+PRBS-7 eyes of the model bench against link_2b and link_3b of the last CI run (transistors,
+extracted array, one whole PRBS-7 period), error = model / transistors - 1:
+
+| corner | 2-bit model | 2-bit transistors | error | 3-bit model | 3-bit transistors | error |
+|---|---|---|---|---|---|---|
+| tt_27C_1v20 | 33.47 | 33.65 | -0.5% | 36.95 | 36.77 | +0.5% |
+| ss_85C_1v08 | 32.55 | 34.73 | -6.3% | 38.31 | 37.64 | +1.8% |
+| ss_0C_1v08 | 32.06 | 34.65 | -7.5% | 37.65 | 38.07 | -1.1% |
+| ff_0C_1v32 | FF_M2 | 34.02 | FF_X2 | FF_M3 | 35.96 | FF_X3 |
+
+The level means at the PRBS-7 eye's phase agree within 3.8 mV in 2-bit mode and 3.4 mV in 3-bit
+mode at every corner (largest differences: FF_LEVELS). Without the output conductance the
+model's 3-bit eye at tt_27C_1v20 was 28.0 mV, 24% low (doc/notes/model-output-conductance.md).
+
+## Not modelled
+
+- vreg's ripple within a symbol and its data-dependent wander: the DC table is taken with the
+  servo's settled rail, and the edges with vreg held at that value;
+- noise of any kind, and clock jitter;
+- the shape of the conductance correction within a symbol: the model corrects the symbol's mean
+  current, while the transistors sink more just after a step and less later in the symbol;
+- separate edges per lane class: every group switches with the mean of the three classes;
+- the pad's capacitance as it moves with the gates and the pad voltage: the step run has every
+  gate low and the pad near 0.9 V;
+- mismatch: the block runs take the corner only;
+- a clock whose period changes, and a mode change within a record.
+
+## Running it
+
+| call | returns |
+|---|---|
+| model.block_runs(folder, corner) | Parameters, with model.txt written in folder |
+| model.record(parameters, folder, bits, period, pattern, symbols) | time (s), far end (V), levels sent from the first symbol after reset |
+| model.eye(parameters, folder, bits, period, pattern) | clomod.eye.Eye of one whole period of "prbs7" or "prbs15" |
+| model.worst_eye(parameters, bits, period) | worst-pattern eye, V |
+
+The model bench (benches/model.py) runs the block runs and every record at one corner through
+signoff, in about 190 to 205 s of CPU; `make model` runs it at the four corners. The block runs
+alone take 67 to 84 s, and a PRBS-15 record 30 to 50 s.
