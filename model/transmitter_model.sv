@@ -44,8 +44,8 @@ module transmitter_model (
 
     // A reduction over a word with an X or Z bit is X. Icarus's $isunknown misreads automatic
     // variables, so this is used in its place.
-    function automatic bit unknown(input logic [29:0] word);
-        return ^word === 1'bx;
+    function automatic bit unknown(input logic [29:0] enables);
+        return ^enables === 1'bx;
     endfunction
 
     function automatic real read_real(input string what);

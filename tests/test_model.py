@@ -163,3 +163,35 @@ def test_worst_pattern_is_no_wider_than_prbs7_and_python_follows_icarus(tmp_path
         sequence = [np.concatenate(([0, 0], sent[:cursor + 1]))]
         expected = [model.superpose(parameters, 2, sequence, 1.25e-9, cursor + 2, one)[0] for one in offset]
         assert np.interp(at, time_s, values) == pytest.approx(expected, abs=1e-4)
+
+
+def ramp(time, centre, width):
+    return np.clip((time - centre) / width + 0.5, 0.0, 1.0)
+
+
+def lane_pulse(bump=0.0):
+    """A 1 mA pulse captured at clock edge 2: rise 100 ps (10-90%) 400 ps after its edge,
+    fall 50 ps 300 ps after the next; optionally a coupling bump ahead of the fall."""
+    period = 1.25e-9
+    time = np.arange(0, 6e-9, 1e-12)
+    clock = sum(ramp(time, (n + 0.5) * period, 50e-12) - ramp(time, (n + 1) * period, 50e-12) for n in range(4))
+    current = 1e-3 * (ramp(time, 2.5 * period + 400e-12, 125e-12) - ramp(time, 3.5 * period + 300e-12, 62.5e-12))
+    current += bump * 1e-3 * np.exp(-((time - (3.5 * period + 150e-12)) / 30e-12) ** 2)
+    return time, current, clock * 1.2, period
+
+
+@pytest.mark.parametrize("bump", [0.0, 0.2])
+def test_lane_edges_and_delays(bump):
+    time, current, clock, period = lane_pulse(bump)
+    found = model.edges(time, current, clock, 2, period, 1.2)
+    assert found["rise"] == pytest.approx(100e-12, abs=2e-12)
+    assert found["fall"] == pytest.approx(50e-12, abs=2e-12)
+    assert found["rise_delay"] == pytest.approx(400e-12, abs=2e-12)
+    assert found["fall_delay"] == pytest.approx(300e-12, abs=2e-12)
+    assert found["current"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_lane_edges_fail_without_a_pulse():
+    time, current, clock, period = lane_pulse()
+    with pytest.raises(SystemExit):
+        model.edges(time, np.zeros_like(current), clock, 2, period, 1.2)

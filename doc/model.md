@@ -100,14 +100,15 @@ Block-run figures (model bench, drawn and extracted array; edges in ps):
 
 | corner | vreg (V) | rise | fall | rise delay | fall delay | tap lane rise / fall | step 50% (ns) | s_final (V/A) | z_final (V/A) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 0.7553 | 92 | 90 | 405 | 331 | 87 / 177 | 8.61 | -50.005 | -61.27 |
-| ss_85C_1v08 | 0.8225 | 185 | 237 | 563 | 537 | 341 / 561 | 8.61 | -50.005 | -61.27 |
-| ss_0C_1v08 | 0.8251 | 179 | 231 | 584 | 535 | 323 / 571 | 8.61 | -50.005 | -61.27 |
-| ff_0C_1v32 | FF_VREG | FF_RISE | FF_FALL | FF_RD | FF_FD | FF_TAP | 8.61 | -50.005 | -61.27 |
+| tt_27C_1v20 | 0.7553 | 92 | 45 | 405 | 331 | 87 / 42 | 8.61 | -50.005 | -61.27 |
+| ss_85C_1v08 | 0.8225 | 185 | 73 | 563 | 537 | 341 / 70 | 8.61 | -50.005 | -61.27 |
+| ss_0C_1v08 | 0.8251 | 179 | 59 | 584 | 535 | 323 / 54 | 8.61 | -50.005 | -61.27 |
+| ff_0C_1v32 | 0.6918 | 86 | 32 | 315 | 222 | 82 / 29 | 8.61 | -50.005 | -61.27 |
 
-The tap lanes are the slow ones: at the slow corners their pad current falls in 560 to 570 ps,
-against 60 to 76 ps for the main lanes. Weighting the classes by their units instead of the
-plain mean moved the PRBS-7 eyes at ss_85C_1v08 by 0.05 mV (2-bit) and 0.7 mV (3-bit).
+The tap lanes set the mean rise at the slow corners: their current rises quickly to about 85%
+and creeps up for another 300 ps, while the main lanes rise in 105 to 109 ps. The clock and the
+dummy's gate couple into the pad just ahead of a small group's edge, so the 10% and 90% points
+are taken on either side of the edge's own 50% point.
 
 ## Eyes
 
@@ -126,14 +127,15 @@ symbol error.
 
 | corner | PRBS-7 2-bit | PRBS-15 2-bit | worst 2-bit | PRBS-7 3-bit | PRBS-15 3-bit | worst 3-bit | PRBS-15 3-bit 533 MS/s | worst 3-bit 533 MS/s |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 33.47 | 26.46 | 16.75 | 36.95 | 22.09 | 8.96 | 15.47 | -9.43 |
-| ss_85C_1v08 | 32.55 | 26.50 | 17.31 | 38.31 | 22.74 | 8.52 | 22.49 | -2.12 |
-| ss_0C_1v08 | 32.06 | 26.28 | 16.77 | 37.65 | 23.54 | 9.03 | 20.46 | -2.28 |
-| ff_0C_1v32 | FF_E1 | FF_E2 | FF_E3 | FF_E4 | FF_E5 | FF_E6 | FF_E7 | FF_E8 |
+| tt_27C_1v20 | 33.48 | 26.50 | 16.76 | 36.92 | 22.14 | 9.14 | 14.91 | -9.85 |
+| ss_85C_1v08 | 32.67 | 26.58 | 16.91 | 37.98 | 22.92 | 10.04 | 19.37 | -4.53 |
+| ss_0C_1v08 | 32.24 | 26.27 | 16.57 | 37.50 | 23.74 | 8.85 | 19.36 | -5.00 |
+| ff_0C_1v32 | 33.57 | 26.24 | 16.98 | 37.60 | 19.83 | 8.01 | 13.62 | -9.25 |
 
 The specification's eye limits are 15 mV in 2-bit mode and 25 mV in 3-bit mode. In 2-bit mode the
 PRBS-15 and worst-pattern eyes meet them at every corner; in 3-bit mode neither does, and the
-worst pattern leaves less than half the limit.
+worst pattern leaves less than half the limit. At 533 MS/s the PRBS-15 eye is 13.6 to 19.4 mV
+against the stretch target of 15 mV, and the worst pattern closes the eye.
 
 ### Against the transistors
 
@@ -142,14 +144,15 @@ extracted array, one whole PRBS-7 period), error = model / transistors - 1:
 
 | corner | 2-bit model | 2-bit transistors | error | 3-bit model | 3-bit transistors | error |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 33.47 | 33.65 | -0.5% | 36.95 | 36.77 | +0.5% |
-| ss_85C_1v08 | 32.55 | 34.73 | -6.3% | 38.31 | 37.64 | +1.8% |
-| ss_0C_1v08 | 32.06 | 34.65 | -7.5% | 37.65 | 38.07 | -1.1% |
-| ff_0C_1v32 | FF_M2 | 34.02 | FF_X2 | FF_M3 | 35.96 | FF_X3 |
+| tt_27C_1v20 | 33.48 | 33.65 | -0.5% | 36.92 | 36.77 | +0.4% |
+| ss_85C_1v08 | 32.67 | 34.73 | -5.9% | 37.98 | 37.64 | +0.9% |
+| ss_0C_1v08 | 32.24 | 34.65 | -7.0% | 37.50 | 38.07 | -1.5% |
+| ff_0C_1v32 | 33.57 | 34.02 | -1.3% | 37.60 | 35.96 | +4.6% |
 
-The level means at the PRBS-7 eye's phase agree within 3.8 mV in 2-bit mode and 3.4 mV in 3-bit
-mode at every corner (largest differences: FF_LEVELS). Without the output conductance the
-model's 3-bit eye at tt_27C_1v20 was 28.0 mV, 24% low (doc/notes/model-output-conductance.md).
+The level means at the PRBS-7 eye's phase agree within 4.7 mV in 2-bit mode and 3.4 mV in 3-bit
+mode (both at ss_85C_1v08, where the model's 2-bit levels 2 and 3 sit 4.2 and 4.7 mV above the
+transistors'). Without the output conductance the model's 3-bit eye at tt_27C_1v20 was 28.0 mV,
+24% low (doc/notes/model-output-conductance.md).
 
 ## Not modelled
 
@@ -174,5 +177,5 @@ model's 3-bit eye at tt_27C_1v20 was 28.0 mV, 24% low (doc/notes/model-output-co
 | model.worst_eye(parameters, bits, period) | worst-pattern eye, V |
 
 The model bench (benches/model.py) runs the block runs and every record at one corner through
-signoff, in about 190 to 205 s of CPU; `make model` runs it at the four corners. The block runs
-alone take 67 to 84 s, and a PRBS-15 record 30 to 50 s.
+signoff, in 210 to 238 s of CPU (two corners at a time); `make model` runs it at the four
+corners. The block runs alone take 59 to 87 s, and a PRBS-15 record 30 to 50 s.
