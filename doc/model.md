@@ -154,6 +154,14 @@ mode (both at ss_85C_1v08, where the model's 2-bit levels 2 and 3 sit 4.2 and 4.
 transistors'). Without the output conductance the model's 3-bit eye at tt_27C_1v20 was 28.0 mV,
 24% low (doc/notes/model-output-conductance.md).
 
+### Planted fault
+
+tests/faults/main_count_slip.patch gives main group 3 the count of its neighbour, group 2 (12
+units for 26), in the schematic and in the layout's count table. On a patched copy the model
+bench at tt_27C_1v20 gave a PRBS-15 2-bit eye of 3.08 mV against 26.50 mV (model, drawn and
+extracted array), with level 3 of 2-bit mode at 1.0393 V against 1.0125 V, so model_prbs15_2b
+fails. signoff's faults check reruns that row at every corner.
+
 ## Not modelled
 
 - vreg's ripple within a symbol and its data-dependent wander: the DC table is taken with the
