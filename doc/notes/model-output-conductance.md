@@ -19,6 +19,6 @@ back through each state's conductance gave 38.6 mV in 3-bit mode and 33.9 mV in 
 ## Fix
 Each state carries its output conductance from the second sweep, and the ladder's step run also
 records the pad voltage. For every symbol the model adds the conductance times the pad's
-distance from its DC voltage, averaged over the symbol (doc/model.md gives the equation). At
-tt_27C_1v20 the PRBS-7 eyes are now 33.47 mV (2-bit) and 36.95 mV (3-bit), 0.5% from the
-transistors in either mode (model bench, tt_27C_1v20).
+distance from its DC voltage, averaged over the symbol (doc/model.md gives the equation). The
+PRBS-7 eyes are now 33.48 mV (2-bit) and 36.92 mV (3-bit), within 0.5% of the transistors in
+either mode (model bench, tt_27C_1v20), and within 7.0% at the four corners.
