@@ -26,11 +26,11 @@ voltage, averaged over the symbol:
 - d(n) = gamma(n) (w(0) (Is(n) - Is(n-1) - d(n-1)) + sum over m > 0 of dI(n-m) w(m)) / (1 - gamma(n) w(0));
 - I(n) = Is(n) + d(n) and dI(n) = I(n) - I(n-1).
 
-Each change ramps linearly over w = t(10-90%) / 0.8, centred td after the clock edge, with the
+Each change ramps linearly over r = t(10-90%) / 0.8, centred td after the clock edge, with the
 rise figures when dI(n) > 0 (more current sunk) and the fall figures otherwise. With s(t) the
 far-end step response per ampere and S(t) its integral from 0, the shaped response is
 
-    k(t) = (S(t - td + w/2) - S(t - td - w/2)) / w
+    k(t) = (S(t - td + r/2) - S(t - td - r/2)) / r
 
 and the far end is
 
@@ -118,8 +118,8 @@ Each symbol's DC current depends on three levels, so the worst sequence for each
 exactly by dynamic programming over the last three levels with the DC currents and the shaped
 steps. Those sequences are then run through the model's full equations, output conductance
 included, and the eye is the smallest sub-eye at the best phase. The conductance couples symbols
-far apart, so a sequence that is worse under it alone may exist; the figure is the eye of the
-worst sequences without it.
+far apart, so another sequence may be slightly worse once it is included; the figure is the eye
+of the sequences that are worst without it.
 
 Eyes in mV, every one from the model (model bench, drawn and extracted array). PRBS-7 scores one
 period, PRBS-15 one period of 32767 symbols; 533 MS/s is a symbol of 1.875 ns. No record had a
@@ -171,7 +171,7 @@ fails. signoff's faults check reruns that row at every corner.
   current, while the transistors sink more just after a step and less later in the symbol;
 - separate edges per lane class: every group switches with the mean of the three classes;
 - the pad's capacitance as it moves with the gates and the pad voltage: the step run has every
-  gate low and the pad near 0.9 V;
+  gate low and the pad between 0.83 and 0.96 V;
 - mismatch: the block runs take the corner only;
 - a clock whose period changes, and a mode change within a record.
 
