@@ -452,13 +452,36 @@ def superpose(parameters, bits, sequences, period, cursor, offset):
     return parameters.vterm + np.sum(change * np.where(change > 0, rise, fall), axis=1)
 
 
+def refine(parameters, bits, sequence, period, cursor, offset, low):
+    """Single-symbol changes of sequence, away from the cursor, that push the model's far end
+    further down (low) or up, taken one at a time, steepest first, until none is left."""
+    count = 2 ** bits
+    sequence = np.array(sequence)
+    value = superpose(parameters, bits, [sequence], period, cursor, offset)[0]
+    while True:
+        variants = []
+        for position in range(len(sequence)):
+            for level in range(count):
+                if position != cursor and level != sequence[position]:
+                    variant = sequence.copy()
+                    variant[position] = level
+                    variants.append(variant)
+        values = superpose(parameters, bits, variants, period, cursor, offset)
+        pick = np.argmin(values) if low else np.argmax(values)
+        if (values[pick] < value - 1e-7) if low else (values[pick] > value + 1e-7):
+            sequence, value = variants[pick], values[pick]
+        else:
+            return value
+
+
 def worst_eye(parameters, bits, period, phases=32):
     """Worst-pattern eye (V) by peak distortion at the best phase, every sub-eye at one phase.
 
     Each symbol's DC current depends on its own level and the two before it, so the sequences
     that push each level furthest are found exactly by dynamic programming over the last three
     levels, with the model's shaped steps and the DC currents. Those sequences are then run
-    through the model's full equations, output conductance included, for the eye.
+    through the model's full equations, output conductance included, and changed one symbol at a
+    time while that makes them worse, at the best phases until no other phase can be better.
     """
     if not isinstance(parameters, Parameters):
         parameters = Parameters.read(parameters)
@@ -473,7 +496,7 @@ def worst_eye(parameters, bits, period, phases=32):
     change = current[:, :, :, None] - current[None, :, :, :]
     rising = change > 0
 
-    best = -np.inf
+    candidates = []
     for phase in peak - period / 2 + period * np.arange(phases) / phases:
         ahead = max(0, int(np.floor(phase / period)))
         offsets = phase + period * np.arange(settle, -ahead - 1, -1)
@@ -502,6 +525,14 @@ def worst_eye(parameters, bits, period, phases=32):
                [extreme(level, "high") for level in range(1, count)]
         # sequences start two symbols before the first offset's
         values = superpose(parameters, bits, rows, period, settle + 2, phase)
-        openings = values[:count - 1] - values[count - 1:]
-        best = max(best, float(openings.min()))
+        candidates.append((float((values[:count - 1] - values[count - 1:]).min()), phase, rows))
+
+    # Refining only lowers an eye, so phases are taken best first until the next cannot win.
+    best = -np.inf
+    for opening, phase, rows in sorted(candidates, key=lambda candidate: -candidate[0]):
+        if opening <= best:
+            break
+        values = np.array([refine(parameters, bits, row, period, settle + 2, phase, index < count - 1)
+                           for index, row in enumerate(rows)])
+        best = max(best, float((values[:count - 1] - values[count - 1:]).min()))
     return best

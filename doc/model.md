@@ -116,10 +116,12 @@ clomod.model.eye scores one whole pattern period with clomod/eye.py once the lin
 settled (the symbols of the 100 ns table), and clomod.model.worst_eye gives the worst-pattern eye.
 Each symbol's DC current depends on three levels, so the worst sequence for each level is found
 exactly by dynamic programming over the last three levels with the DC currents and the shaped
-steps. Those sequences are then run through the model's full equations, output conductance
-included, and the eye is the smallest sub-eye at the best phase. The conductance couples symbols
-far apart, so another sequence may be slightly worse once it is included; the figure is the eye
-of the sequences that are worst without it.
+steps. The conductance couples symbols far apart, which no such search over a few levels can
+follow, so those sequences are then run through the model's full equations and changed one
+symbol at a time, steepest first, for as long as a change makes them worse. The eye is the
+smallest sub-eye at the best phase; phases are refined best first until no other can win. The
+refinement lowered the 3-bit eye at ss_85C_1v08 from 10.04 to 9.41 mV and left the 2-bit eyes
+unchanged, so it finds a local worst, not a proven one.
 
 Eyes in mV, every one from the model (model bench, drawn and extracted array). PRBS-7 scores one
 period, PRBS-15 one period of 32767 symbols; 533 MS/s is a symbol of 1.875 ns. No record had a
