@@ -129,10 +129,10 @@ symbol error.
 
 | corner | PRBS-7 2-bit | PRBS-15 2-bit | worst 2-bit | PRBS-7 3-bit | PRBS-15 3-bit | worst 3-bit | PRBS-15 3-bit 533 MS/s | worst 3-bit 533 MS/s |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 33.48 | 26.50 | 16.76 | 36.92 | 22.14 | 9.14 | 14.91 | -9.85 |
-| ss_85C_1v08 | 32.67 | 26.58 | 16.91 | 37.98 | 22.92 | 10.04 | 19.37 | -4.53 |
-| ss_0C_1v08 | 32.24 | 26.27 | 16.57 | 37.50 | 23.74 | 8.85 | 19.36 | -5.00 |
-| ff_0C_1v32 | 33.57 | 26.24 | 16.98 | 37.60 | 19.83 | 8.01 | 13.62 | -9.25 |
+| tt_27C_1v20 | 33.48 | 26.50 | 16.76 | 36.92 | 22.14 | 9.13 | 14.91 | -10.24 |
+| ss_85C_1v08 | 32.67 | 26.58 | 16.91 | 37.98 | 22.92 | 9.41 | 19.37 | -4.55 |
+| ss_0C_1v08 | 32.24 | 26.27 | 16.57 | 37.50 | 23.74 | 8.84 | 19.36 | -5.00 |
+| ff_0C_1v32 | 33.57 | 26.24 | 16.98 | 37.60 | 19.83 | 8.00 | 13.62 | -9.35 |
 
 The specification's eye limits are 15 mV in 2-bit mode and 25 mV in 3-bit mode. In 2-bit mode the
 PRBS-15 and worst-pattern eyes meet them at every corner; in 3-bit mode neither does, and the
@@ -188,5 +188,5 @@ model_prbs15_2b fails at every corner.
 | model.worst_eye(parameters, bits, period) | worst-pattern eye, V |
 
 The model bench (benches/model.py) runs the block runs and every record at one corner through
-signoff, in 210 to 238 s of CPU (two corners at a time); `make model` runs it at the four
-corners. The block runs alone take 59 to 87 s, and a PRBS-15 record 30 to 50 s.
+signoff, in 166 to 193 s of CPU; `make model` runs it at the four corners, two at a time. The
+block runs alone take 46 to 70 s, and a PRBS-15 record 30 to 50 s.
