@@ -2,7 +2,8 @@
 
 ## Seen
 The first model took each state's pad current from the DC table and held it for the whole
-symbol. At tt_27C_1v20 its PRBS-7 eyes were 33.2 mV in 2-bit mode and 28.0 mV in 3-bit mode
+symbol. Its block runs and records, run by hand at tt_27C_1v20 with the cells of a signoff run
+of the levels bench, gave PRBS-7 eyes of 33.2 mV in 2-bit mode and 28.0 mV in 3-bit mode
 (model), against 33.65 and 36.77 mV from link_2b and link_3b in the last CI run (transistors,
 extracted array). The 2-bit eye agreed within 1.2%, the 3-bit eye was 24% low, and every 3-bit
 level mean sat 1 to 6 mV above the transistors'.
