@@ -14,6 +14,6 @@ servo's own rail would have been replaced by a bench value.
 ## Fix
 benches/model_levels.sp sweeps a state index with .dc, and behavioural sources turn the index
 into the gate inputs of the bench inverters. Each point starts from the previous one, so the
-576 states took 23 s with the servo closed at tt_27C_1v20, and the model_levels deck with both
-sweeps (the second one for the output conductance) takes about 46 s. clomod/model.py checks every applied gate input against the words that
-rtl/encoder.sv makes for that state.
+576 states took 23 s with the servo closed at tt_27C_1v20, and the deck with both sweeps (the
+second one for the output conductance) takes about 46 s. clomod/model.py checks every applied
+gate input against the words that rtl/encoder.sv makes for that state.
