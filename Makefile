@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists encoder clean test demo taps crossings ibias rail
 
-all: netlists encoder build/layout/unit_array_merged.spice
+all: netlists encoder build/layout/unit_array_merged.spice build/flow/encoder_6_final.odb
 
 netlists: $(NETLISTS)
 
@@ -103,3 +103,15 @@ build/layout/unit_array_merged.spice: build/layout/unit_array.gds build/xschem/u
 
 doc/plots/unit_array_layout.png: build/layout/unit_array.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@ --layers $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+# ENCODER FLOW
+# The stock ORFS flow at $(FLOW_HOME), about two minutes on one thread.
+FLOW_SOURCES := rtl/encoder.sv flow/run.sh flow/config.mk flow/encoder.sdc flow/derate.tcl flow/tracks.tcl flow/fastroute.tcl
+
+.PHONY: flow
+
+flow: build/flow/encoder_6_final.odb
+
+build/flow/encoder_6_final.odb: $(FLOW_SOURCES)
+	@mkdir -p $(@D)
+	flow/run.sh > $(@D)/flow.log 2>&1 || { tail -30 $(@D)/flow.log; exit 1; }

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Timing of the routed encoder at the slow and the fast Liberty, each alone, and its routing."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build/flow"
+LIBRARY = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/ihp-sg13g2/lib"
+LIBERTY = {
+    "slow": LIBRARY / "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": LIBRARY / "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+ROUTED = ["encoder_6_final.odb", "encoder_6_final.spef", "encoder_route_drc.rpt", "encoder_route.log"]
+SOURCES = ["rtl/encoder.sv", "flow/encoder.sdc", "flow/config.mk", "flow/derate.tcl", "flow/tracks.tcl", "flow/fastroute.tcl"]
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+def fail(message):
+    sys.exit(f"encoder_flow: {message}")
+
+
+def routed_design():
+    """The routed design that make builds, which must be newer than everything it came from."""
+    missing = [name for name in ROUTED if not (BUILD / name).is_file()]
+    if missing:
+        fail(f"{', '.join(missing)} missing in {BUILD}; run make flow")
+    built = min((BUILD / name).stat().st_mtime for name in ROUTED)
+    stale = [name for name in SOURCES if (ROOT / name).stat().st_mtime > built]
+    if stale:
+        fail(f"the routed design is older than {', '.join(stale)}; run make flow")
+
+
+def section(log, name):
+    """Text between '== NAME' and the next '== ' marker."""
+    match = re.search(rf"^== {name}\b[^\n]*\n(.*?)(?=^== )", log, re.S | re.M)
+    if not match:
+        fail(f"no {name} section in the timing log")
+    return match[1]
+
+
+def one(pattern, text, what):
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        fail(f"{what}: expected one match of {pattern!r}, found {len(found)}")
+    return float(found[0])
+
+
+def path_delays(report, what):
+    """Delays of every cell and net on a reported path, from the line of each pin."""
+    delays = [float(match[1]) for match in re.finditer(rf"{NUMBER}\s+{NUMBER}\s+[\^v] \S+ \(sg13g2_\w+\)\s*$", report, re.M)]
+    if not delays:
+        fail(f"no pin lines in the {what} path")
+    return sum(delays)
+
+
+def corner_timing(corner, folder):
+    environment = dict(os.environ, TIMING_CORNER=corner, TIMING_LIBERTY=str(LIBERTY[corner]), FLOW_BUILD=str(BUILD))
+    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "flow/timing.tcl"],
+                         cwd=ROOT, env=environment, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / f"timing_{corner}.log").write_text(log)
+    if run.returncode != 0 or "== end" not in log:
+        fail(f"openroad stopped at the {corner} corner, see {folder}/timing_{corner}.log")
+    if re.search(r"^\[ERROR", log, re.M):
+        fail(f"openroad reported an error at the {corner} corner")
+
+    constraints = section(log, "check_setup").strip()
+    if constraints:
+        fail(f"check_setup at the {corner} corner:\n{constraints}")
+
+    late = path_delays(section(log, "derated setup"), "derated setup") / path_delays(section(log, "plain setup"), "setup")
+    early = path_delays(section(log, "derated hold"), "derated hold") / path_delays(section(log, "plain hold"), "hold")
+    cells = section(log, "cells")
+    electrical = section(log, "check_types")
+    return {
+        "period": one(rf"^clk\s+{NUMBER}\s", section(log, "clocks"), "clk period"),
+        "derate": min(late - 1, 1 - early) * 100,
+        "setup": one(rf"^worst slack max {NUMBER}", section(log, "setup"), "setup slack"),
+        "hold": one(rf"^worst slack min {NUMBER}", section(log, "hold"), "hold slack"),
+        "cells": one(rf"^\s+Total\s+{NUMBER}\s", cells, "cell total") - one(rf"^\s+Fill cell\s+{NUMBER}\s", cells, "fill cells"),
+        "area": one(rf"^Design area {NUMBER} u", section(log, "area"), "design area"),
+        "electrical": len(re.findall(r"\(VIOLATED\)", electrical)),
+    }
+
+
+def route_violations():
+    """Violations in the detailed router's report, which must agree with its last count."""
+    report = (BUILD / "encoder_route_drc.rpt").read_text()
+    listed = len(re.findall(r"^\s*violation type:", report, re.M))
+    counts = re.findall(r"Number of violations = (\d+)", (BUILD / "encoder_route.log").read_text())
+    if not counts or "Complete detail routing" not in (BUILD / "encoder_route.log").read_text():
+        fail("the detailed router's log holds no final count")
+    if int(counts[-1]) != listed:
+        fail(f"the router counted {counts[-1]} violations and its report lists {listed}")
+    return listed
+
+
+def main():
+    routed_design()
+    folder = Path(os.environ.get("SIGNOFF_DIR", BUILD))
+    corners = {corner: corner_timing(corner, folder) for corner in LIBERTY}
+    for corner, figures in corners.items():
+        print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
+        print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
+    print(f"period_ns = {max(figures['period'] for figures in corners.values()):.4f}")
+    print(f"derate_pct = {min(figures['derate'] for figures in corners.values()):.2f}")
+    print(f"setup_slack_ns = {min(figures['setup'] for figures in corners.values()):.4f}")
+    print(f"hold_slack_ns = {min(figures['hold'] for figures in corners.values()):.4f}")
+    print(f"electrical_violations = {sum(figures['electrical'] for figures in corners.values())}")
+    print(f"route_violations = {route_violations()}")
+    print(f"cells = {corners['slow']['cells']:.0f}")
+    print(f"area_um2 = {corners['slow']['area']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+export DESIGN_NAME = encoder
+export DESIGN_NICKNAME = encoder
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(CLOMOD_ROOT)/rtl/encoder.sv
+export SDC_FILE = $(CLOMOD_ROOT)/flow/encoder.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# write_sdc drops the derate, so every step that times applies it again.
+DERATE = $(CLOMOD_ROOT)/flow/derate.tcl
+export PRE_FLOORPLAN_TCL = $(DERATE)
+export PRE_GLOBAL_PLACE_TCL = $(DERATE)
+export PRE_RESIZE_TCL = $(DERATE)
+export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(DERATE)
+export PRE_DETAIL_PLACE_TCL = $(DERATE)
+export PRE_CTS_TCL = $(DERATE)
+export PRE_GLOBAL_ROUTE_TCL = $(DERATE)
+export PRE_DETAIL_ROUTE_TCL = $(DERATE)
+export PRE_FINAL_REPORT_TCL = $(DERATE)
+export SETUP_SLACK_MARGIN = 0.02
+export HOLD_SLACK_MARGIN = 0.03
+
+# FLOORPLAN
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6
+
+# CLOCK TREE
+# The Liberty fanout limit of 8 holds on the clock nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_4 sg13g2_buf_8
+
+# ROUTING
+export MAKE_TRACKS = $(CLOMOD_ROOT)/flow/tracks.tcl
+export FASTROUTE_TCL = $(CLOMOD_ROOT)/flow/fastroute.tcl
+
+# No decap: the fill cells are the kit's empty fillers only.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

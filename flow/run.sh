@@ -1,0 +1,16 @@
+#!/bin/sh
+set -e
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+results=$work/results/ihp-sg13g2/encoder/base
+
+# Every run starts from synthesis, and one thread keeps placement and routing repeatable.
+rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports"
+CLOMOD_ROOT=$root make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" NUM_CORES=1 finish
+
+for file in 6_final.odb 6_final.v 6_final.spef 6_final.sdc; do
+  cp "$results/$file" "$work/encoder_$file"
+done
+cp "$work/reports/ihp-sg13g2/encoder/base/5_route_drc.rpt" "$work/encoder_route_drc.rpt"
+cp "$work/logs/ihp-sg13g2/encoder/base/5_2_route.log" "$work/encoder_route.log"
