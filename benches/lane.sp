@@ -42,7 +42,7 @@ vmode mode_source 0 pwl(0 0 {tmode} 0 {tmode+40p} {vdd})
 xmodein mode_source mode vdd 0 bench_inverter
 
 xclock ckin mode ck ck_hi clr_hi ck_enc vdd_clock 0 clock_buffer
-cenc ck_enc 0 30f $ 14 encoder flops
+cenc ck_enc 0 30f $ encoder clock port (10 fF routed) and the wire to it, estimate
 
 * LANES UNDER TEST
 * One lane of each size class at the largest group it serves, with its gate line. The

@@ -1,15 +1,17 @@
 # LANE FIGURES
-# benches/lane.sp on the schematics (signoff sim, four corners), rounded outward by 5 to 15 ps.
-# The slow Liberty takes the worse of ss_85C_1v08 and ss_0C_1v08, the fast one ff_0C_1v32.
-#                    slow    fast    measured (ps)
-#   lane setup       0.150   0.050   141.3 ss_0C_1v08, 41.4 ff_0C_1v32
-#   lane hold        0.080   0.040    70.7 ss_85C_1v08, 30.6 ff_0C_1v32
-#   ck_enc lag, max  0.225   0.095   213.1 ss_0C_1v08, 87.7 ff_0C_1v32
-#   ck_enc lag, min  0.200   0.080   212.7 ss_85C_1v08, 87.7 ff_0C_1v32
+# benches/lane.sp on the schematics, signoff sim at the four corners with ck_enc taken from
+# the first stage of the clock buffer. Each figure is moved outward by 5 ps and rounded out to
+# 5 ps. The slow Liberty takes the worse of ss_85C_1v08 and ss_0C_1v08, the fast one ff_0C_1v32.
+# A negative lag is a lead of ck_enc over ck.
+#                    slow     fast     measured (ps)
+#   lane setup       0.160    0.050    152.2 ss_0C_1v08, 41.4 ff_0C_1v32
+#   lane hold        0.065    0.040     59.6 ss_85C_1v08, 30.7 ff_0C_1v32
+#   ck_enc lag, max -0.220   -0.095   -225.9 ss_0C_1v08, -100.5 ff_0C_1v32
+#   ck_enc lag, min -0.235   -0.110   -226.5 ss_85C_1v08, -100.5 ff_0C_1v32
 set clk_period 1.25
 set lane_figures {
-  slow {setup 0.150 hold 0.080 lag_max 0.225 lag_min 0.200}
-  fast {setup 0.050 hold 0.040 lag_max 0.095 lag_min 0.080}
+  slow {setup 0.160 hold 0.065 lag_max -0.220 lag_min -0.235}
+  fast {setup 0.050 hold 0.040 lag_max -0.095 lag_min -0.110}
 }
 
 # The bench times each Liberty alone and sets timing_corner. The flow's session holds both
@@ -29,10 +31,10 @@ create_clock -name clk -period $clk_period [get_ports clk]
 create_clock -name lanes -period $clk_period
 set_clock_uncertainty 0.010 [all_clocks]
 
-# The lag of ck_enc behind ck is entered as a negative source latency of the lanes' clock,
-# its earliest edge (setup) leading clk by the largest lag and its latest (hold) by the
-# smallest. On clk the spread would be charged to every input and register path as well,
-# because no pessimism is removed from source latency.
+# The lag of ck_enc behind ck is entered, negated, as source latency of the lanes' clock: its
+# earliest edge (setup) is set by the largest lag and its latest (hold) by the smallest. On
+# clk the spread would be charged to every input and register path as well, because no
+# pessimism is removed from source latency.
 set_clock_latency -source -early [expr {-[dict get $setup_figures lag_max]}] [get_clocks lanes]
 set_clock_latency -source -late [expr {-[dict get $hold_figures lag_min]}] [get_clocks lanes]
 
@@ -45,6 +47,11 @@ set outputs [get_ports {main[*] tap1[*] tap2[*] mode_q}]
 set_output_delay -clock lanes -max [dict get $setup_figures setup] $outputs
 set_output_delay -clock lanes -min [expr {-[dict get $hold_figures hold]}] $outputs
 set_load 0.010 $outputs
+
+# mode_q is caught by the clock gate's latch, which closes on the rising edge of the clock
+# buffer's second stage, up to about 0.25 ns ahead of ck at the slow corners. 0.40 ns covers
+# that and the latch's own setup; an estimate, since the lane bench does not measure it.
+set_output_delay -clock lanes -max 0.400 [get_ports mode_q]
 
 # INPUTS
 # data, mode and rst_n come from the system's logic on the encoder's clock, at most

@@ -82,23 +82,13 @@ C {lab_pin.sym} 580 480 0 0 {name=l53 lab=clock_hi_b}
 C {lab_pin.sym} 620 450 0 0 {name=l54 lab=ck_hi}
 C {lab_pin.sym} 620 510 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 620 480 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 0 0 0 {name=l57 lab=ck}
-C {lab_pin.sym} 820 30 0 0 {name=l58 lab=encoder_b}
-C {lab_pin.sym} 820 -30 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 820 0 0 0 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 120 0 0 {name=l61 lab=ck}
-C {lab_pin.sym} 820 90 0 0 {name=l62 lab=encoder_b}
-C {lab_pin.sym} 820 150 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 820 120 0 0 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 0 0 0 {name=l65 lab=encoder_b}
+C {lab_pin.sym} 980 0 0 0 {name=l65 lab=ckin_b}
 C {lab_pin.sym} 1020 30 0 0 {name=l66 lab=ck_enc}
 C {lab_pin.sym} 1020 -30 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 120 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 120 0 0 {name=l69 lab=encoder_b}
+C {lab_pin.sym} 980 120 0 0 {name=l69 lab=ckin_b}
 C {lab_pin.sym} 1020 90 0 0 {name=l70 lab=ck_enc}
 C {lab_pin.sym} 1020 150 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 1020 120 0 0 {name=l72 lab=vss}
@@ -124,7 +114,8 @@ T {ck and ck_hi see the same number of stages} 440 238 0 0 0.2 0.2 {}
 T {GATED CLOCK} 440 274 0 0 0.2 0.2 {}
 T {ck_hi stays low while enable_hi is low, the state in which the lanes clear} 440 790 0 0 0.2 0.2 {}
 T {ENCODER CLOCK} 840 -170 0 0 0.2 0.2 {}
-T {ck_enc is taken from ck so that it never leads the lanes} 840 190 0 0 0.2 0.2 {}
+T {ck_enc is taken from the first stage, so it leads ck by about two stages} 840 190 0 0 0.2 0.2 {}
+T {a wider M17 and M18 load ckin_b and slow ck more than ck_enc, for more lead and clock current} 840 226 0 0 0.2 0.2 {}
 T {MODE} 840 274 0 0 0.2 0.2 {}
 T {wire estimate, 12 lanes over the array} 1240 -2 0 0 0.2 0.2 {}
 T {wire estimate} 1240 358 0 0 0.2 0.2 {}

@@ -39,21 +39,21 @@ The lane bench holds the group's drains at 1.05 V for the tap and mid classes (t
 
 | figure (fC) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| charge_tap_fc | 37.0 | 34.9 | 34.9 | 38.3 |
-| charge_rise_tap_fc | 36.9 | 35.8 | 36.0 | 38.3 |
-| charge_fall_tap_fc | 36.7 | 35.0 | 34.9 | 37.7 |
-| charge_hold_tap_fc | 37.1 | 34.3 | 34.2 | 38.6 |
-| charge_swing_tap_fc | 0.6 | 2.6 | 2.9 | 1.1 |
-| charge_mid_fc | 56.5 | 54.0 | 53.7 | 59.1 |
-| charge_rise_mid_fc | 55.9 | 54.8 | 55.4 | 58.4 |
-| charge_fall_mid_fc | 57.1 | 53.8 | 53.0 | 59.3 |
-| charge_hold_mid_fc | 56.6 | 53.7 | 53.2 | 59.4 |
-| charge_swing_mid_fc | 0.6 | 1.6 | 2.4 | 1.0 |
-| charge_large_fc | 105.1 | 100.6 | 100.5 | 110.1 |
-| charge_rise_large_fc | 102.4 | 100.2 | 97.3 | 107.7 |
-| charge_fall_large_fc | 106.1 | 98.2 | 99.9 | 110.4 |
-| charge_hold_large_fc | 106.0 | 101.9 | 102.4 | 111.2 |
-| charge_swing_large_fc | 3.5 | 3.1 | 5.0 | 4.0 |
+| charge_tap_fc | 36.9 | 34.9 | 34.8 | 38.2 |
+| charge_rise_tap_fc | 36.7 | 35.8 | 35.9 | 38.2 |
+| charge_fall_tap_fc | 36.7 | 34.9 | 34.9 | 37.7 |
+| charge_hold_tap_fc | 37.1 | 34.3 | 34.1 | 38.5 |
+| charge_swing_tap_fc | 0.6 | 2.5 | 3.0 | 1.2 |
+| charge_mid_fc | 56.4 | 54.0 | 53.7 | 59.1 |
+| charge_rise_mid_fc | 55.6 | 54.6 | 54.9 | 58.3 |
+| charge_fall_mid_fc | 57.2 | 53.7 | 53.2 | 59.3 |
+| charge_hold_mid_fc | 56.5 | 53.8 | 53.4 | 59.3 |
+| charge_swing_mid_fc | 0.7 | 2.9 | 3.5 | 1.1 |
+| charge_large_fc | 104.9 | 100.5 | 100.4 | 110.1 |
+| charge_rise_large_fc | 102.1 | 98.3 | 95.3 | 107.6 |
+| charge_fall_large_fc | 106.3 | 98.5 | 100.1 | 110.5 |
+| charge_hold_large_fc | 105.7 | 101.3 | 101.6 | 111.3 |
+| charge_swing_large_fc | 3.6 | 4.4 | 4.3 | 4.3 |
 
 ## Charge in the whole circuit
 
@@ -81,51 +81,53 @@ In the first circuit the same bench at tt_27C_1v20 gave 58.5 fC for the 3-bit av
 | ck | out | clocks of the 12 predrivers of groups 0 to 3 |
 | ck_hi | out | clocks of the 15 predrivers of groups 5 to 9, held low when mode is 0 |
 | clr_hi | out | high when mode is 0, clears the lanes of groups 5 to 9 |
-| ck_enc | out | encoder clock, taken from ck |
+| ck_enc | out | encoder clock, taken from the first stage so that it leads ck |
 | vdd, vss | supply | |
 
-Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and enable_hi in place of the third inverter. enable_hi is mode through a latch that is transparent while that stage is low and holds while it is high (M21 to M30, ten devices). mode_q leaves the encoder shortly after ck rises, so without the latch a rising mode would start ck_hi in the middle of a clock phase, with a runt edge at the moment the encoder's outputs change. With the latch a change of mode reaches ck_hi only at the next whole rising edge, the edge at which lanes 5 to 9 capture the first symbol of the new mode. ck_enc is buffered from ck itself by two inverters, so it can never lead the lanes. clr_hi is enable_hi through one inverter, so the lanes are cleared only once their clock has stopped low.
+Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and enable_hi in place of the third inverter. enable_hi is mode through a latch that is transparent while that stage is low and holds while it is high (M21 to M30, ten devices). mode_q leaves the encoder shortly after ck rises, so without the latch a rising mode would start ck_hi in the middle of a clock phase, with a runt edge at the moment the encoder's outputs change. With the latch a change of mode reaches ck_hi only at the next whole rising edge, the edge at which lanes 5 to 9 capture the first symbol of the new mode. ck_enc is the first stage (ckin_b) through one inverter (M17, M18), so it leads ck by the three stages that follow, less its own. clr_hi is enable_hi through one inverter, so the lanes are cleared only once their clock has stopped low.
 
 The encoder keeps mode_q high for one symbol after the last 3-bit symbol. Lanes 5 to 9 capture one more symbol, the first 2-bit one, in which their groups are off, before the clear acts. link_2b passes through four of the deepest 3-bit symbols from lanes 5 to 9 preset to a 1 and scores them (doc/notes/link-mode-switch.md).
 
-Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and 30 fF on ck_enc for the encoder's flops. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
+Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and 30 fF on ck_enc for the encoder's clock port (10 fF in the routed layout, its tree's root buffer and the wire to it) and the wire from the clock buffer. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
 
 ## Timing and edges
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| ck_to_g_tap_ps | 582.0 | 938.6 | 941.8 | 390.0 |
-| ck_to_g_mid_ps | 589.0 | 946.3 | 948.1 | 395.8 |
-| ck_to_g_large_ps | 606.3 | 969.8 | 969.7 | 408.9 |
-| g_rise_tap_ps | 71.6 | 98.6 | 105.0 | 53.8 |
-| g_rise_mid_ps | 73.4 | 100.2 | 106.7 | 55.6 |
-| g_rise_large_ps | 75.0 | 101.6 | 107.8 | 57.8 |
-| g_fall_tap_ps | 63.5 | 102.0 | 95.1 | 46.0 |
-| g_fall_mid_ps | 64.0 | 102.1 | 94.6 | 46.9 |
-| g_fall_large_ps | 63.4 | 99.8 | 91.8 | 46.9 |
-| setup_ps | 69.9 | 130.5 | 141.3 | 41.4 |
-| hold_ps | 46.5 | 70.7 | 65.0 | 30.6 |
-| ck_enc_skew_ps | 131.8 | 212.7 | 213.1 | 87.7 |
-| ck_duty_pct | 50.3 | 50.2 | 50.2 | 50.3 |
-| ck_edge_ps | 108.2 | 162.2 | 154.3 | 75.9 |
+| ck_to_g_tap_ps | 654.3 | 1103.0 | 1109.9 | 441.0 |
+| ck_to_g_mid_ps | 661.2 | 1069.6 | 1069.0 | 446.9 |
+| ck_to_g_large_ps | 678.6 | 1071.5 | 1070.9 | 460.0 |
+| g_rise_tap_ps | 71.5 | 98.5 | 105.3 | 53.8 |
+| g_rise_mid_ps | 73.1 | 100.2 | 106.9 | 55.6 |
+| g_rise_large_ps | 75.4 | 101.6 | 107.8 | 57.8 |
+| g_fall_tap_ps | 63.5 | 102.4 | 95.3 | 46.0 |
+| g_fall_mid_ps | 63.9 | 102.2 | 94.7 | 46.9 |
+| g_fall_large_ps | 63.5 | 99.8 | 91.6 | 47.0 |
+| setup_ps | 69.8 | 144.0 | 152.2 | 41.4 |
+| hold_ps | 46.5 | 59.6 | 56.8 | 30.7 |
+| ck_enc_skew_ps | -145.7 | -226.5 | -225.9 | -100.5 |
+| ck_duty_pct | 50.6 | 50.3 | 50.5 | 50.2 |
+| ck_edge_ps | 106.1 | 159.2 | 151.3 | 74.8 |
 | clr_ok | 1 | 1 | 1 | 1 |
 
 Currents at 800 MS/s, averaged over the PRBS record. The clock figure is for 2-bit mode, with ck_hi stopped. The large lane's figures are at 800 MS/s, which it never runs at in the transmitter.
 
 | figure (uA, fF) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| lane_vdd_tap_ua | 24.9 | 20.8 | 20.6 | 28.3 |
-| lane_vdd_mid_ua | 34.3 | 29.1 | 28.8 | 38.9 |
-| lane_vdd_large_ua | 76.5 | 62.4 | 62.0 | 86.8 |
-| lane_vreg_tap_ua | 29.6 | 27.9 | 27.9 | 30.7 |
-| lane_vreg_mid_ua | 45.3 | 43.3 | 43.0 | 47.3 |
-| lane_vreg_large_ua | 84.1 | 80.5 | 80.4 | 88.1 |
-| clock_vdd_ua | 234.5 | 206.3 | 206.6 | 263.8 |
+| lane_vdd_tap_ua | 24.9 | 20.4 | 20.1 | 28.3 |
+| lane_vdd_mid_ua | 34.2 | 28.6 | 28.3 | 39.0 |
+| lane_vdd_large_ua | 76.4 | 61.8 | 61.4 | 86.9 |
+| lane_vreg_tap_ua | 29.5 | 27.9 | 27.8 | 30.6 |
+| lane_vreg_mid_ua | 45.2 | 43.2 | 43.0 | 47.3 |
+| lane_vreg_large_ua | 84.0 | 80.4 | 80.3 | 88.2 |
+| clock_vdd_ua | 228.0 | 200.6 | 200.8 | 257.1 |
 | ck_pin_tap_ff | 4.5 | 4.1 | 4.1 | 4.8 |
-| ck_pin_mid_ff | 5.4 | 4.9 | 4.9 | 5.8 |
+| ck_pin_mid_ff | 5.3 | 4.9 | 4.9 | 5.8 |
 | ck_pin_large_ff | 8.5 | 7.6 | 7.6 | 9.2 |
 
-The smaller clock pins and clock buffer cost time at the slow corners. ck_enc now lags ck by up to 213 ps, the lane's setup time reaches 141 ps (ss_0C_1v08) and its hold time 71 ps (ss_85C_1v08), against 181, 130 and 64 ps in the first circuit, so the encoder's SDC must take these figures. A stronger ck_enc path (its two inverters back at 2/1 um and 6/3 um) would recover part of the lag at a few microamperes; it was not run.
+The encoder's clock leads the lanes' clock. With ck_enc taken after ck, as in the first circuit, it lagged ck by 87.7 to 213.1 ps, and the routed encoder missed setup at the slow Liberty by 0.37 ns, because its tree, clock-to-output, decode and port buffer take about 1.23 ns there (doc/notes/encoder-flow-setup.md). ck_enc now comes from the first stage through one inverter and leads ck by 100.5 to 226.5 ps. The lead grows with the gate delay, as the encoder's path does, so it is largest where the encoder is slowest. The extra load on ckin_b delays ck against ckin by 70 ps at tt and 120 ps at the slow corners, which shows in ck_to_g and moves nothing else in the lane. The clock current fell by 6.5 uA at tt, since the small inverter of the old ck_enc path is gone.
+
+The encoder's SDC (flow/encoder.sdc) takes setup_ps, hold_ps and ck_enc_skew_ps from this bench at each corner, and rows of signoff/clomod.toml (lane_setup_slow and those after it) hold the lane's figures inside the SDC's, so a slower lane fails there. Setup at the slow corners rose from 130.5 and 141.3 ps to 144.0 and 152.2 ps with the new clock buffer, and hold fell from 70.7 to 59.6 ps at ss_85C_1v08.
 
 Setup and hold come from a seven-step bisection of one data edge on a probe lane of the mid class, for both data polarities, so they resolve to about 3 ps. Edges are 10-90% at the largest group of each class with its gate line. The large class is clocked at 800 MS/s in the bench, although it runs at 333 MS/s in the transmitter.
 
@@ -137,10 +139,10 @@ At tt_27C_1v20 in 2-bit mode at 800 MS/s, with the 12 lanes of groups 0 to 3 run
 
 | line | first circuit (mW) | now (mW) | target (mW) | how it is measured |
 |---|---|---|---|---|
-| lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.3 uA), at 1.2 V |
+| lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.2 uA), at 1.2 V |
 | vreg charge (units, gate lines, final stages) | about 0.66 | 0.365 | 0.22 | rail_2b: charge_per_symbol_fc (380.3 fC) at 800 MS/s, 304 uA at 1.2 V |
-| clock buffer with its ck and ck_enc loads | 0.43 | 0.281 | 0.15 | lane: clock_vdd_ua (234.5 uA) with ck_hi stopped |
-| total of these lines | about 2.09 | 1.049 | 0.65 | |
+| clock buffer with its ck and ck_enc loads | 0.43 | 0.274 | 0.15 | lane: clock_vdd_ua (228.0 uA) with ck_hi stopped |
+| total of these lines | about 2.09 | 1.042 | 0.65 | |
 
 The lane lines do not depend on the group, so the lane bench's largest groups do not bias them. The vreg line comes from the whole circuit, so it holds the real groups and gate lines.
 
