@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists encoder clean test demo taps crossings ibias rail
 
-all: netlists encoder build/layout/unit_array_merged.spice build/flow/encoder_6_final.odb
+all: netlists encoder build/layout/unit_array_merged.spice build/flow/encoder_6_final.odb build/flow/encoder_routed.sp
 
 netlists: $(NETLISTS)
 
@@ -110,8 +110,14 @@ FLOW_SOURCES := rtl/encoder.sv flow/run.sh flow/config.mk flow/encoder.sdc flow/
 
 .PHONY: flow
 
-flow: build/flow/encoder_6_final.odb
+flow: build/flow/encoder_6_final.odb build/flow/encoder_routed.sp
 
 build/flow/encoder_6_final.odb: $(FLOW_SOURCES)
 	@mkdir -p $(@D)
 	flow/run.sh > $(@D)/flow.log 2>&1 || { tail -30 $(@D)/flow.log; exit 1; }
+
+# The routed encoder for power runs: every cell but fillers, with each net's extracted wire capacitance.
+build/flow/encoder_routed.sp: build/flow/encoder_6_final.odb build/encoder/encoder.json flow/netlist.tcl clomod/gates.py
+	FLOW_BUILD=$(@D) openroad -no_init -no_splash -threads 1 -exit flow/netlist.tcl > $(@D)/netlist.log 2>&1
+	$(PYTHON) -m clomod.gates build/encoder/encoder.json $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  --routed $(@D)/encoder_routed.cells --spef $(@D)/encoder_6_final.spef -o $@
