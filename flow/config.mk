@@ -10,6 +10,11 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# TIMING REPAIR
+export SETUP_SLACK_MARGIN = 0.02
+export HOLD_SLACK_MARGIN = 0.03
+
 # write_sdc drops the derate, so every step that times applies it again.
 DERATE = $(CLOMOD_ROOT)/flow/derate.tcl
 export PRE_FLOORPLAN_TCL = $(DERATE)
@@ -21,18 +26,23 @@ export PRE_CTS_TCL = $(DERATE)
 export PRE_GLOBAL_ROUTE_TCL = $(DERATE)
 export PRE_DETAIL_ROUTE_TCL = $(DERATE)
 export PRE_FINAL_REPORT_TCL = $(DERATE)
-export SETUP_SLACK_MARGIN = 0.02
-export HOLD_SLACK_MARGIN = 0.03
+
+# POWER
+# The outputs drive lane inputs a short wire away, so they take no port buffers, and the
+# registers keep the single-drive flop.
+export DONT_BUFFER_PORTS = 1
+export DONT_USE_CELLS += sg13g2_dfrbpq_2
 
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE
-# The Liberty fanout limit of 8 holds on the clock nets too.
+# The Liberty fanout limit of 8 holds on the clock nets too. A tree of buf_2 draws a fifth
+# less than one of buf_4 and costs 8 ps of setup slack at the slow corner.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_4 sg13g2_buf_8
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # ROUTING
 export MAKE_TRACKS = $(CLOMOD_ROOT)/flow/tracks.tcl
