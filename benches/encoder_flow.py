@@ -57,6 +57,13 @@ def path_delays(report, what):
     return sum(delays)
 
 
+def applied_derate(log):
+    """The smaller of the late and early derates, in percent, from the worst paths timed with and without."""
+    late = path_delays(section(log, "derated setup"), "derated setup") / path_delays(section(log, "plain setup"), "setup")
+    early = path_delays(section(log, "derated hold"), "derated hold") / path_delays(section(log, "plain hold"), "hold")
+    return min(late - 1, 1 - early) * 100
+
+
 def corner_timing(corner, folder):
     environment = dict(os.environ, TIMING_CORNER=corner, TIMING_LIBERTY=str(LIBERTY[corner]), FLOW_BUILD=str(BUILD))
     run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "flow/timing.tcl"],
@@ -72,13 +79,11 @@ def corner_timing(corner, folder):
     if constraints:
         fail(f"check_setup at the {corner} corner:\n{constraints}")
 
-    late = path_delays(section(log, "derated setup"), "derated setup") / path_delays(section(log, "plain setup"), "setup")
-    early = path_delays(section(log, "derated hold"), "derated hold") / path_delays(section(log, "plain hold"), "hold")
     cells = section(log, "cells")
     electrical = section(log, "check_types")
     return {
         "period": one(rf"^clk\s+{NUMBER}\s", section(log, "clocks"), "clk period"),
-        "derate": min(late - 1, 1 - early) * 100,
+        "derate": applied_derate(log),
         "setup": one(rf"^worst slack max {NUMBER}", section(log, "setup"), "setup slack"),
         "hold": one(rf"^worst slack min {NUMBER}", section(log, "hold"), "hold slack"),
         "cells": one(rf"^\s+Total\s+{NUMBER}\s", cells, "cell total") - one(rf"^\s+Fill cell\s+{NUMBER}\s", cells, "fill cells"),
@@ -87,16 +92,28 @@ def corner_timing(corner, folder):
     }
 
 
-def route_violations():
+def route_violations(build):
     """Violations in the detailed router's report, which must agree with its last count."""
-    report = (BUILD / "encoder_route_drc.rpt").read_text()
+    report = (build / "encoder_route_drc.rpt").read_text()
     listed = len(re.findall(r"^\s*violation type:", report, re.M))
-    counts = re.findall(r"Number of violations = (\d+)", (BUILD / "encoder_route.log").read_text())
-    if not counts or "Complete detail routing" not in (BUILD / "encoder_route.log").read_text():
+    log = (build / "encoder_route.log").read_text()
+    counts = re.findall(r"Number of violations = (\d+)", log)
+    if not counts or "Complete detail routing" not in log:
         fail("the detailed router's log holds no final count")
     if int(counts[-1]) != listed:
         fail(f"the router counted {counts[-1]} violations and its report lists {listed}")
     return listed
+
+
+def summary(corners):
+    """The figures judged: the worst of the corners for each."""
+    return {
+        "period_ns": max(figures["period"] for figures in corners.values()),
+        "derate_pct": min(figures["derate"] for figures in corners.values()),
+        "setup_slack_ns": min(figures["setup"] for figures in corners.values()),
+        "hold_slack_ns": min(figures["hold"] for figures in corners.values()),
+        "electrical_violations": sum(figures["electrical"] for figures in corners.values()),
+    }
 
 
 def main():
@@ -106,12 +123,13 @@ def main():
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
-    print(f"period_ns = {max(figures['period'] for figures in corners.values()):.4f}")
-    print(f"derate_pct = {min(figures['derate'] for figures in corners.values()):.2f}")
-    print(f"setup_slack_ns = {min(figures['setup'] for figures in corners.values()):.4f}")
-    print(f"hold_slack_ns = {min(figures['hold'] for figures in corners.values()):.4f}")
-    print(f"electrical_violations = {sum(figures['electrical'] for figures in corners.values())}")
-    print(f"route_violations = {route_violations()}")
+    worst = summary(corners)
+    print(f"period_ns = {worst['period_ns']:.4f}")
+    print(f"derate_pct = {worst['derate_pct']:.2f}")
+    print(f"setup_slack_ns = {worst['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {worst['hold_slack_ns']:.4f}")
+    print(f"electrical_violations = {worst['electrical_violations']}")
+    print(f"route_violations = {route_violations(BUILD)}")
     print(f"cells = {corners['slow']['cells']:.0f}")
     print(f"area_um2 = {corners['slow']['area']:.1f}")
 
