@@ -57,6 +57,13 @@ def path_delays(report, what):
     return sum(delays)
 
 
+def output_settling(report):
+    """Latest output after the lanes' clock edge: the data arrival less the lanes' clock latency."""
+    arrival = one(r"^\s+(\d+\.\d+)\s+data arrival time", report, "output arrival")
+    latency = one(rf"^\s+{NUMBER}\s+\S+\s+clock network delay \(ideal\)", report, "lane clock latency")
+    return arrival - latency
+
+
 def applied_derate(log):
     """The smaller of the late and early derates, in percent, from the worst paths timed with and without."""
     late = path_delays(section(log, "derated setup"), "derated setup") / path_delays(section(log, "plain setup"), "setup")
@@ -89,6 +96,7 @@ def corner_timing(corner, folder):
         "cells": one(rf"^\s+Total\s+{NUMBER}\s", cells, "cell total") - one(rf"^\s+Fill cell\s+{NUMBER}\s", cells, "fill cells"),
         "area": one(rf"^Design area {NUMBER} u", section(log, "area"), "design area"),
         "electrical": len(re.findall(r"\(VIOLATED\)", electrical)),
+        "settling": output_settling(section(log, "outputs")),
     }
 
 
@@ -123,6 +131,7 @@ def main():
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
+        print(f"output_settling_{corner}_ns = {figures['settling']:.4f}")
     worst = summary(corners)
     print(f"period_ns = {worst['period_ns']:.4f}")
     print(f"derate_pct = {worst['derate_pct']:.2f}")

@@ -30,6 +30,11 @@ puts "== hold"
 report_worst_slack -min -digits 9
 report_checks -path_delay min -digits 9
 
+# The lanes' dummy pulse stage reads d while ck is low, so the latest enable is also compared
+# with the fall of ck (doc/lane.md).
+puts "== outputs"
+report_checks -path_delay max -to [get_ports {main[*] tap1[*] tap2[*]}] -digits 9
+
 # CONSTRAINTS AND DESIGN
 puts "== clocks"
 report_clock_properties

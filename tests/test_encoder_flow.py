@@ -102,3 +102,31 @@ def test_unfinished_routing_fails(tmp_path):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         encoder_flow.route_violations(tmp_path)
+
+
+OUTPUT = """      Delay        Time   Description
+   0.300000    1.183000 ^ tap1[5] (out)
+               1.183000   data arrival time
+
+   1.250000    1.250000   clock lanes (rise edge)
+   0.220000    1.470000   clock network delay (ideal)
+  -0.160000    1.300000   output external delay
+               1.300000   data required time
+               1.300000   data required time
+              -1.183000   data arrival time
+               0.117000   slack (MET)
+"""
+
+
+def test_output_settling_after_the_lanes_clock():
+    assert encoder_flow.output_settling(OUTPUT) == pytest.approx(0.963)
+
+
+def test_output_settling_with_a_lagging_encoder_clock():
+    lagging = OUTPUT.replace("   0.220000    1.470000   clock network delay", "  -0.220000    1.030000   clock network delay")
+    assert encoder_flow.output_settling(lagging) == pytest.approx(1.403)
+
+
+def test_output_settling_without_latency_fails():
+    with pytest.raises(SystemExit):
+        encoder_flow.output_settling(OUTPUT.replace("clock network delay (ideal)", "clock source latency"))

@@ -85,8 +85,11 @@ The encoder_flow bench (`signoff sim signoff/clomod.toml encoder_flow --corner t
 | route_violations | 0 | |
 | cells (fillers left out) | 88 | |
 | cell area (um2) | 1435 | |
+| output_settling (ns), latest enable after ck | 0.963 | 0.403 |
 
 At the slow corner the worst setup path runs from the mode input, 0.50 ns after the clock, into the register behind mode_q, and the worst output path (three_bit through the decode to tap1[5]) has 0.117 ns. At the fast corner the worst hold path is the output mode_q, straight from its register, against the lane's hold time with ck_enc leading by up to 0.110 ns. Before ck_enc was moved ahead of ck, setup missed by 0.368 ns at the slow corner (doc/notes/encoder-flow-setup.md).
+
+The lanes' dummy pulse stage reads d while ck is low, so the enables should also settle before ck falls, 0.625 ns after its rising edge. They do at the fast corner and do not at the slow one, where they settle at 0.963 ns. The lanes still capture the right data, but a dummy pulses once too often in some symbols. No row holds this figure, and the note doc/notes/encoder-flow-dummy-pulse.md explains why more lead cannot mend it.
 
 ## Power
 
@@ -104,4 +107,5 @@ The budget gives the encoder 0.22 mW on the kit's cells and 0.10 mW for its tree
 ## Not done
 
 - link_2b still simulates the synthesized netlist for its power figure.
+- The enables settle after ck falls at the slow corner (output_settling above).
 - The lane bench shows the lane's hold time with the new clock buffer, and the bench shows the encoder's hold at the fast corner against it. No transistor run yet clocks the routed encoder from ck_enc into the lanes.

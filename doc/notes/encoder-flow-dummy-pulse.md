@@ -1,0 +1,9 @@
+# Encoder flow: enables that settle after ck falls at the slow corner
+
+The lanes' dummy pulse stage reads d while ck is low, so an enable should settle before ck falls, half a symbol after the lanes' capturing edge. A later enable is still captured correctly at the next rising edge, but the dummy then pulses once more than it should, which puts a data-dependent charge on vreg (doc/lane.md).
+
+The encoder_flow bench prints the latest enable after the lanes' clock edge (output_settling, routed layout with extraction, 5% derate). With ck_enc leading ck, it is 0.963 ns at the slow Liberty and 0.403 ns at the fast one, against 0.625 ns. At the slow corner the enables settle 0.34 ns after ck falls. The path is the tree (0.30 ns), clock-to-output, a buffer on three_bit's fanout and two decode gates.
+
+More lead does not mend it. The window between the lane's hold time and the fall of ck is 0.56 ns wide at the slow corner, and the encoder's fastest and slowest outputs there are 0.53 ns apart, so the lead would have to be set within a few picoseconds, and a lead that grows with gate delay as the clock buffer's does would then break hold at ff_0C_1v32. The link benches do not show the effect, since the encoder there runs in Icarus with 250 ps from ck_enc to its outputs.
+
+This stays open. It needs either a lane whose dummy stage decides from the captured data rather than from d, or an encoder whose outputs come straight from registers.
