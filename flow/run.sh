@@ -1,12 +1,13 @@
 #!/bin/sh
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
+flow_home=${FLOW_HOME:-/opt/orfs/flow}
 work=$root/build/flow
 results=$work/results/ihp-sg13g2/encoder/base
 
 # Every run starts from synthesis, and one thread keeps placement and routing repeatable.
 rm -rf "$work/results" "$work/logs" "$work/objects" "$work/reports"
-CLOMOD_ROOT=$root make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
+CLOMOD_ROOT=$root make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" NUM_CORES=1 finish
 
 for file in 6_final.odb 6_final.v 6_final.spef 6_final.sdc; do
