@@ -1,10 +1,9 @@
-# Every instance of the routed encoder with its master and the net on each pin, one a line.
-# An unconnected output is written as -, an unconnected input as ?.
 read_db $env(FLOW_BUILD)/encoder_6_final.odb
 set out [open $env(FLOW_BUILD)/encoder_routed.cells w]
 foreach bterm [[ord::get_db_block] getBTerms] {
   puts $out "port [$bterm getName] [[$bterm getNet] getName]"
 }
+# One line per instance with the net on each pin: - for an unconnected output, ? for an input.
 foreach inst [[ord::get_db_block] getInsts] {
   set pins {}
   foreach iterm [$inst getITerms] {

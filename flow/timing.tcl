@@ -1,5 +1,5 @@
-# One Liberty corner on the routed encoder: $env(TIMING_CORNER) is slow or fast.
-set timing_corner $env(TIMING_CORNER)
+# DESIGN
+set timing_corner $env(TIMING_CORNER) ;# slow or fast, read by the SDC
 set build $env(FLOW_BUILD)
 
 read_db $build/encoder_6_final.odb
