@@ -42,7 +42,7 @@ vmode mode_source 0 pwl(0 0 {tmode} 0 {tmode+40p} {vdd})
 xmodein mode_source mode vdd 0 bench_inverter
 
 xclock ckin mode ck ck_hi clr_hi ck_enc vdd_clock 0 clock_buffer
-cenc ck_enc 0 30f $ encoder clock port (10 fF routed) and the wire to it, estimate
+cenc ck_enc 0 27f $ wire to the encoder and its clock port wire, estimate, beside the root buffer below
 
 * LANES UNDER TEST
 * One lane of each size class at the largest group it serves, with its gate line. The
@@ -98,6 +98,21 @@ xhighdummy 0 gd_high 0 0 sg13_lv_nmos w=0.6u l=0.2u ng=1 m=59
 cghigh g_high 0 24f $ gate line
 cgdhigh gd_high 0 24f
 
+* ENCODER OUTPUT
+* The routed encoder's shortest kind of path on the kit's cells: ck_enc through the tree's two
+* buffers to a flop, then one gate to a lane input. The flop toggles, so its output changes after
+* every ck_enc edge; the loads stand for the other leaf, the other flops' clock pins and the wires
+* of the routed layout.
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+xtreeroot tree_root ck_enc vdd 0 sg13g2_buf_2
+ctreeroot tree_root 0 7.8f $ 5.2 fF of wire, the other leaf buffer
+xtreeleaf tree_leaf tree_root vdd 0 sg13g2_buf_2
+ctreeleaf tree_leaf 0 23.8f $ 7.0 fF of wire, six more clock pins
+xencflop enc_q tree_leaf enc_d vdd vdd 0 sg13g2_dfrbpq_1
+xenctoggle enc_d enc_q vdd 0 sg13g2_inv_1
+xencgate enc_out enc_q vdd 0 sg13g2_inv_1
+cencout enc_out 0 8f $ lane input and wire
+
 * OTHER LANES
 * Clock pin capacitance of each class from its charge per rising ck edge at tt (ck_pin_*_ff).
 * ck carries 12 lanes (4 mid, 8 tap), with the large lane under test standing in for a mid one.
@@ -107,7 +122,7 @@ cckhi ck_hi 0 {4*cpin_large + 10*cpin_tap}
 cclr clr_hi 0 {14*0.9f}
 
 .control
-save v(ckin) v(ck) v(ck_enc) v(d_probe) v(g_probe) v(g_high) v(gd_high)
+save v(ckin) v(ck) v(ck_enc) v(enc_out) v(d_probe) v(g_probe) v(g_high) v(gd_high)
 + v(g_tap) v(g_mid) v(g_large) i(vregtap) i(vregmid) i(vreglarge) i(vddtap) i(vddmid) i(vddlarge)
 + i(vddclock) i(vcktap) i(vckmid) i(vcklarge)
 tran 10p 55n
@@ -254,6 +269,15 @@ meas tran g_after max v(g_high) from=12n to=55n > /dev/null
 meas tran gd_after max v(gd_high) from=12n to=55n > /dev/null
 let clr_ok = (g_before gt high) & (g_after lt low) & (gd_after lt low)
 
+* ENCODER OUTPUT AGAINST THE LANE'S HOLD TIME
+* Timed from the ck_enc edge that launches it, so an output that moves before ck shows as negative.
+let enc_change = -1
+meas tran t_launch when v(ck_enc)=$&half rise=20 > /dev/null
+meas tran t_capture when v(ck)=$&half rise=20 > /dev/null
+meas tran enc_change when v(enc_out)=$&half cross=1 td=$&t_launch > /dev/null
+let bad = bad + (enc_change eq -1)
+let enc_output_ps = (enc_change - t_capture)*1e12
+
 * FIGURES
 let ck_enc_skew_ps = enc_skew*1e12
 let clock_vdd_ua = -clock_vdd*1e6
@@ -264,7 +288,7 @@ print charge_mid_fc charge_rise_mid_fc charge_fall_mid_fc charge_hold_mid_fc cha
 print charge_large_fc charge_rise_large_fc charge_fall_large_fc charge_hold_large_fc charge_swing_large_fc
 print lane_vdd_tap_ua lane_vdd_mid_ua lane_vdd_large_ua lane_vreg_tap_ua lane_vreg_mid_ua lane_vreg_large_ua
 print ck_pin_tap_ff ck_pin_mid_ff ck_pin_large_ff
-print ck_duty_pct ck_edge_ps ck_enc_skew_ps clr_ok clock_vdd_ua
+print ck_duty_pct ck_edge_ps ck_enc_skew_ps enc_output_ps clr_ok clock_vdd_ua
 
 * SETUP AND HOLD
 * Bisection on the probe lane's data edge around ck rise 2. The setup cases move
@@ -324,7 +348,8 @@ while case lt 4
 end
 let setup_ps = setup*1e12
 let hold_ps = hold*1e12
+let encoder_hold_margin_ps = tran1.enc_output_ps - hold_ps
 let measure_failures = misses
-print setup_ps hold_ps measure_failures
+print setup_ps hold_ps encoder_hold_margin_ps measure_failures
 .endc
 .end

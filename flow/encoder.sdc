@@ -4,10 +4,10 @@
 # 5 ps. The slow Liberty takes the worse of ss_85C_1v08 and ss_0C_1v08, the fast one ff_0C_1v32.
 # A negative lag is a lead of ck_enc over ck.
 #                    slow     fast     measured (ps)
-#   lane setup       0.160    0.050    152.2 ss_0C_1v08, 41.4 ff_0C_1v32
-#   lane hold        0.065    0.040     59.6 ss_85C_1v08, 30.7 ff_0C_1v32
-#   ck_enc lag, max -0.220   -0.095   -225.9 ss_0C_1v08, -100.5 ff_0C_1v32
-#   ck_enc lag, min -0.235   -0.110   -226.5 ss_85C_1v08, -100.5 ff_0C_1v32
+#   lane setup       0.160    0.050    152.2 ss_0C_1v08, 41.5 ff_0C_1v32
+#   lane hold        0.065    0.040     59.4 ss_85C_1v08, 30.7 ff_0C_1v32
+#   ck_enc lag, max -0.220   -0.095   -227.5 ss_0C_1v08, -100.7 ff_0C_1v32
+#   ck_enc lag, min -0.235   -0.110   -228.1 ss_85C_1v08, -100.7 ff_0C_1v32
 set clk_period 1.25
 set lane_figures {
   slow {setup 0.160 hold 0.065 lag_max -0.220 lag_min -0.235}

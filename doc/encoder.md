@@ -37,10 +37,10 @@ flow/encoder.sdc constrains the encoder at 800 MHz (1.25 ns). The outputs are ti
 
 | SDC figure (ns) | slow Liberty | fast Liberty | lane bench (ps) |
 |---|---|---|---|
-| lane setup, output delay max | 0.160 | 0.050 | 152.2 at ss_0C_1v08, 41.4 at ff_0C_1v32 |
-| lane hold, output delay min (negated) | 0.065 | 0.040 | 59.6 at ss_85C_1v08, 30.7 at ff_0C_1v32 |
-| ck_enc against ck, largest (setup) | -0.220 | -0.095 | -225.9 at ss_0C_1v08, -100.5 at ff_0C_1v32 |
-| ck_enc against ck, smallest (hold) | -0.235 | -0.110 | -226.5 at ss_85C_1v08, -100.5 at ff_0C_1v32 |
+| lane setup, output delay max | 0.160 | 0.050 | 152.2 at ss_0C_1v08, 41.5 at ff_0C_1v32 |
+| lane hold, output delay min (negated) | 0.065 | 0.040 | 59.4 at ss_85C_1v08, 30.7 at ff_0C_1v32 |
+| ck_enc against ck, largest (setup) | -0.220 | -0.095 | -227.5 at ss_0C_1v08, -100.7 at ff_0C_1v32 |
+| ck_enc against ck, smallest (hold) | -0.235 | -0.110 | -228.1 at ss_85C_1v08, -100.7 at ff_0C_1v32 |
 
 The slow Liberty (1.08 V, 125 C) takes the worse of ss_85C_1v08 and ss_0C_1v08, and the fast one (1.32 V, -40 C) takes ff_0C_1v32. The lead follows the gate delay, so one figure for both corners would pair the fast corner's small lead with the slow cells in setup. The encoder_flow bench therefore times each Liberty alone with its own figures. The flow holds both corners in one session, and there its setup checks take the slow figures and its hold checks the fast ones.
 
@@ -108,4 +108,4 @@ The budget gives the encoder 0.22 mW on the kit's cells and 0.10 mW for its tree
 
 - link_2b still simulates the synthesized netlist for its power figure.
 - The enables settle after ck falls at the slow corner (output_settling above).
-- The lane bench shows the lane's hold time with the new clock buffer, and the bench shows the encoder's hold at the fast corner against it. No transistor run yet clocks the routed encoder from ck_enc into the lanes.
+- The lane bench checks hold on transistors with a stand-in for the encoder's shortest path (enc_output_ps, encoder_hold_margin_ps, 153.4 ps at ff_0C_1v32), not with the routed encoder itself.

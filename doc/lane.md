@@ -40,20 +40,20 @@ The lane bench holds the group's drains at 1.05 V for the tap and mid classes (t
 | figure (fC) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
 | charge_tap_fc | 36.9 | 34.9 | 34.8 | 38.2 |
-| charge_rise_tap_fc | 36.7 | 35.8 | 35.9 | 38.2 |
+| charge_rise_tap_fc | 36.7 | 35.8 | 35.9 | 38.3 |
 | charge_fall_tap_fc | 36.7 | 34.9 | 34.9 | 37.7 |
 | charge_hold_tap_fc | 37.1 | 34.3 | 34.1 | 38.5 |
-| charge_swing_tap_fc | 0.6 | 2.5 | 3.0 | 1.2 |
-| charge_mid_fc | 56.4 | 54.0 | 53.7 | 59.1 |
+| charge_swing_tap_fc | 0.6 | 2.5 | 3.0 | 1.0 |
+| charge_mid_fc | 56.4 | 54.0 | 53.7 | 59.0 |
 | charge_rise_mid_fc | 55.6 | 54.6 | 54.9 | 58.3 |
 | charge_fall_mid_fc | 57.2 | 53.7 | 53.2 | 59.3 |
 | charge_hold_mid_fc | 56.5 | 53.8 | 53.4 | 59.3 |
-| charge_swing_mid_fc | 0.7 | 2.9 | 3.5 | 1.1 |
+| charge_swing_mid_fc | 0.7 | 3.0 | 3.5 | 1.0 |
 | charge_large_fc | 104.9 | 100.5 | 100.4 | 110.1 |
 | charge_rise_large_fc | 102.1 | 98.3 | 95.3 | 107.6 |
-| charge_fall_large_fc | 106.3 | 98.5 | 100.1 | 110.5 |
-| charge_hold_large_fc | 105.7 | 101.3 | 101.6 | 111.3 |
-| charge_swing_large_fc | 3.6 | 4.4 | 4.3 | 4.3 |
+| charge_fall_large_fc | 106.2 | 98.5 | 100.1 | 110.5 |
+| charge_hold_large_fc | 105.7 | 101.3 | 101.6 | 111.2 |
+| charge_swing_large_fc | 3.5 | 4.4 | 4.4 | 3.9 |
 
 ## Charge in the whole circuit
 
@@ -88,46 +88,50 @@ Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of t
 
 The encoder keeps mode_q high for one symbol after the last 3-bit symbol. Lanes 5 to 9 capture one more symbol, the first 2-bit one, in which their groups are off, before the clear acts. link_2b passes through four of the deepest 3-bit symbols from lanes 5 to 9 preset to a 1 and scores them (doc/notes/link-mode-switch.md).
 
-Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and 30 fF on ck_enc for the encoder's clock port (10 fF in the routed layout, its tree's root buffer and the wire to it) and the wire from the clock buffer. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
+Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and on ck_enc the first buffer of the encoder's clock tree with 27 fF for its wires and the wire from the clock buffer. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
 
 ## Timing and edges
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| ck_to_g_tap_ps | 654.3 | 1103.0 | 1109.9 | 441.0 |
-| ck_to_g_mid_ps | 661.2 | 1069.6 | 1069.0 | 446.9 |
-| ck_to_g_large_ps | 678.6 | 1071.5 | 1070.9 | 460.0 |
-| g_rise_tap_ps | 71.5 | 98.5 | 105.3 | 53.8 |
-| g_rise_mid_ps | 73.1 | 100.2 | 106.9 | 55.6 |
-| g_rise_large_ps | 75.4 | 101.6 | 107.8 | 57.8 |
-| g_fall_tap_ps | 63.5 | 102.4 | 95.3 | 46.0 |
-| g_fall_mid_ps | 63.9 | 102.2 | 94.7 | 46.9 |
-| g_fall_large_ps | 63.5 | 99.8 | 91.6 | 47.0 |
-| setup_ps | 69.8 | 144.0 | 152.2 | 41.4 |
-| hold_ps | 46.5 | 59.6 | 56.8 | 30.7 |
-| ck_enc_skew_ps | -145.7 | -226.5 | -225.9 | -100.5 |
+| ck_to_g_tap_ps | 654.6 | 1104.4 | 1111.4 | 440.8 |
+| ck_to_g_mid_ps | 661.6 | 1070.3 | 1070.1 | 446.7 |
+| ck_to_g_large_ps | 678.9 | 1071.9 | 1071.2 | 460.0 |
+| g_rise_tap_ps | 71.5 | 98.4 | 105.3 | 53.8 |
+| g_rise_mid_ps | 73.2 | 100.0 | 106.8 | 55.6 |
+| g_rise_large_ps | 75.4 | 101.6 | 108.0 | 57.7 |
+| g_fall_tap_ps | 63.5 | 102.3 | 95.4 | 46.1 |
+| g_fall_mid_ps | 64.0 | 102.2 | 94.7 | 46.9 |
+| g_fall_large_ps | 63.5 | 99.7 | 91.6 | 46.9 |
+| setup_ps | 69.8 | 144.0 | 152.2 | 41.5 |
+| hold_ps | 46.4 | 59.4 | 56.8 | 30.7 |
+| ck_enc_skew_ps | -146.3 | -228.1 | -227.5 | -100.7 |
+| enc_output_ps | 274.7 | 458.5 | 466.5 | 184.1 |
+| encoder_hold_margin_ps | 228.3 | 399.1 | 409.7 | 153.4 |
 | ck_duty_pct | 50.6 | 50.3 | 50.5 | 50.2 |
-| ck_edge_ps | 106.1 | 159.2 | 151.3 | 74.8 |
+| ck_edge_ps | 105.8 | 159.2 | 151.3 | 74.5 |
 | clr_ok | 1 | 1 | 1 | 1 |
 
 Currents at 800 MS/s, averaged over the PRBS record. The clock figure is for 2-bit mode, with ck_hi stopped. The large lane's figures are at 800 MS/s, which it never runs at in the transmitter.
 
 | figure (uA, fF) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| lane_vdd_tap_ua | 24.9 | 20.4 | 20.1 | 28.3 |
-| lane_vdd_mid_ua | 34.2 | 28.6 | 28.3 | 39.0 |
+| lane_vdd_tap_ua | 24.9 | 20.4 | 20.1 | 28.4 |
+| lane_vdd_mid_ua | 34.3 | 28.6 | 28.3 | 39.0 |
 | lane_vdd_large_ua | 76.4 | 61.8 | 61.4 | 86.9 |
 | lane_vreg_tap_ua | 29.5 | 27.9 | 27.8 | 30.6 |
 | lane_vreg_mid_ua | 45.2 | 43.2 | 43.0 | 47.3 |
-| lane_vreg_large_ua | 84.0 | 80.4 | 80.3 | 88.2 |
-| clock_vdd_ua | 228.0 | 200.6 | 200.8 | 257.1 |
-| ck_pin_tap_ff | 4.5 | 4.1 | 4.1 | 4.8 |
-| ck_pin_mid_ff | 5.3 | 4.9 | 4.9 | 5.8 |
-| ck_pin_large_ff | 8.5 | 7.6 | 7.6 | 9.2 |
+| lane_vreg_large_ua | 84.0 | 80.4 | 80.3 | 88.1 |
+| clock_vdd_ua | 228.1 | 200.7 | 200.9 | 257.1 |
+| ck_pin_tap_ff | 4.4 | 4.1 | 4.1 | 4.8 |
+| ck_pin_mid_ff | 5.3 | 4.9 | 4.9 | 5.7 |
+| ck_pin_large_ff | 8.5 | 7.6 | 7.6 | 9.1 |
 
-The encoder's clock leads the lanes' clock. With ck_enc taken after ck, as in the first circuit, it lagged ck by 87.7 to 213.1 ps, and the routed encoder missed setup at the slow Liberty by 0.37 ns, because its tree, clock-to-output, decode and port buffer take about 1.23 ns there (doc/notes/encoder-flow-setup.md). ck_enc now comes from the first stage through one inverter and leads ck by 100.5 to 226.5 ps. The lead grows with the gate delay, as the encoder's path does, so it is largest where the encoder is slowest. The extra load on ckin_b delays ck against ckin by 70 ps at tt and 120 ps at the slow corners, which shows in ck_to_g and moves nothing else in the lane. The clock current fell by 6.5 uA at tt, since the small inverter of the old ck_enc path is gone.
+The encoder's clock leads the lanes' clock. With ck_enc taken after ck, as in the first circuit, it lagged ck by 87.7 to 213.1 ps, and the routed encoder missed setup at the slow Liberty by 0.37 ns, because its tree, clock-to-output, decode and port buffer take about 1.23 ns there (doc/notes/encoder-flow-setup.md). ck_enc now comes from the first stage through one inverter and leads ck by 100.7 to 228.1 ps. The lead grows with the gate delay, as the encoder's path does, so it is largest where the encoder is slowest. The extra load on ckin_b delays ck against ckin by 70 ps at tt and 120 ps at the slow corners, which shows in ck_to_g and moves nothing else in the lane. The clock current fell by 6.4 uA at tt, since the small inverter of the old ck_enc path is gone.
 
-The encoder's SDC (flow/encoder.sdc) takes setup_ps, hold_ps and ck_enc_skew_ps from this bench at each corner, and rows of signoff/clomod.toml (lane_setup_slow and those after it) hold the lane's figures inside the SDC's, so a slower lane fails there. Setup at the slow corners rose from 130.5 and 141.3 ps to 144.0 and 152.2 ps with the new clock buffer, and hold fell from 70.7 to 59.6 ps at ss_85C_1v08.
+The encoder's SDC (flow/encoder.sdc) takes setup_ps, hold_ps and ck_enc_skew_ps from this bench at each corner, and rows of signoff/clomod.toml (lane_setup_slow and those after it) hold the lane's figures inside the SDC's, so a slower lane fails there. Setup at the slow corners rose from 130.5 and 141.3 ps to 144.0 and 152.2 ps with the new clock buffer, and hold fell from 70.7 to 59.4 ps at ss_85C_1v08.
+
+The bench also carries the routed encoder's shortest kind of path on the kit's cells: ck_enc through two tree buffers to a toggling flop and one gate, loaded as in the routed layout. enc_output_ps is the time from the rising edge of ck to the change of that output, taken from the ck_enc edge that launched it, and encoder_hold_margin_ps is that time less the lane's hold time. At ff_0C_1v32, where hold binds, the output moves 184.1 ps after ck and 153.4 ps after the end of the lane's hold time. The encoder_flow bench checks the same with the real routed paths (doc/encoder.md).
 
 Setup and hold come from a seven-step bisection of one data edge on a probe lane of the mid class, for both data polarities, so they resolve to about 3 ps. Edges are 10-90% at the largest group of each class with its gate line. The large class is clocked at 800 MS/s in the bench, although it runs at 333 MS/s in the transmitter.
 
@@ -139,9 +143,9 @@ At tt_27C_1v20 in 2-bit mode at 800 MS/s, with the 12 lanes of groups 0 to 3 run
 
 | line | first circuit (mW) | now (mW) | target (mW) | how it is measured |
 |---|---|---|---|---|
-| lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.2 uA), at 1.2 V |
+| lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.3 uA), at 1.2 V |
 | vreg charge (units, gate lines, final stages) | about 0.66 | 0.365 | 0.22 | rail_2b: charge_per_symbol_fc (380.3 fC) at 800 MS/s, 304 uA at 1.2 V |
-| clock buffer with its ck and ck_enc loads | 0.43 | 0.274 | 0.15 | lane: clock_vdd_ua (228.0 uA) with ck_hi stopped |
+| clock buffer with its ck and ck_enc loads | 0.43 | 0.274 | 0.15 | lane: clock_vdd_ua (228.1 uA) with ck_hi stopped |
 | total of these lines | about 2.09 | 1.042 | 0.65 | |
 
 The lane lines do not depend on the group, so the lane bench's largest groups do not bias them. The vreg line comes from the whole circuit, so it holds the real groups and gate lines.
