@@ -125,8 +125,11 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
         f"aadc [ck_enc rst mode_in hazard_in] [d_ck d_rst d_mode d_hazard] to_digital",
         f".model to_digital adc_bridge(in_low={corner['vdd'] / 2} in_high={corner['vdd'] / 2} rise_delay=10p fall_delay=10p)",
         f"asource [d_ck d_rst d_mode d_hazard] [{vector}] null source",
-        # ngspice lowers the case of a path in sim_args, so the source is named from the run folder
-        f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=250p',
+        # ngspice lowers the case of a path in sim_args, so the source is named from the run folder.
+        # The outputs change 300 ps after ck_enc, near the routed encoder's fastest path (hold), since
+        # ck_enc leads ck by up to 230 ps. Its slowest enables settle up to 1.19 ns after ck_enc at
+        # the slow corner (doc/encoder.md), which this stand-in does not show.
+        f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=300p',
         f"adac [{digital}] [{bridged}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]
@@ -159,7 +162,8 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
 
 
 def encoder_deck(corner, cycles):
-    """The synthesized encoder on the kit's cells, clocked with the same PRBS-7 words."""
+    """The routed encoder on the kit's cells, with its clock tree, hold buffers and wire loads,
+    clocked with the same PRBS-7 words."""
     period = MODES["2b"]["period"]
     symbols = prbs.prbs7_bits(2 * cycles).reshape(cycles, 2)
     vdd, edge = corner["vdd"], 40e-12
@@ -167,7 +171,7 @@ def encoder_deck(corner, cycles):
         "* encoder power at " + corner["name"],
         f".include {corner['header']}",
         f".include {STDCELL}",
-        f".include {ROOT}/build/encoder/encoder_gates.sp",
+        f".include {ROOT}/build/flow/encoder_routed.sp",
         f".include {ROOT}/benches/drivers.sp",
         ".option reltol=1e-3",
         f"venc vdd_enc 0 {vdd}",
@@ -191,7 +195,7 @@ def encoder_deck(corner, cycles):
         lines += [f"vdata{bit} data{bit}_src 0 pwl({' '.join(points)})",
                   f"xdata{bit}drv data{bit}_src data_{bit} bench 0 bench_inv"]
     pins = [f"{kind}_{k}" for kind in ("main", "tap1", "tap2") for k in range(9, -1, -1)] + ["mode_q"]
-    lines += [f"xenc clk rst_n mode data_2 data_1 data_0 {' '.join(pins)} vdd_enc 0 encoder_gates"]
+    lines += [f"xenc clk rst_n mode data_2 data_1 data_0 {' '.join(pins)} vdd_enc 0 encoder_routed"]
     lines += [f"cload_{name} {name} 0 {LANE_INPUT}" for name in pins]
     start, stop = 4 * period, cycles * period
     lines += [
