@@ -1,9 +1,9 @@
 # UNIT COUNTS
 # One list per kind, groups 0 to 9. A count of 0 draws no group and no port.
 set counts {
-    main {23 13 12 26 0 39 41 44 47 53}
-    tap1 {4 2 2 4 0 7 7 7 7 7}
-    tap2 {1 1 1 2 0 2 2 2 2 3}
+    main {23 13 12 26 0 36 38 40 43 48}
+    tap1 {4 2 2 4 0 5 5 5 5 5}
+    tap2 {1 1 1 2 0 1 1 1 1 2}
 }
 set replica 6
 

@@ -114,60 +114,60 @@ T {3-bit step 2 less g2} 580 110 0 0 0.2 0.2 {}
 T {dummy} 580 670 0 0 0.2 0.2 {}
 T {empty, see below} 780 110 0 0 0.2 0.2 {}
 T {dummy} 780 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MM5 l=0.2u w=0.6u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MM5 l=0.2u w=0.6u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 200 0 0 {name=lmain5ag lab=main5}
 C {lab_pin.sym} 1020 170 0 0 {name=lmain5ad lab=pad}
 C {lab_pin.sym} 1020 230 0 0 {name=lmain5as lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=lmain5ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MDM5 l=0.2u w=0.6u ng=1 m=39 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=MDM5 l=0.2u w=0.6u ng=1 m=36 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 600 0 0 {name=lmain5eg lab=dmain5}
 C {lab_pin.sym} 1020 570 0 0 {name=lmain5ed lab=vss}
 C {lab_pin.sym} 1020 630 0 0 {name=lmain5es lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=lmain5eb lab=vss}
 T {3-bit step 3} 980 110 0 0 0.2 0.2 {}
 T {dummy} 980 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MM6 l=0.2u w=0.6u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 200 0 0 {name=MM6 l=0.2u w=0.6u ng=1 m=38 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 200 0 0 {name=lmain6ag lab=main6}
 C {lab_pin.sym} 1220 170 0 0 {name=lmain6ad lab=pad}
 C {lab_pin.sym} 1220 230 0 0 {name=lmain6as lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=lmain6ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MDM6 l=0.2u w=0.6u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MDM6 l=0.2u w=0.6u ng=1 m=38 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 600 0 0 {name=lmain6eg lab=dmain6}
 C {lab_pin.sym} 1220 570 0 0 {name=lmain6ed lab=vss}
 C {lab_pin.sym} 1220 630 0 0 {name=lmain6es lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=lmain6eb lab=vss}
 T {3-bit step 4} 1180 110 0 0 0.2 0.2 {}
 T {dummy} 1180 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MM7 l=0.2u w=0.6u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MM7 l=0.2u w=0.6u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 200 0 0 {name=lmain7ag lab=main7}
 C {lab_pin.sym} 1420 170 0 0 {name=lmain7ad lab=pad}
 C {lab_pin.sym} 1420 230 0 0 {name=lmain7as lab=vss}
 C {lab_pin.sym} 1420 200 0 0 {name=lmain7ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MDM7 l=0.2u w=0.6u ng=1 m=44 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 600 0 0 {name=MDM7 l=0.2u w=0.6u ng=1 m=40 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 600 0 0 {name=lmain7eg lab=dmain7}
 C {lab_pin.sym} 1420 570 0 0 {name=lmain7ed lab=vss}
 C {lab_pin.sym} 1420 630 0 0 {name=lmain7es lab=vss}
 C {lab_pin.sym} 1420 600 0 0 {name=lmain7eb lab=vss}
 T {3-bit step 5} 1380 110 0 0 0.2 0.2 {}
 T {dummy} 1380 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MM8 l=0.2u w=0.6u ng=1 m=47 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MM8 l=0.2u w=0.6u ng=1 m=43 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=lmain8ag lab=main8}
 C {lab_pin.sym} 1620 170 0 0 {name=lmain8ad lab=pad}
 C {lab_pin.sym} 1620 230 0 0 {name=lmain8as lab=vss}
 C {lab_pin.sym} 1620 200 0 0 {name=lmain8ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MDM8 l=0.2u w=0.6u ng=1 m=47 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MDM8 l=0.2u w=0.6u ng=1 m=43 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=lmain8eg lab=dmain8}
 C {lab_pin.sym} 1620 570 0 0 {name=lmain8ed lab=vss}
 C {lab_pin.sym} 1620 630 0 0 {name=lmain8es lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=lmain8eb lab=vss}
 T {3-bit step 6} 1580 110 0 0 0.2 0.2 {}
 T {dummy} 1580 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MM9 l=0.2u w=0.6u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MM9 l=0.2u w=0.6u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 200 0 0 {name=lmain9ag lab=main9}
 C {lab_pin.sym} 1820 170 0 0 {name=lmain9ad lab=pad}
 C {lab_pin.sym} 1820 230 0 0 {name=lmain9as lab=vss}
 C {lab_pin.sym} 1820 200 0 0 {name=lmain9ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MDM9 l=0.2u w=0.6u ng=1 m=53 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 600 0 0 {name=MDM9 l=0.2u w=0.6u ng=1 m=48 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 600 0 0 {name=lmain9eg lab=dmain9}
 C {lab_pin.sym} 1820 570 0 0 {name=lmain9ed lab=vss}
 C {lab_pin.sym} 1820 630 0 0 {name=lmain9es lab=vss}
@@ -221,56 +221,56 @@ C {lab_pin.sym} 620 1500 0 0 {name=ltap13eb lab=vss}
 T {dummy} 580 1570 0 0 0.2 0.2 {}
 T {empty} 780 1010 0 0 0.2 0.2 {}
 T {dummy} 780 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MT1_5 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1100 0 0 {name=MT1_5 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1100 0 0 {name=ltap15ag lab=tap1_5}
 C {lab_pin.sym} 1020 1070 0 0 {name=ltap15ad lab=pad}
 C {lab_pin.sym} 1020 1130 0 0 {name=ltap15as lab=vss}
 C {lab_pin.sym} 1020 1100 0 0 {name=ltap15ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MDT1_5 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MDT1_5 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1500 0 0 {name=ltap15eg lab=dtap1_5}
 C {lab_pin.sym} 1020 1470 0 0 {name=ltap15ed lab=vss}
 C {lab_pin.sym} 1020 1530 0 0 {name=ltap15es lab=vss}
 C {lab_pin.sym} 1020 1500 0 0 {name=ltap15eb lab=vss}
 T {dummy} 980 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MT1_6 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1100 0 0 {name=MT1_6 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1100 0 0 {name=ltap16ag lab=tap1_6}
 C {lab_pin.sym} 1220 1070 0 0 {name=ltap16ad lab=pad}
 C {lab_pin.sym} 1220 1130 0 0 {name=ltap16as lab=vss}
 C {lab_pin.sym} 1220 1100 0 0 {name=ltap16ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MDT1_6 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MDT1_6 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1500 0 0 {name=ltap16eg lab=dtap1_6}
 C {lab_pin.sym} 1220 1470 0 0 {name=ltap16ed lab=vss}
 C {lab_pin.sym} 1220 1530 0 0 {name=ltap16es lab=vss}
 C {lab_pin.sym} 1220 1500 0 0 {name=ltap16eb lab=vss}
 T {dummy} 1180 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MT1_7 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1100 0 0 {name=MT1_7 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1100 0 0 {name=ltap17ag lab=tap1_7}
 C {lab_pin.sym} 1420 1070 0 0 {name=ltap17ad lab=pad}
 C {lab_pin.sym} 1420 1130 0 0 {name=ltap17as lab=vss}
 C {lab_pin.sym} 1420 1100 0 0 {name=ltap17ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MDT1_7 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=MDT1_7 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 1500 0 0 {name=ltap17eg lab=dtap1_7}
 C {lab_pin.sym} 1420 1470 0 0 {name=ltap17ed lab=vss}
 C {lab_pin.sym} 1420 1530 0 0 {name=ltap17es lab=vss}
 C {lab_pin.sym} 1420 1500 0 0 {name=ltap17eb lab=vss}
 T {dummy} 1380 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MT1_8 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1100 0 0 {name=MT1_8 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1100 0 0 {name=ltap18ag lab=tap1_8}
 C {lab_pin.sym} 1620 1070 0 0 {name=ltap18ad lab=pad}
 C {lab_pin.sym} 1620 1130 0 0 {name=ltap18as lab=vss}
 C {lab_pin.sym} 1620 1100 0 0 {name=ltap18ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MDT1_8 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MDT1_8 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1500 0 0 {name=ltap18eg lab=dtap1_8}
 C {lab_pin.sym} 1620 1470 0 0 {name=ltap18ed lab=vss}
 C {lab_pin.sym} 1620 1530 0 0 {name=ltap18es lab=vss}
 C {lab_pin.sym} 1620 1500 0 0 {name=ltap18eb lab=vss}
 T {dummy} 1580 1570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MT1_9 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1100 0 0 {name=MT1_9 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1100 0 0 {name=ltap19ag lab=tap1_9}
 C {lab_pin.sym} 1820 1070 0 0 {name=ltap19ad lab=pad}
 C {lab_pin.sym} 1820 1130 0 0 {name=ltap19as lab=vss}
 C {lab_pin.sym} 1820 1100 0 0 {name=ltap19ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MDT1_9 l=0.2u w=0.6u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MDT1_9 l=0.2u w=0.6u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 1500 0 0 {name=ltap19eg lab=dtap1_9}
 C {lab_pin.sym} 1820 1470 0 0 {name=ltap19ed lab=vss}
 C {lab_pin.sym} 1820 1530 0 0 {name=ltap19es lab=vss}
@@ -323,56 +323,56 @@ C {lab_pin.sym} 620 2400 0 0 {name=ltap23eb lab=vss}
 T {dummy} 580 2470 0 0 0.2 0.2 {}
 T {empty} 780 1910 0 0 0.2 0.2 {}
 T {dummy} 780 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2000 0 0 {name=MT2_5 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2000 0 0 {name=MT2_5 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2000 0 0 {name=ltap25ag lab=tap2_5}
 C {lab_pin.sym} 1020 1970 0 0 {name=ltap25ad lab=pad}
 C {lab_pin.sym} 1020 2030 0 0 {name=ltap25as lab=vss}
 C {lab_pin.sym} 1020 2000 0 0 {name=ltap25ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2400 0 0 {name=MDT2_5 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2400 0 0 {name=MDT2_5 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 2400 0 0 {name=ltap25eg lab=dtap2_5}
 C {lab_pin.sym} 1020 2370 0 0 {name=ltap25ed lab=vss}
 C {lab_pin.sym} 1020 2430 0 0 {name=ltap25es lab=vss}
 C {lab_pin.sym} 1020 2400 0 0 {name=ltap25eb lab=vss}
 T {dummy} 980 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MT2_6 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2000 0 0 {name=MT2_6 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2000 0 0 {name=ltap26ag lab=tap2_6}
 C {lab_pin.sym} 1220 1970 0 0 {name=ltap26ad lab=pad}
 C {lab_pin.sym} 1220 2030 0 0 {name=ltap26as lab=vss}
 C {lab_pin.sym} 1220 2000 0 0 {name=ltap26ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MDT2_6 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MDT2_6 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 2400 0 0 {name=ltap26eg lab=dtap2_6}
 C {lab_pin.sym} 1220 2370 0 0 {name=ltap26ed lab=vss}
 C {lab_pin.sym} 1220 2430 0 0 {name=ltap26es lab=vss}
 C {lab_pin.sym} 1220 2400 0 0 {name=ltap26eb lab=vss}
 T {dummy} 1180 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MT2_7 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2000 0 0 {name=MT2_7 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2000 0 0 {name=ltap27ag lab=tap2_7}
 C {lab_pin.sym} 1420 1970 0 0 {name=ltap27ad lab=pad}
 C {lab_pin.sym} 1420 2030 0 0 {name=ltap27as lab=vss}
 C {lab_pin.sym} 1420 2000 0 0 {name=ltap27ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MDT2_7 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MDT2_7 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 2400 0 0 {name=ltap27eg lab=dtap2_7}
 C {lab_pin.sym} 1420 2370 0 0 {name=ltap27ed lab=vss}
 C {lab_pin.sym} 1420 2430 0 0 {name=ltap27es lab=vss}
 C {lab_pin.sym} 1420 2400 0 0 {name=ltap27eb lab=vss}
 T {dummy} 1380 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MT2_8 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MT2_8 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2000 0 0 {name=ltap28ag lab=tap2_8}
 C {lab_pin.sym} 1620 1970 0 0 {name=ltap28ad lab=pad}
 C {lab_pin.sym} 1620 2030 0 0 {name=ltap28as lab=vss}
 C {lab_pin.sym} 1620 2000 0 0 {name=ltap28ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MDT2_8 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2400 0 0 {name=MDT2_8 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 2400 0 0 {name=ltap28eg lab=dtap2_8}
 C {lab_pin.sym} 1620 2370 0 0 {name=ltap28ed lab=vss}
 C {lab_pin.sym} 1620 2430 0 0 {name=ltap28es lab=vss}
 C {lab_pin.sym} 1620 2400 0 0 {name=ltap28eb lab=vss}
 T {dummy} 1580 2470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MT2_9 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MT2_9 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2000 0 0 {name=ltap29ag lab=tap2_9}
 C {lab_pin.sym} 1820 1970 0 0 {name=ltap29ad lab=pad}
 C {lab_pin.sym} 1820 2030 0 0 {name=ltap29as lab=vss}
 C {lab_pin.sym} 1820 2000 0 0 {name=ltap29ab lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MDT2_9 l=0.2u w=0.6u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2400 0 0 {name=MDT2_9 l=0.2u w=0.6u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 2400 0 0 {name=ltap29eg lab=dtap2_9}
 C {lab_pin.sym} 1820 2370 0 0 {name=ltap29ed lab=vss}
 C {lab_pin.sym} 1820 2430 0 0 {name=ltap29es lab=vss}
