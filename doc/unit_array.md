@@ -13,13 +13,15 @@ The servo holds each replica unit at 50 uA with 0.7 V on its drain. The array un
 | g2 | 12 | 2 | 1 | 12, 2, 1 | 2-bit step 2 with g1 |
 | g3 | 26 | 4 | 2 | 26, 4, 2 | 3-bit step 2 with g2 |
 | g4 | 0 | 0 | 0 | none | empty (see below) |
-| g5 | 39 | 7 | 2 | 39, 7, 2 | 3-bit step 3 |
-| g6 | 41 | 7 | 2 | 41, 7, 2 | 3-bit step 4 |
-| g7 | 44 | 7 | 2 | 44, 7, 2 | 3-bit step 5 |
-| g8 | 47 | 7 | 2 | 47, 7, 2 | 3-bit step 6 |
-| g9 | 53 | 7 | 3 | 53, 7, 3 | 3-bit step 7 |
+| g5 | 36 | 5 | 1 | 36, 5, 1 | 3-bit step 3 |
+| g6 | 38 | 5 | 1 | 38, 5, 1 | 3-bit step 4 |
+| g7 | 40 | 5 | 1 | 40, 5, 1 | 3-bit step 5 |
+| g8 | 43 | 5 | 1 | 43, 5, 1 | 3-bit step 6 |
+| g9 | 48 | 5 | 2 | 48, 5, 2 | 3-bit step 7 |
 
-The array holds 361 active units, 361 dummy units and the replica units, in 56 group instances and 54 gate-line wire capacitors. Group 4 has no units, no ports and no lane. The edge ring of layout dummies is not in the schematic.
+The array holds 327 active units, 327 dummy units and the replica units, in 56 group instances and 54 gate-line wire capacitors. Group 4 has no units, no ports and no lane. The edge ring of layout dummies is not in the schematic.
+
+The taps of g5 to g9 serve 3-bit mode alone and are lighter than the design weights (tap_strength_pct 69.8 at tt_27C_1v20, levels bench, extracted array). A tap sinks what a main unit sinks at the present level, so weights sized at one pad voltage were 20% too strong at 3-bit level 0 and 40% too weak at level 7, and the PRBS-15 and worst-pattern eyes of 3-bit mode were set by the outer sub-eyes. With 5 tap1 and 1 to 2 tap2 units and the main counts solved again, the model's 3-bit PRBS-15 eye rose from 19.83 to 33.37 mV and its worst-pattern eye from 8.00 to 20.99 mV at ff_0C_1v32, with no 2-bit eye lower (doc/notes/model-long-pattern-3b.md). The figures further below, up to the array bench's steps, were taken with the earlier counts of g5 to g9 (main 39 41 44 47 53, tap1 7, tap2 2 2 2 2 3) and are kept until they are run again. On the present counts `signoff run signoff/unit_array.toml` passed with 33,405 um², 1684 fF of wiring and array_steps of 3.10 to 3.79%, and the levels bench gave step errors of 2.75 to 4.85% (2-bit) and 1.54 to 4.24% (3-bit) over the four corners (extracted array).
 
 We sized the groups in four passes:
 - The ten steps were solved for real unit counts, with every group's tap1 and tap2 held at 0.22/1.30 and 0.08/1.30 of its main count and the unit current taken from the bench at each level. The deep 3-bit groups came out at up to 1.6 times their nominal count.
