@@ -26,12 +26,12 @@ The same four sequences bound them at all four corners (levels sent, newest firs
 - level 6 lowest after 6 7 0 7 7 7, the tail of a long deep run;
 - level 7 highest after 7 0 7 0 4 2, shallow symbols just before.
 
-The worst-pattern search (clomod.model.worst_eye) gave 8.00 mV at ff_0C_1v32 from sub-eye 0/1,
-with the other sub-eyes at 10.8 to 13.0 mV.
+The worst-pattern search (clomod.model.worst_eye) gave 8.00 mV at ff_0C_1v32 from sub-eye 0/1, with
+the other sub-eyes at 10.8 to 13.0 mV.
 
-The state table of model.txt shows that the taps are level-dependent. We took each tap's weight
-as the change of pad current that it makes, per level of the previous (or earlier) symbol, over
-1.4 mA (70 mV on 50 ohm):
+The state table of model.txt shows that the taps are level-dependent. We took each tap's weight as
+the change of pad current that it makes, per level of the previous (or earlier) symbol, over 1.4 mA
+(70 mV on 50 ohm):
 
 | current level | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
@@ -40,14 +40,14 @@ as the change of pad current that it makes, per level of the previous (or earlie
 | main step without taps, design 1.30 | 1.404 | 1.406 | 1.360 | 1.336 | 1.321 | 1.272 | 1.239 | |
 
 Model bench, tt_27C_1v20, extracted array, attempt 1; the tap rows are for a previous (earlier)
-symbol at level 0, the main row is the step to the next level with both taps off. ff_0C_1v32
-agrees within 0.005.
+symbol at level 0, the main row is the step to the next level with both taps off. ff_0C_1v32 agrees
+within 0.005.
 
 Every unit on the pad sees the same drain voltage, so a tap sinks what a main unit sinks at the
-present level, not at the level it was sized for. The taps are about 20% too strong at the
-shallow levels and 40% too weak at the deepest, and no count can change that slope. Against a
-linear fit of all 512 states (1.416 mA a level), the state (7,0,0) sinks 59 mV less at the far end
-and (0,1,0) 20 mV more (tt_27C_1v20).
+present level, not at the level it was sized for. The taps are about 20% too strong at the shallow
+levels and 40% too weak at the deepest, and no count can change that slope. Against a linear fit of
+all 512 states (1.416 mA a level), the state (7,0,0) sinks 59 mV less at the far end and (0,1,0) 20
+mV more (tt_27C_1v20).
 
 ## The hypothesis against the model
 We re-implemented the model's equations in Python (the conductance correction, the shaped steps
@@ -73,11 +73,11 @@ Linear currents at 1.4 mA a level, other weights, ff_0C_1v32 with the table's co
 | 0.12 | 0.04 | 40.37 | 28.97 |
 | 0.12 | 0.02 | 32.93 | 19.70 |
 
-The hypothesis holds for PRBS-15: the level-dependent currents cost about 10 mV, and linear
-currents at the design weights give 30 mV. It does not hold for the worst pattern, which stays
-near 15 mV even with linear currents at the design weights. The 3-bit mode wants lighter taps
-than 0.22 and 0.08, as the PRBS-7 grid of doc/taps.md already showed. Groups 5 to 9 serve 3-bit
-mode alone, so their taps can be made lighter without touching 2-bit mode.
+The hypothesis holds for PRBS-15: the level-dependent currents cost about 10 mV, and linear currents
+at the design weights give 30 mV. It does not hold for the worst pattern, which stays near 15 mV
+even with linear currents at the design weights. The 3-bit mode wants lighter taps than 0.22 and
+0.08, as the PRBS-7 grid of doc/taps.md already showed. Groups 5 to 9 serve 3-bit mode alone, so
+their taps can be made lighter without touching 2-bit mode.
 
 ## Screening
 Counts were screened with an estimate before any run. A unit's current was fitted as a
@@ -100,9 +100,9 @@ tt_27C_1v20 / ff_0C_1v32 and are estimates, not simulations.
 | 33 35 37 39 44 | 3 3 3 3 3 | 1 1 1 1 1 | 31.7 / 32.2 | 17.9 / 18.5 |
 
 From the fifth row, a search over one unit more or less in any tap group of groups 5 to 9 (main
-counts solved again each time) found no move that raised the worst eye at both corners by more
-than 0.1 mV. The estimate's worst-pattern sub-eyes are then all within 21 to 26 mV, so one count
-cannot lift them together.
+counts solved again each time) found no move that raised the worst eye at both corners by more than
+0.1 mV. The estimate's worst-pattern sub-eyes are then all within 21 to 26 mV, so one count cannot
+lift them together.
 
 ## Attempts
 Groups 0 to 3 keep 23 13 12 26 (main), 4 2 2 4 (tap1) and 1 1 1 2 (tap2) in every attempt. Eyes
@@ -130,27 +130,27 @@ Eyes in mV and step errors in %:
 | tt_27C_1v20 | 3 | 33.83 | 26.54 | 17.12 | 47.46 | 35.53 | 20.49 | 2.75 | 3.91 |
 | ff_0C_1v32 | 3 | 33.99 | 26.93 | 17.07 | 47.50 | 36.03 | 20.96 | 3.93 | 5.17 |
 
-The step errors of attempt 1 are the levels rows of the CI run in doc/unit_array.md.
-Attempt 3 opened PRBS-15 further but left the worst pattern 0.6 mV lower at tt_27C_1v20 and the
-3-bit steps 0.9 points worse at ff_0C_1v32, so attempt 2 was kept, as the estimate had ranked
-them (35.4 / 35.8 and 20.4 / 21.0 mV predicted for attempt 3).
+The step errors of attempt 1 are the levels rows of the CI run in doc/unit_array.md. Attempt 3
+opened PRBS-15 further but left the worst pattern 0.6 mV lower at tt_27C_1v20 and the 3-bit steps
+0.9 points worse at ff_0C_1v32, so attempt 2 was kept, as the estimate had ranked them (35.4 / 35.8
+and 20.4 / 21.0 mV predicted for attempt 3).
 
-Attempt 2 also raised the 3-bit eyes at 533 MS/s to 24.78 to 26.99 mV (PRBS-15) and 6.33 to
-6.72 mV (worst), against 13.62 to 19.37 and -10.24 to -4.55 mV. Its tap_strength_pct fell from 101.9 to 69.8 at
-tt_27C_1v20 (levels bench), as intended: the taps of groups 6 to 9 are now 70% of the design
+Attempt 2 also raised the 3-bit eyes at 533 MS/s to 24.78 to 26.99 mV (PRBS-15) and 6.33 to 6.72 mV
+(worst), against 13.62 to 19.37 and -10.24 to -4.55 mV. Its tap_strength_pct fell from 101.9 to 69.8
+at tt_27C_1v20 (levels bench), as intended: the taps of groups 6 to 9 are now 70% of the design
 weights at 3-bit level 3.
 
-In attempt 2 the tap weights, taken over all seven steps as in the table above, are 0.21 (tap1)
-and 0.06 (tap2) at 3-bit level 0 and 0.11 and 0.035 at level 7 (model bench, tt_27C_1v20,
-extracted array). The estimate predicted
-33.3 / 32.9 mV (PRBS-15) and 20.8 / 20.7 mV (worst) at tt_27C_1v20 / ff_0C_1v32, within 1.3 mV of
-the run. `signoff run signoff/unit_array.toml` passed on attempt 2: DRC, LVS, extraction and the
-replica fault, 33,405 um², 1684 fF of wiring and array_steps 3.10, 3.04, 3.79 and 3.17% at
-tt_27C_1v20, ss_85C_1v08, ss_0C_1v08 and ff_0C_1v32 (array bench, extracted array).
+In attempt 2 the tap weights, taken over all seven steps as in the table above, are 0.21 (tap1) and
+0.06 (tap2) at 3-bit level 0 and 0.11 and 0.035 at level 7 (model bench, tt_27C_1v20, extracted
+array). The estimate predicted 33.3 / 32.9 mV (PRBS-15) and 20.8 / 20.7 mV (worst) at tt_27C_1v20 /
+ff_0C_1v32, within 1.3 mV of the run. `signoff run signoff/unit_array.toml` passed on attempt 2:
+DRC, LVS, extraction and the replica fault, 33,405 um², 1684 fF of wiring and array_steps 3.10,
+3.04, 3.79 and 3.17% at tt_27C_1v20, ss_85C_1v08, ss_0C_1v08 and ff_0C_1v32 (array bench, extracted
+array).
 
 ## Still missed
-model_worst_3b stays near 21 mV at every corner. With only two taps and their weights set per
-group, the remaining lever is the slope of the tap weight with the level, which comes from the
-units' drain voltage and not from their count. Linear currents at 0.12 and 0.04 on every 3-bit step
-reach 29 mV in the estimate, so a tap current that holds its value over the pad's swing (a cascoded tap unit, or
+model_worst_3b stays near 21 mV at every corner. With only two taps and their weights set per group,
+the remaining lever is the slope of the tap weight with the level, which comes from the units' drain
+voltage and not from their count. Linear currents at 0.12 and 0.04 on every 3-bit step reach 29 mV
+in the estimate, so a tap current that holds its value over the pad's swing (a cascoded tap unit, or
 taps on their own regulated rail) would be the next step, outside the count tables.
