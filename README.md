@@ -67,17 +67,26 @@ The drawn unit array (layout/unit_array.tcl), 275.7 um by 132.4 um:
 ## Set-up and use
 
 The tools are those of the machine: ngspice 45, xschem, Magic, netgen, KLayout, Icarus Verilog,
-Yosys with read_slang, Python 3.11 and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The
-project also needs `signoff`, the sign-off command installed on the machine. The Python packages
-(numpy, matplotlib, pytest) are installed by the make targets.
+Yosys with read_slang, OpenROAD with the stock ORFS flow (`FLOW_HOME`, default `/opt/orfs/flow`),
+Python 3.11 and the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`). The project also needs
+`signoff`, the sign-off command installed on the machine. The Python packages (numpy, matplotlib,
+pytest) are installed by the make targets. On a fresh machine these two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds everything (netlists, the drawn array and its extraction, the encoder) and runs the main job: the whole transmitter in 2-bit mode at 800 MS/s at tt_27C_1v20, printing the eye, the symbol errors and the supply power, and drawing the far-end eye in build/demo/eye_2b_tt.png (about 40 minutes of CPU) |
-| `make test` | passes the tests of the eye measurement, the PRBS source, the waveform reader, the rail figures and the device count |
-| `signoff run signoff/clomod.toml` | signs the design off at every corner; its last line is the verdict |
+| `make demo` | the main job: builds everything (netlists, the drawn array and its extraction, the encoder through the flow), runs the model at tt_27C_1v20 from that corner's block runs (PRBS-7, PRBS-15 and worst-pattern eyes in both modes and at 533 MS/s) beside a short transistor run of the 2-bit link (40 scored symbols after the servo has settled, without the mode hazard), prints both and draws the transistor eye in build/demo/eye_2b_tt.png; DEMO_TIME |
+| `make test` | passes the tests of the eye measurement, the model, the encoder bench, the PRBS source, the waveform reader, the rail figures, the netlist conversion, the flow's figures and the plots |
+
+The full runs:
+
+| command | what it does |
+|---|---|
+| `signoff run signoff/clomod.toml` | signs the design off at every corner, with the full link runs (about 35 minutes of CPU each); its last line is the verdict |
 | `signoff run signoff/unit_array.toml` | DRC, LVS and the steps of the drawn array alone |
+| `make model` | the model bench at the four corners |
+| `make flow` | the encoder through the ORFS flow (also part of `make all`) |
 | `make layout` | draws the array with Magic, extracts and merges it, and redraws doc/plots/unit_array_layout.png |
+| `make plots` | the datasheet's plots in doc/plots from the block benches at the four corners and the link runs of the last `signoff run` |
 | `make crossings`, `make ibias`, `make rail` | runs outside CI: the crossings of the specification's ranges and the steps against ibias (doc/crossings.md), and the vreg charge of the whole circuit by symbol (doc/lane.md) |
 | `make taps` | recomputes the de-emphasis weights from the ladder's step response (doc/taps.md) |
 
@@ -92,8 +101,10 @@ failure is listed in signoff/pending with its reason, which `.ci/run` prints.
 | layout/ | the Magic script that draws the unit array, the merge of its extraction, its plot |
 | netlist/clomod.sp | the top level: 27 lanes, array, servo, clock buffer, pad with ESD diodes |
 | netlist/awg42.sp | the cable, a 300-section skin-effect ladder (outside the IP) |
-| rtl/encoder.sv | the encoder; tb/link_source.sv holds it with a PRBS-7 source for d_cosim |
+| rtl/encoder.sv | the encoder; tb/link_source.sv holds it with a PRBS-7 source for d_cosim, tb/encoder_bench.sv is its self-checking bench |
+| flow/ | the encoder's ORFS configuration, SDC and run script |
+| model/ | the real-number model of the transmitter and line, and its PRBS bench |
 | benches/ | ngspice decks, the link and rail benches, and the configurations of the runs outside CI |
-| clomod/ | eye measurement, rail figures, device count, PRBS-7, pulse-response tap calculation, netlist conversion, plots |
+| clomod/ | eye measurement, the model's block runs and records, rail figures, device count, PRBS-7, pulse-response tap calculation, netlist conversion, plots |
 | signoff/ | the locked limits, the sign-off configurations and the list of open items |
-| doc/ | design records, the design review and notes on design failures |
+| doc/ | the datasheet, design records, the design review and notes on design failures |

@@ -93,7 +93,7 @@ The lanes' dummy pulse stage reads d while ck is low, so the enables should also
 
 ## Power
 
-`make flow` also writes build/flow/encoder_routed.sp, the subcircuit encoder_routed of the routed design on the kit's cells (sg13g2_stdcell.spice), with one grounded capacitor per net holding that net's extracted wire capacitance (298 fF in all, 22 fF on the clock nets). It holds every cell but the fillers, which its header lists, and keeps the pins of encoder_gates, so link_2b can use it by changing its include and the subcircuit's name.
+`make flow` also writes build/flow/encoder_routed.sp, the subcircuit encoder_routed of the routed design on the kit's cells (sg13g2_stdcell.spice), with one grounded capacitor per net holding that net's extracted wire capacitance (298 fF in all, 22 fF on the clock nets). It holds every cell but the fillers, which its header lists, and keeps the pins of encoder_gates, and link_2b's power run uses it.
 
 We ran the deck of encoder_deck() in benches/link.py with each netlist at tt_27C_1v20, in 2-bit mode at 800 MS/s with PRBS-7 data, outside signoff. The current is the mean over cycles 4 to 24 at 1.2 V.
 
@@ -104,8 +104,8 @@ We ran the deck of encoder_deck() in benches/link.py with each netlist at tt_27C
 
 The budget gives the encoder 0.22 mW on the kit's cells and 0.10 mW for its tree, hold buffers and wires, 0.32 mW in all. The routed encoder draws 0.30 mW more. Its 13 registers take 0.30 mW and its clock tree 0.13 mW (doc/notes/encoder-flow-power.md), so the miss lies in the number of clocked registers, which the RTL sets, more than in the flow.
 
-## Not done
+## Open
 
-- link_2b still simulates the synthesized netlist for its power figure.
-- The enables settle after ck falls at the slow corner (output_settling above).
+- The enables settle after ck falls at the slow corner (output_settling above). The link benches drive the lanes from the RTL in d_cosim, whose outputs follow ck_enc by a fixed 300 ps, so they do not show it.
 - The lane bench checks hold on transistors with a stand-in for the encoder's shortest path (enc_output_ps, encoder_hold_margin_ps, 153.4 ps at ff_0C_1v32), not with the routed encoder itself.
+- The routed encoder draws 0.30 mW more than its budget lines.
