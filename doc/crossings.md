@@ -28,7 +28,7 @@ Slow and cold at low supply (ss_0C_1v08) is already a locked corner.
 | setup_ps / hold_ps (lane) | | 74.9 / 46.7 | 64.1 / 42.7 | 96.5 / 57.9 | 50.3 / 35.5 |
 | ck_enc_skew_ps (lane, negative: ck_enc leads) | | -142.0 | -148.9 | -176.6 | -120.6 |
 | encoder_hold_margin_ps (lane) | | 225.4 | 229.0 | 294.9 | 186.5 |
-| g rise, worst class (ps, lane) | about 100 | 99.5 | 63.5 | 100.8 | 59.7 |
+| g rise, worst class (ps, lane) | about 100 | 100.0 | 63.7 | 101.0 | 60.0 |
 
 The lane rows come from a later run of the lane bench alone at the same crossings, after ck_enc was taken from the clock buffer's first stage so that it leads ck (`signoff sim benches/crossings.toml lane --corner ss_0C_1v32,ff_85C_1v08,ss_27C_1v20_rcfast,ff_27C_1v20_rcslow --samples 0 -j 2`). Their setup, hold and lead lie inside the encoder's SDC figures (doc/encoder.md). The other rows were run before that change, which does not touch the levels or the servo.
 
