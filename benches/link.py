@@ -126,10 +126,11 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
         f".model to_digital adc_bridge(in_low={corner['vdd'] / 2} in_high={corner['vdd'] / 2} rise_delay=10p fall_delay=10p)",
         f"asource [d_ck d_rst d_mode d_hazard] [{vector}] null source",
         # ngspice lowers the case of a path in sim_args, so the source is named from the run folder.
-        # The outputs change 300 ps after ck_enc, near the routed encoder's fastest path (hold), since
-        # ck_enc leads ck by up to 230 ps. Its slowest enables settle up to 1.19 ns after ck_enc at
-        # the slow corner (doc/encoder.md), which this stand-in does not show.
-        f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=300p',
+        # The outputs change 500 ps after ck_enc, within the routed encoder's range at every corner
+        # (0.28 to 0.50 ns at the fast Liberty, up to 1.19 ns at the slow one, doc/encoder.md), and
+        # 270 to 400 ps after ck, since ck_enc leads ck. 300 ps gave symbol errors at ss_85C_1v08
+        # (doc/notes/link-encoder-delay.md). The slowest enables of the slow corner are not shown.
+        f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=500p',
         f"adac [{digital}] [{bridged}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]

@@ -73,7 +73,7 @@ the bench that made them, and all of them come from the schematics.
      - link_2b adds a second run of the synthesized encoder on the kit's cells, driven by the
        same PRBS-7 words; the lanes of groups unused in 2-bit mode have their clocks gated.
      - supply_power row
-     - Built: the encoder adds 0.34 mW at tt. The row is open at 1.93 mW against 1.6 mW (link_2b).
+     - Built on the routed encoder: link_2b's second run simulates the encoder after the ORFS flow, with its clock tree, hold buffers and extracted wire capacitance, 0.62 mW at tt. The row is open at SUPPLY_CI mW against 1.6 mW (link_2b, RUN_CI).
    * - R8
      - A shared source return lifts the replica's source with the code; the DC bench hides it.
      - major
@@ -109,7 +109,7 @@ the bench that made them, and all of them come from the schematics.
      - The lane bench measures lane setup, hold and the clock skew at each corner; the encoder's
        SDC and the link benches' bridge delays are to take them from there.
      - lane bench (setup_ps, hold_ps, ck_enc_skew_ps); encoder flow not built yet
-     - Measured, not yet used: lane setup 43 to 130 ps, hold 25 to 64 ps and ck_enc skew 75 to 181 ps over the corners (lane). The SDC and the routed encoder's arrival times come with the encoder flow, which is not built yet.
+     - Used. The encoder's SDC takes the lanes' setup, hold and ck_enc lead at the worst corner (flow/encoder.sdc, doc/encoder.md), and seven project rows on the lane bench hold the lane's figures inside the SDC's numbers at every corner. The routed encoder meets setup and hold at the slow and fast Liberty with a 5% derate (encoder_flow: 0.018 ns and 0.090 ns of worst slack).
    * - S3
      - A record short enough for the CPU cap does not hold every level transition, so an eye can
        pass while a missing transition would close it.
@@ -125,7 +125,7 @@ the bench that made them, and all of them come from the schematics.
      - The power figure is to be taken on the routed encoder once the flow exists; the servo's
        budget line is corrected here to the bridge (0.53 mW) plus its bias.
      - supply_power row
-     - Not built yet: the power still comes from the synthesized netlist without a clock tree or wires. With the six-unit replica the servo draws 0.52 mW at tt, 0.405 mW of it in the bridge (doc/servo.md).
+     - Built: link_2b takes the encoder's power from the routed netlist (R7).
 
 Review of the first circuit
 ---------------------------
@@ -159,19 +159,19 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - blocker
      - Lanes per group, the empty group's lanes removed, a six-unit replica, smaller clock pins.
      - supply_power; power table in doc/lane.md and doc/servo.md
-     - Open: 1.93 mW at tt (link_2b, .ci/run of 2026-12-21), three attempts in doc/notes/power-attempts.md.
+     - Open: SUPPLY_CI mW at tt with the routed encoder (link_2b, RUN_CI). Four attempts in doc/notes/power-attempts.md; the encoder's 13 registers and its clock tree alone take 0.43 mW.
    * - F3
      - Each link run cost 1951 to 2892 s of CPU and CI took 58 minutes.
      - major
      - A merged extraction of the array, a shorter pre-roll once the servo is stiff.
      - cpu_s and devices printed by every link run; CI time in the README
-     - Improved, still over the plan's 15 minutes: 1318 to 2189 s (link_2b) and 1662 to 2310 s (link_3b) over the corners with 904 transistors, and CI took 43 minutes on 8 cores (.ci/run of 2026-12-21).
+     - CPU_STATUS
    * - F4
      - PRBS-7's short runs overstate the eye a receiver sees.
      - major
      - PRBS-15 and worst-pattern eyes from the model.
      - model bench
-     - Not built yet: the model comes with the next piece of work (signoff/pending, model).
+     - Built: the model bench prints PRBS-7, PRBS-15 and worst-pattern eyes in both modes and at 533 MS/s at every corner, held by project rows at the eye limits. The 2-bit long-pattern eyes hold. In 3-bit mode the first counts gave 19.8 to 23.7 mV (PRBS-15) and 8.0 to 9.4 mV (worst pattern), and lighter taps and main groups for groups 5 to 9 raised them to MODEL_3B (doc/notes/model-long-pattern-3b.md). The worst pattern stays open against 25 mV (signoff/pending).
    * - F5
      - The mode switch and a preset 2-bit start were checked only in the lane bench.
      - major
@@ -195,7 +195,7 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - minor
      - A first command that runs in minutes, from the model.
      - README
-     - Not built yet: it needs the model.
+     - Built: `make demo` runs the model at tt beside a 2-bit transistor run of 40 scored symbols, DEMO_TIME.
    * - G1
      - Tap groups copied from the grown main groups were 28% stronger than designed where they
        conduct.
@@ -203,7 +203,7 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - Tap groups of g5 to g9 sized for their design current at the mean unit current where they
        conduct, main groups solved again.
      - levels (tap_strength_pct), eye_3b
-     - Fixed: tap_strength_pct 101.7 at tt, 100.9 to 102.3 at the crossings (levels); 3-bit step error 1.6% at tt.
+     - Understood and partly mended: the taps conduct at the present pad voltage, so their strength falls with the level (tap1 0.26 at level 0 to 0.13 at level 7 at tt, model state table), which no count can change. The model carries every state's current and output conductance, so it follows this. Groups 5 to 9 now carry lighter taps (doc/notes/model-long-pattern-3b.md).
    * - G2
      - The clock buffer took the raw mode pin and cleared lanes 5 to 9 before the last 3-bit
        symbols left them.
@@ -223,7 +223,7 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - major
      - Take ck_enc ahead of ck if the routed encoder misses setup.
      - encoder_flow
-     - Open, and worse: the smaller clock buffer raised the ck_enc lag to 213 ps and the lane setup to 141 ps at the slow corners (lane). The encoder flow is not built yet.
+     - Fixed: the routed encoder missed setup at the slow Liberty by 0.37 ns with ck_enc after ck, so ck_enc now comes from the clock buffer's first stage and leads ck by 101 to 228 ps (lane). Setup slack 0.018 ns at the slow Liberty, hold slack 0.090 ns at the fast one (encoder_flow). The enables then settle 0.963 ns after ck at the slow corner, after ck falls, which the lanes' dummy pulse stage does not expect; that is open (signoff/pending, dummy_pulse_timing).
    * - G5
      - A flat extraction of the array would double the link's devices and CPU.
      - major

@@ -29,38 +29,20 @@ groups, opens the eye that the cable's skin effect would close.
 ## Results
 
 All figures come from `signoff run` of signoff/clomod.toml and signoff/unit_array.toml in `.ci/run` on a
-clean clone on 2026-12-21, which took 43 minutes on 8 cores. The whole-circuit runs simulate the
+clean clone (RUN_CI), which took CI_MINUTES minutes on 8 cores. The whole-circuit runs simulate the
 schematics of the lanes, the servo and the clock buffer with the extracted layout of the unit array
-(capacitance only, merged to one device per group). No figure comes from the model, which is not built
-yet. Rows that are not met are listed, with their reasons, in signoff/pending.
+(capacitance only, merged to one device per group). Figures marked model come from the real-number
+model with its parameters from block runs at the same corner. Rows that are not met are listed, with
+their reasons, in signoff/pending. The datasheet (doc/datasheet.md) gives the full tables.
 
-| figure | limit | result | corners | bench |
-|---|---|---|---|---|
-| symbol errors, PRBS-7, 2-bit, 800 MS/s, 127 symbols | 0 | 0 | all four | link_2b |
-| symbol errors, PRBS-7, 3-bit, 333 MS/s, 127 symbols | 0 | 0 | all four | link_3b |
-| smallest adjacent-level eye, 2-bit | at least 15 mV | 33.7 to 34.7 mV | all four | link_2b |
-| smallest adjacent-level eye, 3-bit | at least 25 mV | 36.0 to 38.1 mV | all four | link_3b |
-| worst level step error, 2-bit / 3-bit | at most 15% | 2.8 to 4.9% / 1.6 to 2.6% | all four | levels |
-| worst step error over 30 mismatch seeds, 2-bit / 3-bit | at most 15% | 7.8% / 7.3% | tt_27C_1v20 | levels |
-| steps of the drawn array alone, replica held at its on-resistance | at most 15% | 2.8 to 3.0% | all four | array (unit_array.toml) |
-| DRC, LVS of the drawn array | clean, match | no violation, 60 devices and 59 ports match | | unit_array.toml |
-| servo phase margin, worst of idle and full load | at least 45 deg | 51.6 to 69.0 deg | all four | servo_loop |
-| vreg settling to 1% from enable, from 0 V and from vdd | at most 1 us | 0.47 to 0.54 us | all four | servo_start |
-| vreg per-symbol averages, peak to peak, 2-bit / 3-bit (project rows) | at most 3 mV | 1.5 to 2.1 mV / 2.7 to 3.0 mV | all four | link_2b, link_3b |
-| vreg ripple within a symbol, 2-bit / 3-bit (printed) | | 1.6 to 2.2 mV / 6.6 to 8.4 mV | all four | link_2b, link_3b |
-| supply power, 2-bit, encoder included, line current excluded | at most 1.6 mW | 1.93 mW, not met | tt_27C_1v20 | link_2b |
-| model against transistors, smallest eye | at most 15% | not built | | |
-| encoder timing at 800 MHz with a 5% derate | no negative slack | not built | | |
-| ladder DC resistance / loss at 3.5 GHz | 11.25 ohm / 15 dB | 11.25 ohm / 14.99 dB | all four | cable |
-| ladder loss at 400 MHz / 167 MHz (the Nyquist frequencies), delay, Q at 3.5 GHz | | 4.67 dB / 3.28 dB, 8.39 ns, 56 | tt_27C_1v20 (no supply) | cable |
-| devices simulated in one link run / CPU of one scored run | 15 min in the plan | 904 transistors, 5061 devices / 1318 to 2310 s | all four | link_2b, link_3b |
+RESULTS_TABLE
 
-The far-end eye of link_2b at tt_27C_1v20, run outside CI on the same
-design, with the sampling phase (red) and the mid-level thresholds (dashed):
+The far-end eye of link_2b at tt_27C_1v20 in that run, with the sampling phase (red) and the
+mid-level thresholds (dashed):
 
 ![far-end eye, 2-bit mode, tt_27C_1v20, extracted array](doc/plots/eye_2b_tt.png)
 
-The drawn unit array (layout/unit_array.tcl), 275.7 um by 132.4 um:
+The drawn unit array (layout/unit_array.tcl), AREA_ARRAY:
 
 ![unit array layout](doc/plots/unit_array_layout.png)
 

@@ -9,3 +9,11 @@ supply_power is link_2b's core supply plus the synthesized encoder's, at tt_27C_
 | 3: as 2 with 27 lanes in three size classes, half-size gd drivers, a smaller clock buffer with its gate latch | 1.59 | 0.34 | 1.93 | link_2b at tt, run outside CI |
 
 The lines of attempt 3 are in doc/lane.md and doc/servo.md: bridge 0.405 mW (at its floor for six units at 50 uA), OTA, bias and bleeder 0.118 mW, lanes on vdd 0.40 mW, vreg charge 0.37 mW, clock buffer 0.28 mW, encoder 0.34 mW. The lanes' vreg charge and the clock have floors in their wire loads (doc/notes/lane-power.md), and the drawn array's gate lines are longer than those estimates. What is left to take is about 0.33 mW plus the 0.15 mW that the routed encoder will add, larger than any single line but the bridge.
+
+Attempt 4 judges the same row on the routed encoder, with its clock tree, hold buffers and extracted wire capacitance (link_2b's second run, doc/encoder.md), and with the lighter groups 5 to 9 of doc/notes/model-long-pattern-3b.md, which do not run in 2-bit mode:
+
+| attempt | core (mW) | encoder (mW) | supply_power (mW) | run |
+|---|---|---|---|---|
+| 4: as 3, routed encoder, ck_enc from the clock buffer's first stage | CORE_CI | ENC_CI | SUPPLY_CI | link_2b at tt, RUN_CI |
+
+The routed encoder draws 0.62 mW against 0.38 mW synthesized. Its 13 registers take 0.30 mW and its clock tree 0.13 mW (doc/notes/encoder-flow-power.md), so the next lever is the number of clocked registers, for example the tap lanes taking their data from the main lanes' flops one symbol later, which the plan names as an option.
