@@ -6,7 +6,7 @@ arithmetic on the kit's model cards, its mismatch cards and its Liberty, and a f
 model of the cable. Nothing was simulated in that round. A second round, also by reading, added
 cases S1 to S4. Each case below names the failing case, its severity, the fix (or the reason for
 none), the test or run that covers it and where it stands now. Figures in the status column name
-the bench that made them, and all of them come from the schematics.
+the bench that made them. They come from the schematics with the extracted array, or from the model where the status says so.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ the bench that made them, and all of them come from the schematics.
        post-cursor de-emphasis (main 1.30, tap1 0.22, tap2 0.08) on tap groups that are scaled
        copies of the main groups.
      - cable bench rows; ``make taps`` (doc/taps.md); eye and PRBS rows
-     - Met in 2-bit mode: eye 33.6 to 36.1 mV with no errors at the four corners (link_2b). 3-bit mode is open: no errors at the four corners, but the eye is 17.2 to 20.5 mV against 25 mV (link_3b). Ladder: 11.25 ohm, 15.0 dB at 3.5 GHz, 4.7 dB at 400 MHz, 3.3 dB at 167 MHz (cable). Calculation: 36.0 and 38.9 mV (doc/taps.md).
+     - Met in both modes: eye 33.4 to 34.6 mV (2-bit) and 42.7 to 45.2 mV (3-bit) with no errors at the four corners (link_2b, link_3b, the .ci/run of 2026-12-21 on commit 0c1c4e1). Ladder: 11.25 ohm, 15.0 dB at 3.5 GHz, 4.7 dB at 400 MHz, 3.3 dB at 167 MHz (cable). The long-pattern eyes are in F4.
    * - R2
      - The pass PMOS is common source, so the vreg pole is set by gds and the bleeder, not by gm.
        With the OTA dominant the margin is 10 to 28 degrees.
@@ -59,7 +59,7 @@ the bench that made them, and all of them come from the schematics.
      - Eight replica units as separate instances, OTA sigma of Vos at most 1 mV, separate budget
        lines.
      - step_2b_mismatch, step_3b_mismatch (30 seeds)
-     - The rows are met: worst of 30 seeds 9.39% (2-bit) and 7.28% (3-bit) with the six-unit replica (levels, doc/servo.md). The OTA's offset was simulated over the same seeds: sigma 1.44 mV against 1 mV, about 0.4% of a step.
+     - The rows are met: worst of 30 seeds 8.50% (2-bit) and 7.69% (3-bit) with the six-unit replica (levels, the .ci/run of 2026-12-21 on commit 0c1c4e1). The OTA's offset was simulated over the same seeds: sigma 1.44 mV against 1 mV, about 0.4% of a step.
    * - R6
      - An NMOS pair of minimum length needs more common mode at ss_0C_1v08 than the replica
        drain gives.
@@ -73,7 +73,7 @@ the bench that made them, and all of them come from the schematics.
      - link_2b adds a second run of the synthesized encoder on the kit's cells, driven by the
        same PRBS-7 words; the lanes of groups unused in 2-bit mode have their clocks gated.
      - supply_power row
-     - Built on the routed encoder: link_2b's second run simulates the encoder after the ORFS flow, with its clock tree, hold buffers and extracted wire capacitance, 0.62 mW at tt. The row is open at SUPPLY_CI mW against 1.6 mW (link_2b, RUN_CI).
+     - Built on the routed encoder: link_2b's second run simulates the encoder after the ORFS flow, with its clock tree, hold buffers and extracted wire capacitance, 0.62 mW at tt. The row is open at 2.20 mW against 1.6 mW (link_2b, the .ci/run of 2026-12-21 on commit 0c1c4e1).
    * - R8
      - A shared source return lifts the replica's source with the code; the DC bench hides it.
      - major
@@ -93,7 +93,7 @@ the bench that made them, and all of them come from the schematics.
      - Under 900 devices, a damped ladder, bench-computed initial conditions, reltol 1e-3 in the
        link runs; every link bench prints its CPU seconds.
      - cpu_s of link_2b and link_3b
-     - Open: the scored runs take 1318 to 2310 s over the corners (link_2b, link_3b), against 900 s, with 904 transistors and the merged extraction of the array. doc/notes/link-cpu.md.
+     - Open: the scored runs take 1254 to 2507 s over the corners (link_2b, link_3b, the .ci/run of 2026-12-21 on commit 0c1c4e1), against 900 s, with 902 transistors and the merged extraction of the array. doc/notes/link-cpu.md.
    * - S1
      - Switching from 3-bit to 2-bit mode stops the clocks of lanes 5 to 9 before the encoder's
        zeros reach them, and at power-up in 2-bit mode those flops never see a clock.
@@ -153,25 +153,25 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - Lanes sized per group with a coupling compensator, gd lines matched, tap groups resized
        (G1), 168 pF on vreg and a loop of four times the OTA current.
      - eye_3b; vreg_symbol_ptp_mv and vreg_ripple_mv of the link benches
-     - Met: 3-bit eye 36.0 to 38.1 mV with no errors at the four corners, vreg's per-symbol averages 2.7 to 3.0 mV in 3-bit mode and 1.5 to 2.1 mV in 2-bit mode, held by the project rows rail_symbol_2b and rail_symbol_3b (link_2b, link_3b, .ci/run of 2026-12-21, extracted array).
+     - Met: 3-bit eye 42.7 to 45.2 mV with no errors at the four corners, vreg's per-symbol averages 2.1 to 2.5 mV in 3-bit mode and 1.5 to 2.1 mV in 2-bit mode, held by the project rows rail_symbol_2b and rail_symbol_3b (link_2b, link_3b, the .ci/run of 2026-12-21 on commit 0c1c4e1, extracted array).
    * - F2
      - Supply power 2.75 mW at tt in 2-bit mode against 1.6 mW.
      - blocker
      - Lanes per group, the empty group's lanes removed, a six-unit replica, smaller clock pins.
      - supply_power; power table in doc/lane.md and doc/servo.md
-     - Open: SUPPLY_CI mW at tt with the routed encoder (link_2b, RUN_CI). Four attempts in doc/notes/power-attempts.md; the encoder's 13 registers and its clock tree alone take 0.43 mW.
+     - Open: 2.20 mW at tt with the routed encoder (link_2b, the .ci/run of 2026-12-21 on commit 0c1c4e1). Four attempts in doc/notes/power-attempts.md; the encoder's 13 registers and its clock tree alone take 0.43 mW.
    * - F3
      - Each link run cost 1951 to 2892 s of CPU and CI took 58 minutes.
      - major
      - A merged extraction of the array, a shorter pre-roll once the servo is stiff.
      - cpu_s and devices printed by every link run; CI time in the README
-     - CPU_STATUS
+     - Still over the plan's 15 minutes: 1254 to 2284 s (link_2b) and 1756 to 2507 s (link_3b) over the corners with 902 transistors, in the .ci/run of 2026-12-21 on commit 0c1c4e1, which took 60 minutes on 8 cores. The model and its block runs take a second thread beside each link run.
    * - F4
      - PRBS-7's short runs overstate the eye a receiver sees.
      - major
      - PRBS-15 and worst-pattern eyes from the model.
      - model bench
-     - Built: the model bench prints PRBS-7, PRBS-15 and worst-pattern eyes in both modes and at 533 MS/s at every corner, held by project rows at the eye limits. The 2-bit long-pattern eyes hold. In 3-bit mode the first counts gave 19.8 to 23.7 mV (PRBS-15) and 8.0 to 9.4 mV (worst pattern), and lighter taps and main groups for groups 5 to 9 raised them to MODEL_3B (doc/notes/model-long-pattern-3b.md). The worst pattern stays open against 25 mV (signoff/pending).
+     - Built: the model bench prints PRBS-7, PRBS-15 and worst-pattern eyes in both modes and at 533 MS/s at every corner, held by project rows at the eye limits. The 2-bit long-pattern eyes hold. In 3-bit mode the first counts gave 19.8 to 23.7 mV (PRBS-15) and 8.0 to 9.4 mV (worst pattern), and lighter taps and main groups for groups 5 to 9 raised them to 33.4 to 35.5 mV (PRBS-15) and 20.6 to 21.4 mV (worst pattern), model bench in the .ci/run of 2026-12-21 on commit 0c1c4e1 (doc/notes/model-long-pattern-3b.md). The worst pattern stays open against 25 mV (signoff/pending).
    * - F5
      - The mode switch and a preset 2-bit start were checked only in the lane bench.
      - major
@@ -263,4 +263,4 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - The start-up is judged against the range of the last PRBS-7 period's own wander, and the
        pre-roll is printed.
      - preroll_ns of the link benches
-     - Built: the pre-roll is 92 to 112 ns in link_2b, which recovers from its deep 3-bit symbols, and 43 to 53 ns in link_3b, within 120 ns allowed (.ci/run of 2026-12-21).
+     - Built: the pre-roll is 85 to 112 ns in link_2b, which recovers from its deep 3-bit symbols, and 43 to 53 ns in link_3b, within 120 ns allowed (the .ci/run of 2026-12-21 on commit 0c1c4e1).

@@ -8,7 +8,10 @@ NMOS, sized so that the far-end steps are equal (50 mV in 2-bit mode, 70 mV in 3
 their conductances are not. A replica of six units is servoed to an external 1% resistor, and its
 rail (vreg) is the gate-high level of every unit, so the levels follow the replica over process,
 supply and temperature. A fixed two-tap post-cursor de-emphasis, built from scaled copies of the
-groups, opens the eye that the cable's skin effect would close.
+groups, opens the eye that the cable's skin effect would close. The only logic, an encoder in
+SystemVerilog, is taken through the kit's stock OpenROAD flow. A real-number SystemVerilog model of
+the transmitter and line, with its parameters from block runs at each corner, gives the PRBS-15 and
+worst-pattern eyes that whole-circuit runs cannot reach.
 
 ```
  data[2:0] mode rst_n                                                   far end
@@ -29,20 +32,42 @@ groups, opens the eye that the cable's skin effect would close.
 ## Results
 
 All figures come from `signoff run` of signoff/clomod.toml and signoff/unit_array.toml in `.ci/run` on a
-clean clone (RUN_CI), which took CI_MINUTES minutes on 8 cores. The whole-circuit runs simulate the
+clean clone of commit 0c1c4e1 on 2026-12-21, which took 60 minutes on 8 cores. The whole-circuit runs simulate the
 schematics of the lanes, the servo and the clock buffer with the extracted layout of the unit array
 (capacitance only, merged to one device per group). Figures marked model come from the real-number
 model with its parameters from block runs at the same corner. Rows that are not met are listed, with
 their reasons, in signoff/pending. The datasheet (doc/datasheet.md) gives the full tables.
 
-RESULTS_TABLE
+| figure | limit | result | corners | bench |
+|---|---|---|---|---|
+| symbol errors, PRBS-7, 2-bit, 800 MS/s, 127 symbols | 0 | 0 | all four | link_2b |
+| symbol errors, PRBS-7, 3-bit, 333 MS/s, 127 symbols | 0 | 0 | all four | link_3b |
+| smallest adjacent-level eye, 2-bit | at least 15 mV | 33.4 to 34.6 mV | all four | link_2b |
+| smallest adjacent-level eye, 3-bit | at least 25 mV | 42.7 to 45.2 mV | all four | link_3b |
+| model against transistors, smallest PRBS-7 eye, 2-bit / 3-bit | at most 15% | 0.7 to 6.1% / 1.0 to 3.8% | all four | link_2b, link_3b |
+| PRBS-15 eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 26.5 to 26.9 mV / 33.4 to 35.5 mV | all four | model |
+| worst-pattern eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 17.0 to 17.6 mV / 20.6 to 21.4 mV, 3-bit not met | all four | model |
+| 3-bit eye at 533 MS/s, PRBS-15 (model, stretch) | at least 15 mV | 24.3 to 26.6 mV | all four | link_3b |
+| worst level step error, 2-bit / 3-bit | at most 15% | 2.8 to 4.9% / 1.5 to 4.2% | all four | levels |
+| worst step error over 30 mismatch seeds, 2-bit / 3-bit | at most 15% | 8.5% / 7.7% | tt_27C_1v20 | levels |
+| steps of the drawn array alone, replica held at its on-resistance | at most 15% | 2.8 to 3.0% (2-bit), 3.0 to 3.8% (3-bit) | all four | array (unit_array.toml) |
+| DRC, LVS of the drawn array | clean, match | no violation, circuits match | | unit_array.toml |
+| servo phase margin, worst of idle and full load | at least 45 deg | 51.6 to 69.0 deg | all four | servo_loop |
+| vreg settling to 1% from enable, from 0 V and from vdd | at most 1 us | 0.47 to 0.54 us | all four | servo_start |
+| vreg per-symbol averages, peak to peak, 2-bit / 3-bit (project rows) | at most 3 mV | 1.5 to 2.1 mV / 2.1 to 2.5 mV | all four | link_2b, link_3b |
+| supply power, 2-bit, routed encoder included, line current excluded | at most 1.6 mW | 2.20 mW, not met | tt_27C_1v20 | link_2b |
+| encoder at 800 MHz, 5% derate, slow / fast Liberty: setup and hold slack | no negative slack | 0.018 and 0.218 ns / 0.445 and 0.090 ns, no route violation | | encoder_flow |
+| encoder bench: words checked, failures, unknown outputs after reset | 0 failures, 0 unknown | 346,780 words, 0, 0 | | encoder_sim |
+| ladder DC resistance / loss at 3.5 GHz | 11.25 ohm / 15 dB | 11.25 ohm / 14.99 dB | all four | cable |
+| ladder loss at 400 MHz / 167 MHz (the Nyquist frequencies), delay, Q at 3.5 GHz | | 4.67 dB / 3.28 dB, 8.39 ns, 56 | (no supply) | cable |
+| devices simulated in one link run / CPU of one scored run | 15 min in the plan | 902 transistors, 5032 devices / 1254 to 2507 s | all four | link_2b, link_3b |
 
 The far-end eye of link_2b at tt_27C_1v20 in that run, with the sampling phase (red) and the
 mid-level thresholds (dashed):
 
 ![far-end eye, 2-bit mode, tt_27C_1v20, extracted array](doc/plots/eye_2b_tt.png)
 
-The drawn unit array (layout/unit_array.tcl), AREA_ARRAY:
+The drawn unit array (layout/unit_array.tcl), 252.3 um by 132.4 um:
 
 ![unit array layout](doc/plots/unit_array_layout.png)
 

@@ -1,13 +1,13 @@
 # clomod datasheet
 
-clomod is a multi-level load-modulation transmitter for the tip of an intravascular ultrasound catheter, on IHP SG13G2 sg13_lv devices at 1.2 V. It sends 1.6 Gb/s over one AWG 42 micro-coax, as 2 bits a symbol at 800 MS/s or 3 bits a symbol at 333 MS/s. The system end terminates the line in 50 ohm to a fixed 1.2 V (vterm). The probe never drives the line. It sinks current through groups of unit NMOS, sized so that the far-end steps are equal (50 mV in 2-bit mode, 70 mV in 3-bit mode), and a fixed two-tap post-cursor de-emphasis (main 1.30, tap1 0.22, tap2 0.08 of a step) opens the eye that the cable's skin effect would close. A replica of six units is servoed to an external resistor, and its rail (vreg) is the gate-high level of every unit.
+clomod is a multi-level load-modulation transmitter for the tip of an intravascular ultrasound catheter, on IHP SG13G2 sg13_lv devices at 1.2 V. It sends 1.6 Gb/s over one AWG 42 micro-coax, as 2 bits a symbol at 800 MS/s or 3 bits a symbol at 333 MS/s. The system end terminates the line in 50 ohm to a fixed 1.2 V (vterm). The probe never drives the line. It sinks current through groups of unit NMOS, sized so that the far-end steps are equal (50 mV in 2-bit mode, 70 mV in 3-bit mode), and a fixed two-tap post-cursor de-emphasis opens the eye that the cable's skin effect would close. A replica of six units is servoed to an external resistor, and its rail (vreg) is the gate-high level of every unit.
 
 Every figure below names the run that made it and says where it comes from:
 - **extracted**: the schematics of the lanes, the servo and the clock buffer with the drawn unit array extracted (capacitance only, merged to one device per group);
 - **schematic**: schematics only;
 - **model**: the real-number model (model/transmitter_model.sv) with its parameters from block runs at the same corner (doc/model.md).
 
-Unless another run is named, figures come from `signoff run signoff/clomod.toml` in the CI run listed in the README (RUN_CI).
+Unless another run is named, figures come from `signoff run signoff/clomod.toml` in the .ci/run of 2026-12-21 on a clean clone of commit 0c1c4e1, called the CI run below.
 
 ## Ports
 
@@ -32,7 +32,7 @@ Inside the IP the encoder's outputs (main, tap1 and tap2 for groups 0 to 9 and m
 | vdd | 1.08 V | 1.20 V | 1.32 V |
 | temperature | 0 C | 27 C | 85 C |
 | vterm, far-end termination | | 1.20 V into 50 ohm | |
-| ibias | 9.5 uA | 10 uA | 10.5 uA |
+| ibias, sunk from the pin | | 10 uA | |
 | rext | 17.3 kohm | 17.5 kohm | 17.7 kohm |
 
 Sign-off covers tt_27C_1v20, ss_85C_1v08, ss_0C_1v08 and ff_0C_1v32, with rext at its tolerance edge against the corner. The crossings that those corners leave out are recorded in doc/crossings.md. The steps follow ibias at about 0.7% for every 1% in 2-bit mode and 0.45% in 3-bit mode (`make ibias`, doc/crossings.md), so ibias must be held to a few percent.
@@ -43,28 +43,39 @@ The cable is a ladder of 300 sections (netlist/awg42.sp) for 1.5 m of AWG 42 mic
 
 | figure | value |
 |---|---|
-| DC resistance | CABLE_RDC ohm |
-| loss at 167 MHz, the 3-bit Nyquist frequency | CABLE_167 dB |
-| loss at 400 MHz, the 2-bit Nyquist frequency | CABLE_400 dB |
-| loss at 3.5 GHz | CABLE_3G5 dB |
-| delay | CABLE_DELAY ns |
-| Q of the inductors at 3.5 GHz | CABLE_Q |
+| DC resistance | 11.25 ohm |
+| loss at 167 MHz, the 3-bit Nyquist frequency | 3.28 dB |
+| loss at 400 MHz, the 2-bit Nyquist frequency | 4.67 dB |
+| loss at 3.5 GHz | 14.99 dB |
+| delay | 8.39 ns |
+| Q of the inductors at 3.5 GHz | 56 |
 
 A continuous square-root-of-frequency line fitted to the same DC resistance and 15 dB at 3.5 GHz loses somewhat more at both Nyquist frequencies, so every eye below belongs to this ladder.
 
 ## Levels
 
+The taps of groups 0 to 3 follow the weights main 1.30, tap1 0.22 and tap2 0.08 of a step. Groups 5 to 9 serve 3-bit mode alone and carry lighter taps, since a tap sinks what a unit sinks at the present level (doc/notes/model-long-pattern-3b.md).
+
 Far-end DC levels of both modes from the levels bench (extracted array, servo schematic, DC with the ladder and 50 ohm to vterm). A steady symbol carries its standing tap current, so the levels sit below vterm while every step stays nominal.
 
-LEVEL_TABLE
+| level | 2-bit data | 3-bit data | 2-bit tt (V) | 2-bit ss_85C (V) | 2-bit ss_0C (V) | 2-bit ff (V) | 3-bit tt (V) | 3-bit ss_85C (V) | 3-bit ss_0C (V) | 3-bit ff (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 00 | 000 | 1.1529 | 1.1538 | 1.1541 | 1.1522 | 1.0697 | 1.0721 | 1.0728 | 1.0679 |
+| 1 | 01 | 001 | 1.1042 | 1.1060 | 1.1065 | 1.1028 | 0.9976 | 1.0010 | 1.0021 | 0.9950 |
+| 2 | 11 | 011 | 1.0540 | 1.0566 | 1.0574 | 1.0520 | 0.9260 | 0.9302 | 0.9316 | 0.9226 |
+| 3 | 10 | 010 | 1.0027 | 1.0060 | 1.0070 | 1.0001 | 0.8553 | 0.8603 | 0.8618 | 0.8514 |
+| 4 |  | 110 |  |  |  |  | 0.7840 | 0.7895 | 0.7909 | 0.7796 |
+| 5 |  | 111 |  |  |  |  | 0.7129 | 0.7189 | 0.7199 | 0.7082 |
+| 6 |  | 101 |  |  |  |  | 0.6415 | 0.6480 | 0.6481 | 0.6366 |
+| 7 |  | 100 |  |  |  |  | 0.5705 | 0.5778 | 0.5758 | 0.5656 |
 
 ![far-end DC levels](plots/levels.png)
 
 | figure | 2-bit | 3-bit | run |
 |---|---|---|---|
-| worst step error over the four corners | STEP_2B | STEP_3B | levels, extracted |
-| worst step error over 30 mismatch seeds at tt | MISMATCH_2B | MISMATCH_3B | levels, extracted, seeds 1 to 30 |
-| steps of the drawn array alone, replica held at its on-resistance | ARRAY_STEPS | | array bench, signoff/unit_array.toml, extracted |
+| worst step error over the four corners | 2.75 to 4.85% | 1.54 to 4.24% | levels, extracted |
+| worst step error over 30 mismatch seeds at tt | 8.50% | 7.69% | levels, extracted, seeds 1 to 30 |
+| steps of the drawn array alone, replica held at its on-resistance | 2.82 to 3.01% | 3.04 to 3.79% | array bench, signoff/unit_array.toml, extracted |
 
 There is no trim. The row of the specification is 15%.
 
@@ -74,7 +85,18 @@ The eye is the smallest opening between adjacent levels at the far end, at one s
 
 | eye (mV) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | limit | source |
 |---|---|---|---|---|---|---|
-EYE_TABLE
+| PRBS-7, 2-bit, 800 MS/s | 33.36 | 34.31 | 34.55 | 33.65 | 15 | transistors, extracted |
+| PRBS-7, 2-bit | 33.77 | 32.81 | 32.43 | 33.90 | | model |
+| PRBS-15, 2-bit | 26.53 | 26.68 | 26.60 | 26.93 | 15 | model |
+| worst pattern, 2-bit | 16.98 | 17.64 | 17.20 | 17.03 | 15 | model |
+| PRBS-7, 3-bit, 333 MS/s | 43.27 | 45.20 | 44.19 | 42.65 | 25 | transistors, extracted |
+| PRBS-7, 3-bit | 44.13 | 43.76 | 43.76 | 44.25 | | model |
+| PRBS-15, 3-bit | 34.58 | 34.90 | 35.47 | 33.37 | 25 | model |
+| worst pattern, 3-bit | 21.07 | 21.41 | 20.57 | 20.99 | 25, not met | model |
+| PRBS-15, 3-bit, 533 MS/s | 25.51 | 26.99 | 26.25 | 24.78 | 15 (stretch) | model |
+| worst pattern, 3-bit, 533 MS/s | 6.47 | 6.72 | 6.33 | 6.55 | | model |
+
+The transistor rows come from link_2b and link_3b, and the model rows from the model bench, both in the CI run. Inside each link bench the model runs again from its own block runs, and its PRBS-7 eye lies within 0.7 to 6.1% of the transistors' (2-bit) and 1.0 to 3.8% (3-bit), against the 15% of the specification's row. The stretch figure printed by link_3b (model_eye_533_mv) is 24.3 to 26.6 mV over the corners.
 
 The PRBS-7 transistor runs give no symbol error at any corner in either mode. PRBS-7's runs of equal symbols are short, so the long-pattern eyes of the model are what a receiver sees. In 3-bit mode they are short of 25 mV at every corner, and that is open (signoff/pending). The worst pattern is a local worst found by search in the model, not a proven bound (doc/model.md).
 
@@ -86,15 +108,29 @@ The PRBS-7 transistor runs give no symbol error at any corner in either mode. PR
 
 ngspice has no periodic noise analysis, and its devices are silent in transient, so the far end's random noise is an estimate from .noise at DC operating points of a steady symbol (benches/noise.sp, extracted array, servo closed), integrated from 10 kHz to 2 GHz.
 
-NOISE_TABLE
+| corner | array off (uV rms) | deepest 2-bit level (uV rms) | deepest 3-bit level (uV rms) |
+|---|---|---|---|
+| tt_27C_1v20 | 28.5 | 144 | 268 |
+| ss_85C_1v08 | 31.1 | 139 | 258 |
+| ss_0C_1v08 | 27.2 | 135 | 263 |
+| ff_0C_1v32 | 27.2 | 148 | 274 |
 
-With the array off only the termination and the line remain. At the deepest levels the servo and the units add their noise, which is still more than 60 times below half of the smallest eye.
+Noise bench (benches/noise.sp), run outside CI on the design of the CI run with `signoff sim signoff/clomod.toml noise --corner tt_27C_1v20,ss_85C_1v08,ss_0C_1v08,ff_0C_1v32 --samples 0`, extracted array. signoff runs no bench without a row, so CI does not run it.
+
+With the array off only the termination and the line remain. At the deepest levels the servo and the units add their noise. The worst figure, 0.27 mV rms, is about 60 times below half of the smallest PRBS-7 eye, so random noise alone gives no measurable error rate at these eyes.
 
 ## Servo
 
 The servo holds the replica's on-resistance to rext x 2/15 through vreg (doc/servo.md). Figures from the servo_loop bench (schematic servo, extracted array, loop broken at the pass gate by double injection) and the servo_start bench (transient from enable, vreg starting at 0 V and at vdd):
 
-SERVO_TABLE
+| figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | row |
+|---|---|---|---|---|---|
+| phase margin, idle / full load (deg) | 72.5 / 58.3 | 69.0 / 74.6 | 73.0 / 64.0 | 73.3 / 51.6 | at least 45 |
+| unity-gain frequency, idle / full load (MHz) | 5.2 / 21.6 | 3.2 / 10.6 | 5.2 / 17.8 | 6.5 / 28.3 | |
+| peak output impedance of vreg (ohm) | 189 | 280 | 167 | 168 | |
+| OTA input margin (mV) | 285 | 257 | 246 | 314 | |
+| settling to 1% from 0 V / from vdd (us) | 0.35 / 0.54 | 0.51 / 0.54 | 0.47 / 0.46 | 0.28 / 0.52 | at most 1 |
+| vreg (V, levels) | 0.755 | 0.823 | 0.825 | 0.692 | |
 
 ![servo loop gain and phase](plots/servo_loop.png)
 
@@ -102,13 +138,29 @@ SERVO_TABLE
 
 In the running link the rail's per-symbol averages stay within 3 mV peak to peak (a project row), and its ripple within a symbol is printed beside them:
 
-RAIL_TABLE
+| figure (mV) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
+|---|---|---|---|---|
+| per-symbol averages, peak to peak, 2-bit (row: at most 3) | 1.71 | 1.99 | 2.11 | 1.51 |
+| per-symbol averages, peak to peak, 3-bit (row: at most 3) | 2.35 | 2.12 | 2.14 | 2.53 |
+| ripple within a symbol, 2-bit | 1.94 | 1.64 | 1.61 | 2.24 |
+| ripple within a symbol, 3-bit | 7.11 | 6.29 | 6.26 | 7.94 |
 
 ## Power
 
 Probe supply power in 2-bit mode at 800 MS/s at tt_27C_1v20, line current excluded. The whole-circuit figure comes from link_2b (extracted), and the encoder's from a second run in the same bench of the routed encoder on the kit's cells with its clock tree and extracted wire capacitance.
 
-POWER_TABLE
+| line | mW | measured by |
+|---|---|---|
+| replica bridge (mirror, Ra and Rb arms) | 0.405 | servo_loop, bridge_ua at 1.2 V |
+| OTA, its bias, bleeder | 0.118 | servo_loop, servo supply less the bridge |
+| lanes on vdd (12 lanes of groups 0 to 3) | 0.403 | lane bench, 8 tap lanes at 24.9 uA and 4 mid lanes at 34.3 uA |
+| vreg charge of units, gate lines and final stages | 0.37 | rail bench outside CI, before the lighter groups 5 to 9 (doc/lane.md) |
+| clock buffer with its loads | 0.274 | lane bench, clock_vdd_ua |
+| core in all (whole circuit) | 1.582 | link_2b, core_power_mw |
+| encoder, routed, with its clock tree and wires | 0.623 | link_2b, encoder_power_mw |
+| supply power | 2.205 | link_2b, supply_power_mw |
+
+The lines of the core come from the block benches and add up to about its whole-circuit figure. At the other corners link_2b gives 1.73 mW (ss_85C_1v08), 1.84 mW (ss_0C_1v08) and 2.60 mW (ff_0C_1v32).
 
 The specification's row is 1.6 mW, and it is not met (signoff/pending). The lines are measured as doc/lane.md, doc/servo.md and doc/encoder.md describe.
 
@@ -116,7 +168,17 @@ The specification's row is 1.6 mW, and it is not met (signoff/pending). The line
 
 The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. Its output delays come from the lane bench's setup, hold and ck_enc lead at the worst corner (doc/encoder.md). Figures from the encoder_flow bench (routed layout, OpenRCX extraction):
 
-ENCODER_TABLE
+| figure | slow Liberty | fast Liberty | row |
+|---|---|---|---|
+| period | 1.25 ns | 1.25 ns | at most 1.25 ns |
+| derate | 5% | 5% | at least 5% |
+| worst setup slack | 0.018 ns | 0.445 ns | at least 0 |
+| worst hold slack | 0.218 ns | 0.090 ns | at least 0 |
+| latest enable after ck | 0.963 ns | 0.403 ns | |
+| route violations | 0 | | 0 |
+| cells without fillers, cell area | 88, 1435 um² | | |
+
+The encoder's own bench (encoder_sim, RTL in Icarus) compared 346,780 output words with a reference decode written apart from the RTL, over random and PRBS data in both modes, 2252 mode changes and 61 resets in traffic, with no failure and no unknown output after reset. Through the model at tt (encoder_far), 800 symbols were decoded back at the far end without error.
 
 At the slow corner the enables settle 0.963 ns after ck rises, after ck falls at 0.625 ns, where the lanes' dummy pulse stage reads them. The lanes capture the right data, but a dummy then pulses once too often in some symbols. The link benches drive the lanes from the encoder's RTL with a fixed 300 ps output delay, so they do not show this. It is open (signoff/pending).
 
@@ -124,7 +186,7 @@ At the slow corner the enables settle 0.963 ns after ck rises, after ck falls at
 
 | block | area |
 |---|---|
-| unit array, drawn (layout/unit_array.tcl) | 275.7 um by 132.4 um, 36,503 um² |
+| unit array, drawn (layout/unit_array.tcl) | 252.3 um by 132.4 um, 33,405 um² |
 | vreg decoupling, cap_cmim (schematic) | 112,500 um² of capacitor, 168 pF |
 | encoder, routed | 1435 um² of cells in a 99.3 um square die |
 
@@ -134,4 +196,9 @@ Only the array is drawn. DRC is clean and LVS matches (signoff/unit_array.toml).
 
 ## Open items
 
-OPEN_ITEMS
+signoff/pending lists every item that is not met, with its reason. In short:
+- Supply power is 2.20 mW at tt in 2-bit mode against 1.6 mW, after four recorded attempts. The routed encoder takes 0.62 mW of it, and the lanes, their vreg charge and the clock are each over their budget lines.
+- The model's worst-pattern eye in 3-bit mode is 20.6 to 21.4 mV against 25 mV, after three recorded attempts. The taps' strength falls with the level, because every unit on the pad sees the same drain voltage.
+- At the slow Liberty corner the routed encoder's enables settle after ck falls, so a dummy pulses once too often in some symbols. The link runs do not show it.
+- Each whole-circuit run takes 1254 to 2507 s of CPU, over the 15 minutes of the plan.
+- Design targets below the specification's rows: the OTA's offset, the servo's crossover, the rail's output impedance at one crossing, the mismatch budget lines, the lanes' power lines, and the drawn array's wiring loads.

@@ -123,35 +123,41 @@ smallest sub-eye at the best phase; phases are refined best first until no other
 refinement lowered the 3-bit eye at ss_85C_1v08 from 10.04 to 9.41 mV and left the 2-bit eyes
 unchanged, so it finds a local worst, not a proven one.
 
-Eyes in mV, every one from the model (model bench, drawn and extracted array). PRBS-7 scores one
-period, PRBS-15 one period of 32767 symbols; 533 MS/s is a symbol of 1.875 ns. No record had a
-symbol error.
+Eyes in mV, every one from the model (model bench in the .ci/run of 2026-12-21 on commit 0c1c4e1,
+drawn and extracted array, with the lighter groups 5 to 9 of doc/notes/model-long-pattern-3b.md).
+PRBS-7 scores one period, PRBS-15 one period of 32767 symbols; 533 MS/s is a symbol of 1.875 ns.
+No record had a symbol error.
 
 | corner | PRBS-7 2-bit | PRBS-15 2-bit | worst 2-bit | PRBS-7 3-bit | PRBS-15 3-bit | worst 3-bit | PRBS-15 3-bit 533 MS/s | worst 3-bit 533 MS/s |
 |---|---|---|---|---|---|---|---|---|
-| tt_27C_1v20 | 33.48 | 26.50 | 16.76 | 36.92 | 22.14 | 9.13 | 14.91 | -10.24 |
-| ss_85C_1v08 | 32.67 | 26.58 | 16.91 | 37.98 | 22.92 | 9.41 | 19.37 | -4.55 |
-| ss_0C_1v08 | 32.24 | 26.27 | 16.57 | 37.50 | 23.74 | 8.84 | 19.36 | -5.00 |
-| ff_0C_1v32 | 33.57 | 26.24 | 16.98 | 37.60 | 19.83 | 8.00 | 13.62 | -9.35 |
+| tt_27C_1v20 | 33.77 | 26.53 | 16.98 | 44.13 | 34.58 | 21.07 | 25.51 | 6.47 |
+| ss_85C_1v08 | 32.81 | 26.68 | 17.64 | 43.76 | 34.90 | 21.41 | 26.99 | 6.72 |
+| ss_0C_1v08 | 32.43 | 26.60 | 17.20 | 43.76 | 35.47 | 20.57 | 26.25 | 6.33 |
+| ff_0C_1v32 | 33.90 | 26.93 | 17.03 | 44.25 | 33.37 | 20.99 | 24.78 | 6.55 |
 
-The specification's eye limits are 15 mV in 2-bit mode and 25 mV in 3-bit mode. In 2-bit mode the
-PRBS-15 and worst-pattern eyes meet them at every corner; in 3-bit mode neither does, and the
-worst pattern leaves less than half the limit. At 533 MS/s the PRBS-15 eye is 13.6 to 19.4 mV
-against the stretch target of 15 mV, and the worst pattern closes the eye.
+The specification's eye limits are 15 mV in 2-bit mode and 25 mV in 3-bit mode. The PRBS-15 eyes
+meet them in both modes at every corner, and so does the 2-bit worst pattern. The 3-bit worst
+pattern is 20.6 to 21.4 mV and stays open (signoff/pending). At 533 MS/s the PRBS-15 eye is 24.8 to
+27.0 mV against the stretch target of 15 mV, and the worst pattern leaves 6.3 to 6.7 mV. With the
+earlier counts the 3-bit PRBS-15 eye was 19.8 to 23.7 mV and the worst pattern 8.0 to 9.4 mV.
 
 ### Against the transistors
 
-PRBS-7 eyes of the model bench against link_2b and link_3b of the last CI run (transistors,
-extracted array, one whole PRBS-7 period), error = model / transistors - 1:
+PRBS-7 eyes of the model against link_2b and link_3b in the same CI run (transistors, extracted
+array, one whole PRBS-7 period). Each link bench runs its own block runs and model record, and
+prints error = |model / transistors - 1|:
 
 | corner | 2-bit model | 2-bit transistors | error | 3-bit model | 3-bit transistors | error |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 33.48 | 33.65 | -0.5% | 36.92 | 36.77 | +0.4% |
-| ss_85C_1v08 | 32.67 | 34.73 | -5.9% | 37.98 | 37.64 | +0.9% |
-| ss_0C_1v08 | 32.24 | 34.65 | -7.0% | 37.50 | 38.07 | -1.5% |
-| ff_0C_1v32 | 33.57 | 34.02 | -1.3% | 37.60 | 35.96 | +4.6% |
+| tt_27C_1v20 | 33.77 | 33.36 | 1.24% | 44.13 | 43.27 | 1.99% |
+| ss_85C_1v08 | 32.81 | 34.31 | 4.37% | 43.76 | 45.20 | 3.19% |
+| ss_0C_1v08 | 32.43 | 34.55 | 6.13% | 43.76 | 44.19 | 0.97% |
+| ff_0C_1v32 | 33.90 | 33.65 | 0.73% | 44.25 | 42.65 | 3.76% |
 
-The level means at the PRBS-7 eye's phase agree within 4.7 mV in 2-bit mode and 3.4 mV in 3-bit
+With the earlier counts (model bench against the CI run before them) the errors were 0.5 to 7.0%
+(2-bit) and 0.4 to 4.6% (3-bit).
+
+With the earlier counts the level means at the PRBS-7 eye's phase agreed within 4.7 mV in 2-bit mode and 3.4 mV in 3-bit
 mode (both at ss_85C_1v08, where the model's 2-bit levels 2 and 3 sit 4.2 and 4.7 mV above the
 transistors'). Without the output conductance the model's 3-bit eye at tt_27C_1v20 was 28.0 mV,
 24% low (doc/notes/model-output-conductance.md).
@@ -159,11 +165,11 @@ transistors'). Without the output conductance the model's 3-bit eye at tt_27C_1v
 ### Planted fault
 
 tests/faults/main_count_slip.patch gives main group 3 the count of its neighbour, group 2 (12
-units for 26), in the schematic and in the layout's count table. On a patched copy the model
-bench gave a PRBS-15 2-bit eye of 3.08 mV at tt_27C_1v20, 3.20 mV at ss_85C_1v08, 3.13 mV at
-ss_0C_1v08 and 3.12 mV at ff_0C_1v32, against 26.24 to 26.58 mV without it (model, drawn and
-extracted array), with level 3 of 2-bit mode at 1.0393 V against 1.0125 V at tt_27C_1v20, so
-model_prbs15_2b fails at every corner.
+units for 26), in the schematic and in the layout's count table. In the .ci/run of 2026-12-21 on
+commit 0c1c4e1, signoff applied it to a copy, rebuilt the netlists and the extracted array, and
+the model bench gave a PRBS-15 2-bit eye of 3.16 mV at tt_27C_1v20, 3.25 mV at ss_85C_1v08, 3.19
+mV at ss_0C_1v08 and 3.10 mV at ff_0C_1v32, against 26.53 to 26.93 mV without it (model, drawn and
+extracted array), so model_prbs15_2b fails at every corner.
 
 ## Not modelled
 

@@ -21,7 +21,7 @@ The servo holds each replica unit at 50 uA with 0.7 V on its drain. The array un
 
 The array holds 327 active units, 327 dummy units and the replica units, in 56 group instances and 54 gate-line wire capacitors. Group 4 has no units, no ports and no lane. The edge ring of layout dummies is not in the schematic.
 
-The taps of g5 to g9 serve 3-bit mode alone and are lighter than the design weights (tap_strength_pct 69.8 at tt_27C_1v20, levels bench, extracted array). A tap sinks what a main unit sinks at the present level, so weights sized at one pad voltage were 20% too strong at 3-bit level 0 and 40% too weak at level 7, and the PRBS-15 and worst-pattern eyes of 3-bit mode were set by the outer sub-eyes. With 5 tap1 and 1 to 2 tap2 units and the main counts solved again, the model's 3-bit PRBS-15 eye rose from 19.83 to 33.37 mV and its worst-pattern eye from 8.00 to 20.99 mV at ff_0C_1v32, with no 2-bit eye lower (doc/notes/model-long-pattern-3b.md). The figures further below, up to the array bench's steps, were taken with the earlier counts of g5 to g9 (main 39 41 44 47 53, tap1 7, tap2 2 2 2 2 3) and are kept until they are run again. On the present counts `signoff run signoff/unit_array.toml` passed with 33,405 um², 1684 fF of wiring and array_steps of 3.10 to 3.79%, and the levels bench gave step errors of 2.75 to 4.85% (2-bit) and 1.54 to 4.24% (3-bit) over the four corners (extracted array).
+The taps of g5 to g9 serve 3-bit mode alone and are lighter than the design weights (tap_strength_pct 69.8 at tt_27C_1v20, levels bench, extracted array). A tap sinks what a main unit sinks at the present level, so weights sized at one pad voltage were 20% too strong at 3-bit level 0 and 40% too weak at level 7, and the PRBS-15 and worst-pattern eyes of 3-bit mode were set by the outer sub-eyes. With 5 tap1 and 1 to 2 tap2 units and the main counts solved again, the model's 3-bit PRBS-15 eye rose from 19.83 to 33.37 mV and its worst-pattern eye from 8.00 to 20.99 mV at ff_0C_1v32, with no 2-bit eye lower (doc/notes/model-long-pattern-3b.md). The levels, step errors and mismatch figures below come from the .ci/run of 2026-12-21 on commit 0c1c4e1 on the present counts (extracted array). The sizing passes and the weights table describe how the counts were first solved, before groups 5 to 9 were made lighter.
 
 We sized the groups in four passes:
 - The ten steps were solved for real unit counts, with every group's tap1 and tap2 held at 0.22/1.30 and 0.08/1.30 of its main count and the unit current taken from the bench at each level. The deep 3-bit groups came out at up to 1.6 times their nominal count.
@@ -47,27 +47,27 @@ Far-end DC levels with the taps at their steady state, printed by benches/levels
 
 | level | 2-bit (V) | 3-bit (V) |
 |---|---|---|
-| 0 | 1.1529 | 1.0307 |
-| 1 | 1.1042 | 0.9602 |
-| 2 | 1.0540 | 0.8902 |
-| 3 | 1.0027 | 0.8214 |
-| 4 | | 0.7520 |
-| 5 | | 0.6812 |
-| 6 | | 0.6110 |
-| 7 | | 0.5409 |
+| 0 | 1.1529 | 1.0697 |
+| 1 | 1.1042 | 0.9976 |
+| 2 | 1.0540 | 0.9260 |
+| 3 | 1.0027 | 0.8553 |
+| 4 | | 0.7840 |
+| 5 | | 0.7129 |
+| 6 | | 0.6415 |
+| 7 | | 0.5705 |
 
-The 2-bit levels sit within 3 mV of the level table. The 3-bit levels sit about 26 mV below it, because the deep groups' taps still carry more standing current than the table assumed. The steps, which are what the specification holds, are unaffected.
+The 2-bit levels sit within 3 mV of the level table. The 3-bit levels sit 52 to 65 mV above it, because the lighter taps of groups 5 to 9 carry less standing current than the table assumed. The steps, which are what the specification holds, are unaffected.
 
 ## Step errors
 
-The worst step error of each mode at each corner. The servo columns come from the levels bench in the .ci/run of 2026-12-21 (extracted array, schematics of the servo). The ideal-rail columns come from the array bench (benches/array.sp), which sets vreg by a search so that the replica sinks exactly 50 uA a unit at 0.7 V, with no servo. The difference between the two is the servo's residue over corners.
+The worst step error of each mode at each corner. The servo columns come from the levels bench in the .ci/run of 2026-12-21 on commit 0c1c4e1 (extracted array, schematics of the servo). The ideal-rail columns come from the array bench (benches/array.sp, signoff/unit_array.toml in the same run), which sets vreg by a search so that the replica sinks exactly 50 uA a unit at 0.7 V, with no servo. The difference between the two is the servo's residue over corners.
 
 | corner | 2-bit, servo (%) | 3-bit, servo (%) | vreg (V) | replica (uA) | 2-bit, ideal rail (%) | 3-bit, ideal rail (%) |
 |---|---|---|---|---|---|---|
-| tt_27C_1v20 | 2.75 | 1.61 | 0.755 | 298.4 | 2.82 | 1.56 |
-| ss_85C_1v08 | 4.30 | 2.49 | 0.823 | 294.0 | 2.82 | 1.40 |
-| ss_0C_1v08 | 4.85 | 2.59 | 0.825 | 292.8 | 3.01 | 2.73 |
-| ff_0C_1v32 | 3.93 | 1.88 | 0.692 | 301.9 | 2.87 | 1.79 |
+| tt_27C_1v20 | 2.75 | 3.04 | 0.755 | 298.4 | 2.82 | 3.10 |
+| ss_85C_1v08 | 4.30 | 1.54 | 0.823 | 294.0 | 2.82 | 3.04 |
+| ss_0C_1v08 | 4.85 | 3.25 | 0.825 | 292.8 | 3.01 | 3.79 |
+| ff_0C_1v32 | 3.93 | 4.24 | 0.692 | 301.9 | 2.87 | 3.17 |
 
 The tt error is the rounding, and it is set by 2-bit step 3 (g3 alone), which carries 20 net units against a target of 19.5. At the slow corners the bridge's mirror has less headroom at 1.08 V, so the replica sinks 2% less and the servo adds up to 1.8 points (doc/servo.md).
 
@@ -83,7 +83,7 @@ The mismatch figures of the first circuit below come from 30 runs at tt_27C_1v20
 
 The ideal-rail row was also run once through `signoff sim --samples 30` (with the 11.25 ohm resistor for the cable), which gave 8.83% and 5.32%.
 
-On the design as it stands (re-solved taps, six-unit replica, extracted array) the .ci/run of 2026-12-21 gave 7.78% (2-bit, sample 15) and 7.28% (3-bit, sample 14) as the worst of the 30 seeds (rows step_2b_mismatch and step_3b_mismatch). The servo's own run of the same rows on the schematic array with the earlier taps gave 9.39% and 7.28% (doc/servo.md).
+On the design as it stands (lighter groups 5 to 9, six-unit replica, extracted array) the .ci/run of 2026-12-21 on commit 0c1c4e1 gave 8.50% (2-bit) and 7.69% (3-bit) as the worst of the 30 seeds (rows step_2b_mismatch and step_3b_mismatch). The servo's own run of the same rows on the schematic array with the earlier taps gave 9.39% and 7.28% (doc/servo.md).
 
 ## Budget
 
@@ -107,19 +107,19 @@ The array is drawn by layout/unit_array.tcl, which Magic runs in batch from `mak
 
 ### Floorplan
 
-The tiles are 3.9 um by 3.2 um, in 63 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column, 0.8 um apart.
+The tiles are 3.9 um by 3.2 um, in 57 columns and 16 rows (14 rows of units inside a ring of dummy units). Each tile holds one unit, its own substrate tie, a vss line in Metal1 and a pad line in Metal2 along the row, and up to three gate lanes in Metal3 along the column, 0.8 um apart.
 
 - Every group is split over the two halves, and the right half is the left half turned about the centre, so each group's centroid sits at the middle of the array within half a unit. An odd unit goes to the left and right half in turn.
 - The halves are filled column by column from the centre outwards, in lane order (g0 to g9, main, tap1 and tap2), each group followed by its charge dummy. A column closes when it is full or when a fourth gate line would be needed.
 - A group and its own dummy switch in antiphase, so their lines never take neighbouring lanes or neighbouring channel lines.
 - The six replica units sit in the centre column, with their gates on vreg and their own drain (rep) and Kelvin source (rep_source) lines in Metal3, which run to the top edge.
-- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 1008 units: 361 in the groups, 361 in the charge dummies, 6 in the replica and 280 on vss.
+- Empty tiles and the ring hold units with gate, drain and source on vss. The layout holds 912 units: 327 in the groups, 327 in the charge dummies, 6 in the replica and 252 on vss.
 
 The gate lines leave the columns upwards into a channel above the array, where each of the 54 groups has one line, in Metal4 and Metal5 by turns at 0.8 um pitch. The drain bus and the source bus are stacks on both sides of the array, joined below it by straps. Every fourth column carries a strap from the row lines down to the drain strap, and two columns on another to the source strap, so a row line carries current over two columns at most (four beside the replica's column).
 
 | item | value |
 |---|---|
-| outline | 275.7 um by 132.4 um, 36,503 um² (unit_array.area_um2) |
+| outline | 252.3 um by 132.4 um, 33,405 um² (unit_array.area_um2) |
 | drain bus | Metal3, Metal4, Metal5 and TopMetal1 stacked, 6 um wide on each side; TopMetal1 strap 16 um by 275 um; 16 Metal4 straps 0.9 um wide |
 | source bus | Metal1 to TopMetal2 stacked, 6 um wide on each side; Metal2 and TopMetal2 strap 16 um by 291 um; 16 Metal5 straps 2.5 um wide |
 | row lines | pad in Metal2, 0.6 um; vss in Metal1, 0.9 um |
@@ -128,10 +128,10 @@ The gate lines leave the columns upwards into a channel above the array, where e
 
 ### Drain bus
 
-The figures below are hand calculations from the kit's LEF (Metal2 to Metal5 0.103 ohm/sq and 2 mA/um, Metal1 0.135 ohm/sq and 1 mA/um, TopMetal1 0.021 ohm/sq and 15 mA/um, 0.4 mA per via cut) on the drawn dimensions.
+The figures below were worked by hand on the earlier outline, 275.7 um wide, from the kit's LEF (Metal2 to Metal5 0.103 ohm/sq and 2 mA/um, Metal1 0.135 ohm/sq and 1 mA/um, TopMetal1 0.021 ohm/sq and 15 mA/um, 0.4 mA per via cut) on the drawn dimensions. The present outline is 23 um narrower, so the straps are shorter and the figures slightly pessimistic.
 
 - A side stack is 0.013 ohm/sq, so 0.11 ohm over its 51 um. The TopMetal1 strap adds 0.18 ohm from the pad port at its centre to either stack. The worst path from the port to the far end of one side is therefore 0.29 ohm, and the two sides in parallel give 0.14 ohm, within the 0.5 ohm budget. The Metal4 straps only lower it further.
-- At 16 mA each side carries about 8 mA, against 90 mA for its TopMetal1 alone. A row holds at most 31 active units (1.6 mA at 50 uA a unit), which its pad line (1.2 mA) shares between its two ends and the straps of its columns. A Metal4 strap serves four columns, about 23 active units or 1.2 mA, against 1.8 mA. Each row end has 14 Via2 cuts (5.6 mA).
+- At 16 mA each side carries about 8 mA, against 90 mA for its TopMetal1 alone. A row holds at most 26 active units (1.6 mA at 50 uA a unit), which its pad line (1.2 mA) shares between its two ends and the straps of its columns. A Metal4 strap serves four columns, about 23 active units or 1.2 mA, against 1.8 mA. Each row end has 14 Via2 cuts (5.6 mA).
 - On the source side the Metal5 straps (2.9 ohm each over 71 um) lift the sources of the top row by about 1.7 mV at full current. Because each group is split top and bottom, the linear part of that drop cancels within the group.
 
 The extraction holds capacitance only, so no bench sees these resistances.

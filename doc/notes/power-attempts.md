@@ -14,6 +14,6 @@ Attempt 4 judges the same row on the routed encoder, with its clock tree, hold b
 
 | attempt | core (mW) | encoder (mW) | supply_power (mW) | run |
 |---|---|---|---|---|
-| 4: as 3, routed encoder, ck_enc from the clock buffer's first stage | CORE_CI | ENC_CI | SUPPLY_CI | link_2b at tt, RUN_CI |
+| 4: as 3, routed encoder, ck_enc from the clock buffer's first stage | 1.58 | 0.62 | 2.20 | link_2b at tt, the .ci/run of 2026-12-21 on commit 0c1c4e1 |
 
 The routed encoder draws 0.62 mW against 0.38 mW synthesized. Its 13 registers take 0.30 mW and its clock tree 0.13 mW (doc/notes/encoder-flow-power.md), so the next lever is the number of clocked registers, for example the tap lanes taking their data from the main lanes' flops one symbol later, which the plan names as an option.
