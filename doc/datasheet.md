@@ -33,7 +33,7 @@ Inside the IP the encoder's outputs (main, tap1 and tap2 for groups 0 to 9 and m
 | temperature | 0 C | 27 C | 85 C |
 | vterm, far-end termination | | 1.20 V into 50 ohm | |
 | ibias, sunk from the pin | | 10 uA | |
-| rext | 17.3 kohm | 17.5 kohm | 17.7 kohm |
+| rext | 17.33 kohm | 17.5 kohm | 17.68 kohm |
 
 Sign-off covers tt_27C_1v20, ss_85C_1v08, ss_0C_1v08 and ff_0C_1v32, with rext at its tolerance edge against the corner. The crossings that those corners leave out are recorded in doc/crossings.md. The steps follow ibias at about 0.7% for every 1% in 2-bit mode and 0.45% in 3-bit mode (`make ibias`, doc/crossings.md), so ibias must be held to a few percent.
 
@@ -59,7 +59,7 @@ The taps of groups 0 to 3 follow the weights main 1.30, tap1 0.22 and tap2 0.08 
 Far-end DC levels of both modes from the levels bench (extracted array, servo schematic, DC with the ladder and 50 ohm to vterm). A steady symbol carries its standing tap current, so the levels sit below vterm while every step stays nominal.
 
 | level | 2-bit data | 3-bit data | 2-bit tt (V) | 2-bit ss_85C (V) | 2-bit ss_0C (V) | 2-bit ff (V) | 3-bit tt (V) | 3-bit ss_85C (V) | 3-bit ss_0C (V) | 3-bit ff (V) |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | 0 | 00 | 000 | 1.1529 | 1.1538 | 1.1541 | 1.1522 | 1.0697 | 1.0721 | 1.0728 | 1.0679 |
 | 1 | 01 | 001 | 1.1042 | 1.1060 | 1.1065 | 1.1028 | 0.9976 | 1.0010 | 1.0021 | 0.9950 |
 | 2 | 11 | 011 | 1.0540 | 1.0566 | 1.0574 | 1.0520 | 0.9260 | 0.9302 | 0.9316 | 0.9226 |
@@ -98,7 +98,7 @@ The eye is the smallest opening between adjacent levels at the far end, at one s
 
 The transistor rows come from link_2b and link_3b, and the model rows from the model bench, both in the CI run. Inside each link bench the model runs again from its own block runs, and its PRBS-7 eye lies within 0.7 to 6.1% of the transistors' (2-bit) and 1.0 to 3.8% (3-bit), against the 15% of the specification's row. The stretch figure printed by link_3b (model_eye_533_mv) is 24.3 to 26.6 mV over the corners.
 
-The PRBS-7 transistor runs give no symbol error at any corner in either mode. PRBS-7's runs of equal symbols are short, so the long-pattern eyes of the model are what a receiver sees. In 3-bit mode they are short of 25 mV at every corner, and that is open (signoff/pending). The worst pattern is a local worst found by search in the model, not a proven bound (doc/model.md).
+The PRBS-7 transistor runs give no symbol error at any corner in either mode. PRBS-7's runs of equal symbols are short, so the long-pattern eyes of the model are what a receiver sees. The PRBS-15 eyes hold in both modes, and so does the 2-bit worst pattern. The 3-bit worst pattern is short of 25 mV at every corner, and that is open (signoff/pending). The worst pattern is a local worst found by search in the model, not a proven bound (doc/model.md).
 
 ![far-end eye, 2-bit mode](plots/eye_2b_tt.png)
 
@@ -180,7 +180,7 @@ The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at t
 
 The encoder's own bench (encoder_sim, RTL in Icarus) compared 346,780 output words with a reference decode written apart from the RTL, over random and PRBS data in both modes, 2252 mode changes and 61 resets in traffic, with no failure and no unknown output after reset. Through the model at tt (encoder_far), 800 symbols were decoded back at the far end without error.
 
-At the slow corner the enables settle 0.963 ns after ck rises, after ck falls at 0.625 ns, where the lanes' dummy pulse stage reads them. The lanes capture the right data, but a dummy then pulses once too often in some symbols. The link benches drive the lanes from the encoder's RTL with a fixed 300 ps output delay, so they do not show this. It is open (signoff/pending).
+At the slow corner the enables settle 0.963 ns after ck rises, after ck falls at 0.625 ns, where the lanes' dummy pulse stage reads them. The lanes capture the right data, but a dummy then pulses once too often in some symbols. The link benches drive the lanes from the encoder's RTL with their outputs 500 ps after ck_enc, so they do not show this. It is open (signoff/pending).
 
 ## Area
 

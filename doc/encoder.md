@@ -106,6 +106,6 @@ The budget gives the encoder 0.22 mW on the kit's cells and 0.10 mW for its tree
 
 ## Open
 
-- The enables settle after ck falls at the slow corner (output_settling above). The link benches drive the lanes from the RTL in d_cosim, whose outputs follow ck_enc by a fixed 300 ps, so they do not show it.
+- The enables settle after ck falls at the slow corner (output_settling above). The link benches drive the lanes from the RTL in d_cosim, whose outputs follow ck_enc by a fixed 500 ps, so they do not show it.
 - The lane bench checks hold on transistors with a stand-in for the encoder's shortest path (enc_output_ps, encoder_hold_margin_ps, 153.4 ps at ff_0C_1v32), not with the routed encoder itself.
 - The routed encoder draws 0.30 mW more than its budget lines.
