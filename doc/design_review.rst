@@ -195,7 +195,7 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
      - minor
      - A first command that runs in minutes, from the model.
      - README
-     - Built: `make demo` runs the model at tt beside a 2-bit transistor run of 40 scored symbols, DEMO_TIME.
+     - Built: `make demo` runs the model at tt beside a 2-bit transistor run of 40 scored symbols. On a fresh clone it took 20 minutes of wall time, most of it the transistor run, so it is shorter than the full job but not a few minutes.
    * - G1
      - Tap groups copied from the grown main groups were 28% stronger than designed where they
        conduct.
