@@ -380,12 +380,13 @@ def main():
     power, found = score(folder, setup, stop, corner["vdd"], arguments.scored)
 
     # MODEL AGAINST TRANSISTORS
-    # Both eyes are the smallest opening of one whole PRBS-7 period at the best phase.
+    # Both eyes are the smallest opening of one whole PRBS-7 period at the best phase. The error
+    # stays positive when the transistors' eye is closed, so it never passes its row by its sign.
     figures = modelled.result()
     background.shutdown()
     modelled_eye = figures["prbs7"].eye
     print(f"model_eye_mv = {modelled_eye * 1e3:.2f}")
-    print(f"model_eye_error_pct = {abs(modelled_eye - found.eye) / found.eye * 100:.2f}")
+    print(f"model_eye_error_pct = {abs(modelled_eye / found.eye - 1) * 100:.2f}")
     if "stretch" in figures:
         print(f"model_eye_533_mv = {figures['stretch'].eye * 1e3:.2f}")
         print(f"model_errors_533 = {figures['stretch'].errors}")
