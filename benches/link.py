@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -22,10 +23,14 @@ MODES = {
     "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 120e-9},
     "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "hazard": 0, "preroll": 120e-9},
 }
-DEEP_FROM, DEEP_COUNT = 2, 4    # sent symbols 2 to 5 are the deepest 3-bit symbol when hazard is set
+# With hazard set, sent symbols 2 to 5 are the deepest 3-bit symbol and 6 and 7 a shallow one
+# (level 2, groups 5 to 9 off), then the 2-bit PRBS begins (tb/link_source.sv).
+DEEP_FROM, DEEP_COUNT, SHALLOW_COUNT, SHALLOW_LEVEL = 2, 4, 2, 2
 DEEP_DEPTH = 0.245      # V below the lowest 2-bit level, half the way to the deepest 3-bit level
-# Flop node that holds a lane's data (low turns g on); lanes 5 to 9 start from it in link_2b.
-PRESET = "stored"
+AFTER_SWITCH = 4        # 2-bit symbols after the switch sliced on their own
+# Flop nodes that hold the lanes' states (low turns the state on); lanes 5 to 9 start from them
+# in link_2b, as after a power-up before the static clear acts.
+PRESET = {"xlmain": ["stored_next", "stored"], "xltaps": ["stored_tap1", "stored_tap2"]}
 SCORED = 127            # one whole PRBS-7 period of symbols
 RESET_CYCLES = 4
 SETTLE_BAND = 1e-3      # vreg within 0.1% of its running value
@@ -36,6 +41,12 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg
 LANE_INPUT = "5f"       # a predriver's d input with its wire, estimated
 ENCODER_CYCLES = 24
 STRETCH_PERIOD = 1 / 533e6     # 3-bit mode at 533 MS/s, judged on the model alone
+# ck_enc to the lanes' inputs beyond the d_cosim delay: input bridge, output bridge and driver
+BRIDGE_DELAY = 80e-12
+# Each corner takes the routed encoder's latest output at the slow Liberty, or its earliest at the
+# fast one where hold binds.
+ENCODER_TIMING = {"ss_85C_1v08": "latest", "ss_0C_1v08": "latest", "tt_27C_1v20": "latest",
+                  "ff_0C_1v32": "earliest"}
 
 
 def environment(name):
@@ -64,32 +75,64 @@ def compile_source(folder):
 
 
 def deep_end(setup):
-    """Symbols after reset up to the end of a hazard run's deep 3-bit symbols."""
-    return DEEP_FROM + DEEP_COUNT if setup["hazard"] else 0
+    """Symbols after reset up to the end of a hazard run's 3-bit symbols."""
+    return DEEP_FROM + DEEP_COUNT + SHALLOW_COUNT if setup["hazard"] else 0
 
 
 def latency(period):
-    """Encoder and lane pipeline plus the cable's flight time."""
-    return CABLE_DELAY + (RESET_CYCLES + 3) * period
+    """Encoder and the main lanes' two flops plus the cable's flight time."""
+    return CABLE_DELAY + (RESET_CYCLES + 4) * period
 
 
 def outputs():
     """The encoder's output word, lowest bit first."""
-    return [f"{kind}{k}" for kind in ("main", "tap1_", "tap2_") for k in range(10)]
+    return [f"main{k}" for k in range(10)] + ["mask", "mode_q"]
 
 
 def lanes():
-    """Outputs that have a lane; group 4 is empty."""
-    return [name for name in outputs() if not name.endswith("4")]
+    """Outputs that enter the transmitter; group 4 is empty, mode_q goes to the clock buffer."""
+    return [name for name in outputs() if name not in ("main4", "mode_q")]
 
 
-def deck(setup, corner, stop, hold=None, load=None, analysis=None):
-    """The whole-circuit deck. hold forces vreg (the load run); load is the lanes' average vreg
-    current, carried by the operating point until the clock starts."""
+def gates():
+    """Gate lines of the array's groups, as named in netlist/clomod.sp."""
+    groups = [k for k in range(10) if k != 4]
+    return [f"g_{kind}{k}" for kind in ("main", "tap1_", "tap2_") for k in groups]
+
+
+def encoder_delay(corner):
+    """The d_cosim delays for the corner from the routed encoder's output window (encoder_flow),
+    and the arrivals they stand for, in seconds after ck_enc: one for the enables (main and mask)
+    and one for mode_q, which leaves its own register."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import encoder_flow  # noqa: E402
+    kind = ENCODER_TIMING.get(corner["name"])
+    if kind is None:
+        sys.exit(f"link: no encoder timing for the corner {corner['name']}")
+    arrivals, delays = {}, {}
+    for group, ports in (("enables", ["main[*]", "mask"]), ("mode_q", ["mode_q"])):
+        window = encoder_flow.output_window(ROOT / "build/flow", ports)
+        if kind == "latest":
+            arrivals[group] = delays[group] = window["latest_slow_ns"] * 1e-9
+            continue
+        arrivals[group] = window["earliest_fast_ns"] * 1e-9
+        delays[group] = arrivals[group] - BRIDGE_DELAY
+        if delays[group] <= 0:
+            sys.exit(f"link: the encoder's earliest {group} output is inside the bench's bridges")
+    return kind, arrivals, delays
+
+
+def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, source="link_source", cable=True):
+    """The whole-circuit deck, with the encoder's enables and mode_q each delays[...] after
+    ck_enc, from two instances of one source. hold forces vreg
+    (the load run); load is the lanes' average vreg current, carried by the operating point until
+    the clock starts. source is the compiled d_cosim source in the run folder; without the cable
+    the pad is terminated at once."""
     period = setup["period"]
     names = lanes()
-    # d_cosim maps its port list onto the vector most significant bit first: out[30] is mode_q
-    vector = " ".join(["dn_mode_q"] + [f"dn_{name}" for name in reversed(outputs())])
+    # d_cosim maps its port list onto the vector most significant bit first: out[11] is mode_q
+    enables = " ".join(f"{'dx' if name == 'mode_q' else 'dn'}_{name}" for name in reversed(outputs()))
+    clock_gate = " ".join(f"{'dn' if name == 'mode_q' else 'dx'}_{name}" for name in reversed(outputs()))
     digital = " ".join(["dn_mode_q"] + [f"dn_{name}" for name in reversed(names)])
     bridged = " ".join(["an_mode_q"] + [f"an_{name}" for name in reversed(names)])
     lines = [
@@ -124,13 +167,11 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
         f"vrst rst 0 pwl(0 0 {RESET_CYCLES * period} 0 {RESET_CYCLES * period + 50e-12} {corner['vdd']})",
         f"aadc [ck_enc rst mode_in hazard_in] [d_ck d_rst d_mode d_hazard] to_digital",
         f".model to_digital adc_bridge(in_low={corner['vdd'] / 2} in_high={corner['vdd'] / 2} rise_delay=10p fall_delay=10p)",
-        f"asource [d_ck d_rst d_mode d_hazard] [{vector}] null source",
+        f"asource [d_ck d_rst d_mode d_hazard] [{enables}] null source",
+        f"asource_mode [d_ck d_rst d_mode d_hazard] [{clock_gate}] null source_mode",
         # ngspice lowers the case of a path in sim_args, so the source is named from the run folder.
-        # The outputs change 500 ps after ck_enc, within the routed encoder's range at every corner
-        # (0.28 to 0.50 ns at the fast Liberty, up to 1.19 ns at the slow one, doc/encoder.md), and
-        # 270 to 400 ps after ck, since ck_enc leads ck. 300 ps gave symbol errors at ss_85C_1v08
-        # (doc/notes/link-encoder-delay.md). The slowest enables of the slow corner are not shown.
-        f'.model source d_cosim simulation="ivlng" sim_args=["./link_source.vvp"] delay=500p',
+        f'.model source d_cosim simulation="ivlng" sim_args=["./{source}.vvp"] delay={delays["enables"] * 1e12:.0f}p',
+        f'.model source_mode d_cosim simulation="ivlng" sim_args=["./{source}.vvp"] delay={delays["mode_q"] * 1e12:.0f}p',
         f"adac [{digital}] [{bridged}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]
@@ -139,24 +180,25 @@ def deck(setup, corner, stop, hold=None, load=None, analysis=None):
         "",
         "* TRANSMITTER, CABLE, TERMINATION",
         f"xdut {' '.join(names)} clk ck_enc enable mode_q ibias rext pad vdd 0 clomod",
-        "xcable pad far 0 awg42",
-        "rterm far term 50",
+        *(["xcable pad far 0 awg42", "rterm far term 50"] if cable else ["rterm pad term 50"]),
         "",
     ]
     if setup["hazard"]:
         # as after a power-up in 2-bit mode: the gated lanes' flops hold a 1 until their static clear acts
-        lines += [f".ic v(xdut.xl{name}.{PRESET})=0" for name in names if name[-1] in "56789"]
+        lines += [f".ic v(xdut.{lane}{k}.{node})=0" for lane, nodes in PRESET.items() for node in nodes
+                  for k in (5, 6, 7, 8, 9)]
     if hold is not None:
         lines += [f"vhold xdut.vreg 0 {hold}"]
     if load is not None:
         lines += [f"iload xdut.vreg 0 pwl(0 {load} {period / 2} {load} {period} 0)"]
     lines += analysis or [
-        ".save v(far) v(xdut.vreg) i(vvdd)",
+        ".save v(far) v(xdut.vreg) i(vvdd) v(ck_enc) v(main0)",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         f"tran 5p {stop} 0 20p",
-        "wrdata wave.txt v(far) v(xdut.vreg) i(vvdd)",
+        "wrdata wave.txt v(far) v(xdut.vreg) i(vvdd) v(ck_enc) v(main0)",
+        "rusage all",
         ".endc",
     ]
     return "\n".join(lines + [".end"]) + "\n"
@@ -195,9 +237,16 @@ def encoder_deck(corner, cycles):
             points += [f"{at:.4e} {points[-1].split()[1]}", f"{at + edge:.4e} {level}"]
         lines += [f"vdata{bit} data{bit}_src 0 pwl({' '.join(points)})",
                   f"xdata{bit}drv data{bit}_src data_{bit} bench 0 bench_inv"]
-    pins = [f"{kind}_{k}" for kind in ("main", "tap1", "tap2") for k in range(9, -1, -1)] + ["mode_q"]
-    lines += [f"xenc clk rst_n mode data_2 data_1 data_0 {' '.join(pins)} vdd_enc 0 encoder_routed"]
-    lines += [f"cload_{name} {name} 0 {LANE_INPUT}" for name in pins]
+    ports = routed_ports(ROOT / "build/flow/encoder_routed.sp")
+    inputs = ["clk", "rst_n", "mode", "data_2", "data_1", "data_0"]
+    missing = [name for name in inputs + ["vdd", "vss"] if name not in ports]
+    if missing:
+        sys.exit(f"link: the routed encoder has no port {', '.join(missing)}")
+    pins = [name for name in ports if name not in inputs + ["vdd", "vss"]]
+    supplies = {"vdd": "vdd_enc", "vss": "0"}
+    lines += [f"xenc {' '.join(supplies.get(name, name) for name in ports)} encoder_routed"]
+    # every output loaded as a lane's d input; main_4 has no lane and keeps only its port
+    lines += [f"cload_{name} {name} 0 {LANE_INPUT}" for name in pins if name != "main_4"]
     start, stop = 4 * period, cycles * period
     lines += [
         ".control",
@@ -207,6 +256,15 @@ def encoder_deck(corner, cycles):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def routed_ports(path):
+    """Ports of the routed encoder's subcircuit, in order."""
+    text = Path(path).read_text(errors="replace")
+    match = re.search(r"^\.subckt\s+encoder_routed\s+((?:.*\n\+.*)*.*)$", text, re.M | re.I)
+    if match is None:
+        sys.exit(f"link: no encoder_routed subcircuit in {path}")
+    return match[1].replace("\n+", " ").split()
 
 
 def measure(folder, name, text, figure):
@@ -246,30 +304,72 @@ def settled(time, vreg, period, symbols):
 
 
 def sent_levels(setup, count):
-    """Levels in the order sent; in a hazard run the deepest 3-bit symbols (marked -1) sit in the PRBS."""
+    """Levels in the order sent; in a hazard run the deepest 3-bit symbols (marked -1) and the
+    shallow ones (-2) sit in the PRBS."""
     levels = prbs.levels(setup["bits"], count)
     if not setup["hazard"]:
         return levels
-    return np.concatenate((levels[:DEEP_FROM], np.full(DEEP_COUNT, -1), levels[DEEP_FROM:]))[:count]
+    inserted = np.concatenate((np.full(DEEP_COUNT, -1), np.full(SHALLOW_COUNT, -2)))
+    return np.concatenate((levels[:DEEP_FROM], inserted, levels[DEEP_FROM:]))[:count]
 
 
-def deep_errors(time, far, setup, start, found):
-    """The deepest 3-bit symbols sent before the 2-bit record, sampled at the record's phase.
+def switch_errors(time, far, setup, start, found, sent):
+    """The 3-bit symbols sent before the 2-bit record and the first 2-bit symbols after them,
+    sampled at the record's phase.
 
-    A lane of groups 5 to 9 cleared before the last of them left it shows up as a symbol well above
-    the deepest level. Each must lie more than DEEP_DEPTH below the mean of the lowest 2-bit level.
+    A lane of groups 5 to 9 cleared before the last deep symbol left it shows up as a deep symbol
+    well above the deepest level: each must lie more than DEEP_DEPTH below the mean of the lowest
+    2-bit level. The shallow 3-bit symbol (groups 5 to 9 off) must lie between the lowest and the
+    highest 2-bit level. A tap of groups 5 to 9 switched on after it, as a line of complements
+    would do, pulls the first 2-bit symbols down by more than half a step: each is sliced at the
+    record's thresholds and must decode as sent.
     """
     period = setup["period"]
-    at = start + found.phase + period * (np.arange(DEEP_FROM, DEEP_FROM + DEEP_COUNT) - found.lag)
-    if at[0] < time[0]:
-        sys.exit("link: the record does not reach back to the deep 3-bit symbols")
-    values = np.interp(at, time, far)
-    limit = found.means[-1] - DEEP_DEPTH
-    for index, value in enumerate(values):
+    first_after = DEEP_FROM + DEEP_COUNT + SHALLOW_COUNT
+
+    def sample(first, count):
+        at = start + found.phase + period * (np.arange(first, first + count) - found.lag)
+        if at[0] < time[0]:
+            sys.exit("link: the record does not reach back to the 3-bit symbols before it")
+        return np.interp(at, time, far)
+
+    deep = sample(DEEP_FROM, DEEP_COUNT)
+    shallow = sample(DEEP_FROM + DEEP_COUNT, SHALLOW_COUNT)
+    after = sample(first_after, AFTER_SWITCH)
+    for index, value in enumerate(deep):
         print(f"deep_{index}_v = {value:.4f}")
-    errors = int(np.count_nonzero(values >= limit))
+    for index, value in enumerate(shallow):
+        print(f"shallow_{index}_v = {value:.4f}")
+    errors = int(np.count_nonzero(deep >= found.means[-1] - DEEP_DEPTH))
+    errors += int(np.count_nonzero((shallow <= found.means[-1]) | (shallow >= found.means[0])))
+    decided = (after[:, None] < found.thresholds[None, :]).sum(axis=1)
+    expected = sent[first_after:first_after + AFTER_SWITCH]
+    for index, (value, level) in enumerate(zip(after, expected)):
+        print(f"after_switch_{index}_v = {value:.4f} (level {level})")
+    errors += int(np.count_nonzero(decided != expected))
     print(f"mode_switch_errors = {errors}")
     return errors
+
+
+def encoder_output(time, clock, line, vdd):
+    """Delay from each rising ck_enc to the next change of one lane input, averaged over the record."""
+    def crossings(values):
+        above = values > vdd / 2
+        index = np.nonzero(above[:-1] != above[1:])[0]
+        fraction = (vdd / 2 - values[index]) / (values[index + 1] - values[index])
+        return time[index] + fraction * (time[index + 1] - time[index]), above[index + 1]
+
+    edges, rising = crossings(clock)
+    edges = edges[rising]
+    changes, _ = crossings(line)
+    delays = []
+    for change in changes:
+        before = edges[edges < change]
+        if before.size:
+            delays.append(change - before[-1])
+    if len(delays) < 4:
+        sys.exit("link: the lane input main0 changed fewer than four times")
+    return float(np.median(delays))
 
 
 def model_runs(folder, corner, setup):
@@ -287,7 +387,7 @@ def score(folder, setup, stop, vdd, scored):
     """Figures of a finished run from its wave.txt: pre-roll, errors, eye, levels, vreg, core power."""
     period, bits = setup["period"], setup["bits"]
     delay = latency(period)
-    columns = wave.read(folder / "wave.txt", ["v(far)", "v(xdut.vreg)", "i(vvdd)"], until=stop)
+    columns = wave.read(folder / "wave.txt", ["v(far)", "v(xdut.vreg)", "i(vvdd)", "v(ck_enc)", "v(main0)"], until=stop)
     time, far, vreg, supply = columns["time"], columns["v(far)"], columns["v(xdut.vreg)"], columns["i(vvdd)"]
 
     settle, running, wander = settled(time, vreg, period, scored)
@@ -304,8 +404,8 @@ def score(folder, setup, stop, vdd, scored):
     nominal = int(round((start - delay) / period)) - RESET_CYCLES
     found = eye.measure(time, far, sent, 2 ** bits, period, start, count,
                         range(max(deep_end(setup), nominal - 16), nominal + 16))
-    switch_errors = deep_errors(time, far, setup, start, found) if setup["hazard"] else 0
-    print(f"symbol_errors = {found.errors + switch_errors}")
+    switched = switch_errors(time, far, setup, start, found, sent) if setup["hazard"] else 0
+    print(f"symbol_errors = {found.errors + switched}")
     print(f"record_errors = {found.errors}")
     print(f"eye_mv = {found.eye * 1e3:.2f}")
     print(f"phase_ps = {found.phase * 1e12:.0f}")
@@ -326,7 +426,29 @@ def score(folder, setup, stop, vdd, scored):
     current = np.sum((supply[window][1:] + supply[window][:-1]) / 2 * np.diff(time[window])) / np.ptp(time[window])
     power = -current * vdd
     print(f"core_power_mw = {power * 1e3:.4f}")
-    return power, found
+    output = encoder_output(time, columns["v(ck_enc)"], columns["v(main0)"], vdd)
+    return power, found, output
+
+
+def run_statistics(log):
+    """Where the run's time went, from ngspice's rusage report."""
+    wanted = {
+        "timepoints_accepted": "Accepted timepoints",
+        "timepoints_rejected": "Rejected timepoints",
+        "newton_iterations": "Transient iterations",
+        "equations": "Circuit Equations",
+        "load_s": "Transient load time",
+        "factor_s": "Transient factor time",
+        "solve_s": "Transient solve time",
+        "analysis_s": "Transient analysis time",
+    }
+    found = {}
+    for name, label in wanted.items():
+        match = re.findall(rf"^{label} = ([-+0-9.eE]+)\s*$", log, re.M)
+        if len(match) != 1:
+            sys.exit(f"link: no single '{label}' in ngspice's rusage report")
+        found[name] = float(match[0])
+    return found
 
 
 def main():
@@ -349,23 +471,33 @@ def main():
     background = ThreadPoolExecutor(max_workers=1)
     modelled = background.submit(model_runs, folder / "model", corner, setup)
 
+    # ENCODER TIMING
+    # The outputs change at the routed encoder's own figure for the corner, which the run's
+    # measured delay from ck_enc to a lane input must cover (encoder_window_margin_ps).
+    kind, arrivals, delay = encoder_delay(corner)
+    for group in arrivals:
+        print(f"encoder_{group}_{kind}_ps = {arrivals[group] * 1e12:.1f}")
+        print(f"encoder_{group}_cosim_delay_ps = {delay[group] * 1e12:.0f}")
+    arrival = arrivals["enables"]
+
     preroll = setup["preroll"] if arguments.preroll is None else arguments.preroll
-    stop = preroll + latency(period) + (arguments.scored + 12) * period
+    # two symbols beyond the scored record for the encoder's delay (up to one symbol)
+    stop = preroll + latency(period) + (arguments.scored + 14) * period
 
     # Idle rail, then the lanes' average draw from it with vreg held there. The scored run starts
     # from an operating point that carries this current, so the servo has almost nothing to correct.
-    idle = float(measure(folder, "idle", deck(setup, corner, 0, analysis=[
+    idle = float(measure(folder, "idle", deck(setup, corner, 0, delay, analysis=[
         ".control", "op", "let idle_vreg = v(xdut.vreg)", 'echo "idle_vreg = $&idle_vreg"', ".endc"]), "idle_vreg"))
     # after the deep 3-bit symbols of a hazard run
-    first = RESET_CYCLES + 4 + deep_end(setup)
+    first = RESET_CYCLES + 5 + deep_end(setup)
     window = first * period, (first + 8) * period
-    load = -float(measure(folder, "load", deck(setup, corner, 0, hold=idle, analysis=[
+    load = -float(measure(folder, "load", deck(setup, corner, 0, delay, hold=idle, analysis=[
         ".save i(vhold)", ".control", f"tran 5p {window[1]} 0 20p",
         f"meas tran lane_load avg i(vhold) from={window[0]} to={window[1]}", ".endc"]), "lane_load"))
     print(f"idle_vreg_v = {idle:.4f}")
     print(f"lane_load_ua = {load * 1e6:.2f}")
 
-    (folder / "link.sp").write_text(deck(setup, corner, stop, load=load))
+    (folder / "link.sp").write_text(deck(setup, corner, stop, delay, load=load))
     kinds = netlist.tally(folder / "link.sp")
     print(f"devices = {sum(kinds.values())}")
     print(f"transistors = {sum(number for kind, number in kinds.items() if kind.startswith('sg13_lv_'))}")
@@ -373,11 +505,16 @@ def main():
         run = subprocess.Popen(["ngspice", "-b", "link.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(run.pid, 0)
     print(f"cpu_s = {usage.ru_utime:.1f}")
-    text = (folder / "link.log").read_text(errors="replace").lower()
-    if os.waitstatus_to_exitcode(status) != 0 or "simulation interrupted" in text or "timestep too small" in text:
+    text = (folder / "link.log").read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0 or re.search("simulation interrupted|timestep too small", text, re.I):
         sys.exit(f"link: ngspice failed, see {folder / 'link.log'}")
+    for name, value in run_statistics(text).items():
+        print(f"{name} = {value:.6g}")
 
-    power, found = score(folder, setup, stop, corner["vdd"], arguments.scored)
+    power, found, output = score(folder, setup, stop, corner["vdd"], arguments.scored)
+    print(f"encoder_output_ps = {output * 1e12:.1f}")
+    margin = output - arrival if kind == "latest" else arrival - output
+    print(f"encoder_window_margin_ps = {margin * 1e12:.1f}")
 
     # MODEL AGAINST TRANSISTORS
     # Both eyes are the smallest opening of one whole PRBS-7 period at the best phase. The error

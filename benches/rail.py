@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from clomod import wave  # noqa: E402
-from link import MODES, compile_source, deck, environment, lanes, measure, signoff_corner  # noqa: E402
+from link import MODES, compile_source, deck, encoder_delay, environment, gates, measure, signoff_corner  # noqa: E402
 
 SETTLE = 20e-9          # reset and pipeline fill before the first window
 SYMBOLS = 60
@@ -34,10 +34,15 @@ def unit_counts(netlist):
         if len(words) > 2 and words[0].upper().startswith("X") and words[1] == "pad":
             found = re.search(r"\bm=(\d+)", line)
             counts[words[2]] = counts.get(words[2], 0) + (int(found.group(1)) if found else 1)
-    missing = [name for name in lanes() if name not in counts]
+    missing = [name for name in group_ports() if name not in counts]
     if missing:
         sys.exit(f"rail: no unit group on {', '.join(missing)}")
     return counts
+
+
+def group_ports():
+    """The array's port of each gate line in link.gates(): g_tap1_5 is tap1_5."""
+    return [name[2:] for name in gates()]
 
 
 def crossings(time, values, level, falling):
@@ -65,19 +70,20 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = signoff_corner()
     units = unit_counts(corner["netlist"])
-    names = lanes()
+    names = gates()
+    _, _, delay = encoder_delay(corner)
 
     compile_source(folder)
 
     # RAIL HELD AT ITS IDLE VALUE
-    idle = float(measure(folder, "idle", deck(setup, corner, 0, analysis=[
+    idle = float(measure(folder, "idle", deck(setup, corner, 0, delay, analysis=[
         ".control", "op", "let idle_vreg = v(xdut.vreg)", 'echo "idle_vreg = $&idle_vreg"', ".endc"]), "idle_vreg"))
     print(f"vreg_v = {idle:.4f}")
 
     stop = SETTLE + (SYMBOLS + 3) * period
-    gates = [f"v(xdut.g_{name})" for name in names]
-    probes = ["v(xdut.ck)", "v(pad)", "i(vhold)"] + gates
-    (folder / "rail.sp").write_text(deck(setup, corner, stop, hold=idle, analysis=[
+    lines = [f"v(xdut.{name})" for name in names]
+    probes = ["v(xdut.ck)", "v(pad)", "i(vhold)"] + lines
+    (folder / "rail.sp").write_text(deck(setup, corner, stop, delay, hold=idle, analysis=[
         ".save " + " ".join(probes),
         ".control",
         "set wr_singlescale",
@@ -94,7 +100,7 @@ def main():
     if run.returncode != 0 or "simulation interrupted" in log or "timestep too small" in log:
         sys.exit(f"rail: ngspice failed, see {folder / 'rail.log'}")
     columns = wave.read(folder / "rail.txt", probes, until=stop)
-    report(columns, [units[name] for name in names], gates, idle, corner["vdd"], folder)
+    report(columns, [units[name] for name in group_ports()], lines, idle, corner["vdd"], folder)
 
 
 def report(columns, weights, gates, vreg, vdd, folder):

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module link_source (
     input  logic [3:0]  in,     // {clk, rst_n, mode, hazard}
-    output logic [30:0] out     // active low {mode_q, tap2, tap1, main}, for the bench's inverting drivers
+    output logic [11:0] out     // active low {mode_q, mask, main}, for the bench's inverting drivers
 );
 
     logic clk, rst_n, mode, hazard;
@@ -15,10 +15,12 @@ module link_source (
     logic [3:0] count;          // symbols since reset, up to 15
 
     // MODE HAZARD
-    // With hazard high, symbols 2 to 5 after reset are the deepest 3-bit symbol in 3-bit mode,
-    // and the PRBS waits meanwhile, so a 2-bit record passes through a switch from 3-bit mode.
-    logic deep;
-    assign deep = hazard && count >= 4'd2 && count < 4'd6;
+    // With hazard high, symbols 2 to 5 after reset are the deepest 3-bit symbol and symbols 6 and
+    // 7 the shallowest, in 3-bit mode, and the PRBS waits meanwhile, so a 2-bit record passes
+    // through a switch from 3-bit mode with the taps of groups 5 to 9 last seen off and on.
+    logic deep, shallow;
+    assign deep    = hazard && count >= 4'd2 && count < 4'd6;
+    assign shallow = hazard && count >= 4'd6 && count < 4'd8;
 
     function automatic logic [9:0] advance(input logic [6:0] state, input int steps);
         logic [2:0] bits;
@@ -39,8 +41,8 @@ module link_source (
         end else begin
             if (count != 4'd15)
                 count <= count + 4'd1;
-            if (deep) begin
-                data      <= 3'b100;
+            if (deep || shallow) begin
+                data      <= deep ? 3'b100 : 3'b000;
                 mode_sent <= 1'b1;
             end else begin
                 {data, lfsr} <= advance(lfsr, mode ? 3 : 2);
@@ -49,14 +51,14 @@ module link_source (
         end
     end
 
-    logic [9:0] main, tap1, tap2;
-    logic       mode_q;
+    logic [9:0] main;
+    logic       mask, mode_q;
 
     encoder dut (
         .clk(clk), .rst_n(rst_n), .mode(mode_sent), .data(data),
-        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+        .main(main), .mask(mask), .mode_q(mode_q)
     );
 
-    assign out = ~{mode_q, tap2, tap1, main};
+    assign out = ~{mode_q, mask, main};
 
 endmodule
