@@ -15,6 +15,8 @@ LIBERTY = {
     "fast": LIBRARY / "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 ROUTED = ["encoder_6_final.odb", "encoder_6_final.spef", "encoder_route_drc.rpt", "encoder_route.log"]
+OUTPUTS = [f"main[{k}]" for k in range(10)] + ["mask", "mode_q"]
+ENABLES = [name for name in OUTPUTS if name != "mode_q"]     # captured by the lanes' flops on ck
 SOURCES = ["rtl/encoder.sv", "flow/encoder.sdc", "flow/config.mk", "flow/derate.tcl", "flow/tracks.tcl", "flow/fastroute.tcl"]
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
@@ -23,12 +25,13 @@ def fail(message):
     sys.exit(f"encoder_flow: {message}")
 
 
-def routed_design():
+def routed_design(build=BUILD):
     """The routed design that make builds, which must be newer than everything it came from."""
-    missing = [name for name in ROUTED if not (BUILD / name).is_file()]
+    build = Path(build)
+    missing = [name for name in ROUTED if not (build / name).is_file()]
     if missing:
-        fail(f"{', '.join(missing)} missing in {BUILD}; run make flow")
-    built = min((BUILD / name).stat().st_mtime for name in ROUTED)
+        fail(f"{', '.join(missing)} missing in {build}; run make flow")
+    built = min((build / name).stat().st_mtime for name in ROUTED)
     stale = [name for name in SOURCES if (ROOT / name).stat().st_mtime > built]
     if stale:
         fail(f"the routed design is older than {', '.join(stale)}; run make flow")
@@ -54,14 +57,33 @@ def path_delays(report, what):
     delays = [float(match[1]) for match in re.finditer(rf"{NUMBER}\s+{NUMBER}\s+[\^v] \S+ \(sg13g2_\w+\)\s*$", report, re.M)]
     if not delays:
         fail(f"no pin lines in the {what} path")
+    if sum(delays) <= 0:
+        fail(f"the {what} path holds no cell delay to compare")
     return sum(delays)
 
 
-def output_settling(report):
-    """Latest output after the lanes' clock edge: the data arrival less the lanes' clock latency."""
-    arrival = one(r"^\s+(\d+\.\d+)\s+data arrival time", report, "output arrival")
+def arrivals(text):
+    """Latest and earliest arrival (ns after clk at the encoder's port) of every output, by name."""
+    found = {}
+    for name, late, early in re.findall(rf"^arrival (\S+) {NUMBER} {NUMBER}\s*$", text, re.M):
+        if name in found:
+            fail(f"{name} has two arrival lines")
+        found[name] = (float(late), float(early))
+    missing = [name for name in OUTPUTS if name not in found]
+    if missing:
+        fail(f"no arrival for {', '.join(missing)}")
+    return found
+
+
+def window(times):
+    """Latest and earliest arrival over every output."""
+    return max(late for late, _ in times.values()), min(early for _, early in times.values())
+
+
+def output_settling(report, times):
+    """Latest enable after the lanes' clock edge: its arrival less the lanes' clock latency."""
     latency = one(rf"^\s+{NUMBER}\s+\S+\s+clock network delay \(ideal\)", report, "lane clock latency")
-    return arrival - latency
+    return max(times[name][0] for name in ENABLES) - latency
 
 
 def applied_derate(log):
@@ -71,16 +93,25 @@ def applied_derate(log):
     return min(late - 1, 1 - early) * 100
 
 
-def corner_timing(corner, folder):
-    environment = dict(os.environ, TIMING_CORNER=corner, TIMING_LIBERTY=str(LIBERTY[corner]), FLOW_BUILD=str(BUILD))
-    run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "flow/timing.tcl"],
-                         cwd=ROOT, env=environment, capture_output=True, text=True)
+def corner_timing(corner, folder, build=BUILD):
+    """OpenROAD on the routed design at one Liberty: the figures of flow/timing.tcl. Its log goes
+    to folder, or only into the message of a failure when folder is None."""
+    environment = dict(os.environ, TIMING_CORNER=corner, TIMING_LIBERTY=str(LIBERTY[corner]),
+                       FLOW_BUILD=str(Path(build).resolve()))
+    try:
+        run = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "flow/timing.tcl"],
+                             cwd=ROOT, env=environment, capture_output=True, text=True)
+    except OSError as error:
+        fail(f"openroad can't be run: {error}")
     log = run.stdout + run.stderr
-    (folder / f"timing_{corner}.log").write_text(log)
+    where = "its log ends:\n" + "\n".join(log.splitlines()[-20:])
+    if folder is not None:
+        (Path(folder) / f"timing_{corner}.log").write_text(log)
+        where = f"see {folder}/timing_{corner}.log"
     if run.returncode != 0 or "== end" not in log:
-        fail(f"openroad stopped at the {corner} corner, see {folder}/timing_{corner}.log")
+        fail(f"openroad stopped at the {corner} corner, {where}")
     if re.search(r"^\[ERROR", log, re.M):
-        fail(f"openroad reported an error at the {corner} corner")
+        fail(f"openroad reported an error at the {corner} corner, {where}")
 
     constraints = section(log, "check_setup").strip()
     if constraints:
@@ -88,6 +119,9 @@ def corner_timing(corner, folder):
 
     cells = section(log, "cells")
     electrical = section(log, "check_types")
+    outputs = section(log, "outputs")
+    times = arrivals(outputs)
+    latest, earliest = window(times)
     return {
         "period": one(rf"^clk\s+{NUMBER}\s", section(log, "clocks"), "clk period"),
         "derate": applied_derate(log),
@@ -96,8 +130,23 @@ def corner_timing(corner, folder):
         "cells": one(rf"^\s+Total\s+{NUMBER}\s", cells, "cell total") - one(rf"^\s+Fill cell\s+{NUMBER}\s", cells, "fill cells"),
         "area": one(rf"^Design area {NUMBER} u", section(log, "area"), "design area"),
         "electrical": len(re.findall(r"\(VIOLATED\)", electrical)),
-        "settling": output_settling(section(log, "outputs")),
+        "settling": output_settling(outputs, times),
+        "latest": latest,
+        "earliest": earliest,
     }
+
+
+def output_window(build=BUILD, folder=None):
+    """When the routed encoder's outputs (main, mask, mode_q) change, in ns after clk at its port,
+    both derated: the latest at the slow Liberty and the earliest at the fast one.
+
+    Runs OpenROAD on flow/timing.tcl at both Liberty files, and exits with a message when the
+    routed design is missing or stale or a report can't be read.
+    """
+    routed_design(build)
+    slow = corner_timing("slow", folder, build)
+    fast = corner_timing("fast", folder, build)
+    return {"latest_slow_ns": slow["latest"], "earliest_fast_ns": fast["earliest"]}
 
 
 def route_violations(build):
@@ -127,11 +176,14 @@ def summary(corners):
 def main():
     routed_design()
     folder = Path(os.environ.get("SIGNOFF_DIR", BUILD))
+    folder.mkdir(parents=True, exist_ok=True)
     corners = {corner: corner_timing(corner, folder) for corner in LIBERTY}
     for corner, figures in corners.items():
         print(f"setup_slack_{corner}_ns = {figures['setup']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures['hold']:.4f}")
         print(f"output_settling_{corner}_ns = {figures['settling']:.4f}")
+    print(f"output_latest_slow_ns = {corners['slow']['latest']:.4f}")
+    print(f"output_earliest_fast_ns = {corners['fast']['earliest']:.4f}")
     worst = summary(corners)
     print(f"period_ns = {worst['period_ns']:.4f}")
     print(f"derate_pct = {worst['derate_pct']:.2f}")

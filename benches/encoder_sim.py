@@ -14,6 +14,7 @@ FIGURE = re.compile(r"^(\w+) = (-?\d+)$")
 # FAR END
 MODES = ((2, 1250), (3, 3000))  # bits, lane clock period in ps
 RESET_CYCLES = 2                # tb/encoder_bench.sv, encoder_far_end
+LANE_FLOPS = 2                  # a main lane's flops, from the encoder to its group
 SCORED = 400                    # one PRBS-7 period, then random symbols
 
 
@@ -116,8 +117,9 @@ def far_end():
         gray = prbs.GRAY_2B if bits == 2 else prbs.GRAY_3B
         levels = np.array([gray[int(word)] for word in sent[:, 1]])
 
-        # the model takes a symbol one lane clock after the encoder, whose clock lags by less than a period
-        start = (RESET_CYCLES + 1 + settle + 0.5) * period * 1e-12
+        # The encoder's clock lags the lanes' by less than a period, so a symbol reaches the main
+        # lanes' first flop one lane clock after the encoder takes it, and the group one more.
+        start = (RESET_CYCLES + LANE_FLOPS + settle + 0.5) * period * 1e-12
         try:
             found = eye.measure(record[:, 0] * 1e-12, record[:, 1], levels, 2 ** bits, period * 1e-12, start,
                                 SCORED, range(max(0, settle - 40), settle + 1))

@@ -11,19 +11,20 @@ from . import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH_SOURCES = ["model/model_bench.sv", "model/transmitter_model.sv", "rtl/encoder.sv"]
-STATE_SOURCES = ["model/encoder_states.sv", "rtl/encoder.sv"]
+STATE_SOURCES = ["model/encoder_states.sv", "tb/encoder_reference.sv"]
 PATTERNS = {"prbs7": (7, 127), "prbs15": (15, 32767)}
 TAPS = {7: (6, 5), 15: (14, 13)}
 
 RESET_CYCLES = 2        # model/model_bench.sv
-PIPELINE = 2            # source register and encoder register ahead of the lanes
+PIPELINE = 3            # source register, encoder register and the main lanes' first flop
 POINTS = 16             # far-end points per symbol
 STEP_DT = 5e-12         # fine grid of the step response
 STEP_LENGTH = 100e-9    # the tail moves by 0.02 V/A over the last 20 ns at tt
 STEP_AT = 1.005e-9      # middle of model_step's current edge
 STEP_CURRENT = 2e-3
 EDGE_PERIOD = 1.25e-9   # model_edges
-EDGE_SLOTS = {"mid": (2, "v(ck)"), "large": (4, "v(ck_hi)"), "tap": (6, "v(ck_hi)")}
+EDGE_LANES = {"mid": "v(ck)", "large": "v(ck_hi)", "tap": "v(ck_hi)"}     # in the order of their pulses
+PULSE_CURRENT = 50e-6   # a tap group sinks about 1 mA at the edge run's pad voltage
 GATES = [f"{kind}{k}" for kind in ("am", "at1_", "at2_") for k in (0, 1, 2, 3, 5, 6, 7, 8, 9)]
 
 
@@ -157,7 +158,8 @@ def _columns(path, names):
 
 
 def encoder_states(folder):
-    """Words of every state that rtl/encoder.sv makes, by bits and symbol levels."""
+    """Words of every state that the lanes drive, by bits and symbol levels, from the reference
+    decode of tb/encoder_reference.sv."""
     image = folder / "encoder_states.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in STATE_SOURCES],
                    check=True)
@@ -172,7 +174,7 @@ def encoder_states(folder):
         levels = tuple(gray[int(word)] for word in fields[1:4])
         states[(bits,) + levels] = tuple(int(word, 16) for word in fields[4:7])
     if len(states) != 4 ** 3 + 8 ** 3:
-        raise SystemExit(f"model: the encoder listed {len(states)} states, not {4 ** 3 + 8 ** 3}")
+        raise SystemExit(f"model: the reference listed {len(states)} states, not {4 ** 3 + 8 ** 3}")
     return states
 
 
@@ -188,7 +190,7 @@ def sweep_order():
 
 def level_table(folder, corner, words):
     """Pad current and output conductance of every state from the DC sweeps, checked against the
-    encoder's words."""
+    reference words."""
     _run_ngspice(folder, "model_levels", corner, ["netlist/awg42.sp"])
     names = ["i(vsense)", "v(pad)", "v(far)", "v(vreg)"] + [f"v({gate})" for gate in GATES]
     table = _columns(folder / "levels.txt", names)
@@ -205,7 +207,7 @@ def level_table(folder, corner, words):
         applied = [table[f"v({gate})"][index] < corner["vdd"] / 2 for gate in GATES]
         wanted = [bool(word >> k & 1) for word in (main, tap1, tap2) for k in (0, 1, 2, 3, 5, 6, 7, 8, 9)]
         if applied != wanted:
-            raise SystemExit(f"model: the levels deck's state {key} is not the encoder's ({main:03x} {tap1:03x} {tap2:03x})")
+            raise SystemExit(f"model: the levels deck's state {key} is not the reference's ({main:03x} {tap1:03x} {tap2:03x})")
         states.append(key + (main, tap1, tap2, float(table["i(vsense)"][index]), float(conductance[index])))
     return states, table
 
@@ -252,13 +254,39 @@ def edges(time, current, clock, slot, period, vdd):
     return figures
 
 
+def pulse_slots(time, current, period, count):
+    """Clock edges at which each of count one-symbol pulses of current starts, in time order.
+
+    The level just before each clock edge (n + 1/2) periods is compared with the one before the
+    next, so a pulse is a rise of at least PULSE_CURRENT at one edge and a fall back at the next.
+    """
+    quiet = 0.1 * period
+    levels = []
+    while (len(levels) + 0.5) * period - quiet < time[-1]:
+        at = (len(levels) + 0.5) * period
+        levels.append(np.mean(current[(time > at - quiet) & (time <= at)]))
+    step = np.diff(levels)
+    slots = [k for k in range(len(step) - 1) if step[k] >= PULSE_CURRENT and step[k + 1] <= -PULSE_CURRENT]
+    if len(slots) != count:
+        raise SystemExit(f"model: the edge run holds {len(slots)} one-symbol pulses, not {count}")
+    if any(later - earlier < 2 for earlier, later in zip(slots, slots[1:])):
+        raise SystemExit(f"model: the edge run's pulses start at edges {slots}, too close to part")
+    return slots
+
+
 def edge_rates(folder, corner, rail):
     _run_ngspice(folder, "model_edges", corner, ["benches/drivers.sp"], [("rail", f"{rail:.6f}")])
     table = _columns(folder / "edges.txt", ["v(ck)", "v(ck_hi)", "i(vsense)"])
     # vsense's current flows from the pad into the array as a negative number
     sunk = -table["i(vsense)"]
-    return {lane: edges(table["time"], sunk, table[clock], slot, EDGE_PERIOD, corner["vdd"])
-            for lane, (slot, clock) in EDGE_SLOTS.items()}
+    # The pulses are found in the current, because a main lane's reaches its group one edge after
+    # the lane captures it.
+    slots = pulse_slots(table["time"], sunk, EDGE_PERIOD, len(EDGE_LANES))
+    found = {}
+    for (lane, clock), slot in zip(EDGE_LANES.items(), slots):
+        found[lane] = edges(table["time"], sunk, table[clock], slot, EDGE_PERIOD, corner["vdd"])
+        found[lane]["slot"] = slot
+    return found
 
 
 def step_response(folder, corner):
@@ -291,6 +319,7 @@ def block_runs(folder: Path, corner: dict) -> Parameters:
                "step_delay_ns": float(np.argmax(step < step[-1] / 2) * STEP_DT * 1e9)}
     for lane, found in lanes.items():
         figures.update({f"{name}_{lane}_ps": found[name] * 1e12 for name in ("rise", "fall", "rise_delay", "fall_delay")})
+        figures[f"edge_slot_{lane}"] = found["slot"]
     for name, value in mean.items():
         figures[f"{name}_ps"] = value * 1e12
     parameters.figures = figures
@@ -339,8 +368,8 @@ def first_symbol_edge(period):
 
 
 def record(parameters, folder, bits, period, pattern, symbols, points=POINTS):
-    """Far end of the model in Icarus on pattern through rtl/encoder.sv: time (s), far (V) and the
-    levels sent, first symbol after reset first."""
+    """Far end of the model in Icarus on pattern through rtl/encoder.sv and the model's delay line:
+    time (s), far (V) and the levels sent, first symbol after reset first."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     order = PATTERNS[pattern][0] if pattern in PATTERNS else None

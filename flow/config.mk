@@ -33,8 +33,17 @@ export PRE_FINAL_REPORT_TCL = $(DERATE)
 export DONT_BUFFER_PORTS = 1
 export DONT_USE_CELLS += sg13g2_dfrbpq_2
 
+# HOLD REPAIR
+# The inputs need about 0.14 ns of hold fix at the slow corner, where the clock tree adds
+# 0.27 ns. The repair reaches first for dlygate4sd3 (0.54 ns there), which leaves no setup
+# margin through mode_q's OR, and then leaves the violation, so the shorter delay cells serve.
+export DONT_USE_CELLS += sg13g2_dlygate4sd3_1
+
 # FLOORPLAN
-export CORE_UTILIZATION = 30
+# The platform's power grid puts its TopMetal straps 13.6 um into the core and needs 40 um
+# beyond them, more than the cells need, so the core is set by size rather than by utilization.
+export DIE_AREA = 0 0 94.5 94.5
+export CORE_AREA = 17.5 17.5 77.0 77.0
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE

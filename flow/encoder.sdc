@@ -43,7 +43,7 @@ set_clock_latency 0.250 [get_clocks clk]
 
 # OUTPUTS
 # Enables and mode_q are captured by the lanes' flops on the rising edge of ck.
-set outputs [get_ports {main[*] tap1[*] tap2[*] mode_q}]
+set outputs [get_ports {main[*] mask mode_q}]
 set_output_delay -clock lanes -max [dict get $setup_figures setup] $outputs
 set_output_delay -clock lanes -min [expr {-[dict get $hold_figures hold]}] $outputs
 set_load 0.010 $outputs

@@ -30,10 +30,17 @@ puts "== hold"
 report_worst_slack -min -digits 9
 report_checks -path_delay min -digits 9
 
-# The lanes' dummy pulse stage reads d while ck is low, so the latest enable is also compared
-# with the fall of ck (doc/lane.md).
+# OUTPUTS
+# The worst output path, then the latest and earliest arrival of each output after clk at the
+# encoder's port. A path found here is freed by the next search, so each figure is read at once.
 puts "== outputs"
-report_checks -path_delay max -to [get_ports {main[*] tap1[*] tap2[*]}] -digits 9
+set outputs [get_ports {main[*] mask mode_q}]
+report_checks -path_delay max -to $outputs -digits 9
+foreach port $outputs {
+  set late [[lindex [find_timing_paths -to $port -path_delay max] 0] data_arrival_time]
+  set early [[lindex [find_timing_paths -to $port -path_delay min] 0] data_arrival_time]
+  puts [format "arrival %s %.9f %.9f" [get_full_name $port] [sta::time_sta_ui $late] [sta::time_sta_ui $early]]
+}
 
 # CONSTRAINTS AND DESIGN
 puts "== clocks"

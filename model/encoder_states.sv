@@ -1,4 +1,4 @@
-// Every word triple that the encoder makes, listed by mode and the levels of its three symbols.
+// Every state of the lanes' words by mode and the levels of three symbols, from the reference decode.
 `timescale 1ps/1ps
 module encoder_states;
 
@@ -7,11 +7,12 @@ module encoder_states;
     logic       mode = 1'b0;
     logic [2:0] data = 3'b000;
     logic [9:0] main, tap1, tap2;
-    logic       mode_q;
+    logic       mask, mode_q;
+    logic [4:0] known;
 
-    encoder dut (
+    encoder_reference reference (
         .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
-        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+        .main(main), .mask(mask), .mode_q(mode_q), .tap1(tap1), .tap2(tap2), .known(known)
     );
 
     task automatic send(input logic [2:0] symbol);
@@ -31,7 +32,9 @@ module encoder_states;
                         send(earlier);
                         send(previous);
                         send(current);
-                        #1 $display("%0d %0d %0d %0d %h %h %h", bits, current, previous, earlier, main, tap1, tap2);
+                        #1 if (known !== 5'b11111)
+                            $fatal(1, "encoder_states: unknown words for %0d %0d %0d", current, previous, earlier);
+                        $display("%0d %0d %0d %0d %h %h %h", bits, current, previous, earlier, main, tap1, tap2);
                     end
         end
         $finish;

@@ -13,8 +13,8 @@ module model_bench;
     logic       rst_n;
     logic       mode;
     logic [2:0] data;
-    logic [9:0] main, tap1, tap2;
-    logic       mode_q;
+    logic [9:0] main;
+    logic       mask, mode_q;
     real        far;
 
     // PRBS, x^7 + x^6 + 1 or x^15 + x^14 + 1, seed all ones, bits sent most significant first
@@ -42,10 +42,10 @@ module model_bench;
 
     encoder dut_encoder (
         .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
-        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+        .main(main), .mask(mask), .mode_q(mode_q)
     );
 
-    transmitter_model dut_model (.clk(clk), .main(main), .tap1(tap1), .tap2(tap2), .far(far));
+    transmitter_model dut_model (.clk(clk), .main(main), .mask(mask), .far(far));
 
     initial begin
         void'($value$plusargs("bits=%d", bits));

@@ -1,8 +1,9 @@
 // Real-number model of the clomod transmitter: pad current by state, shaped by the edges, through the ladder.
 `timescale 1ps/1fs
 module transmitter_model (
-    input  logic       clk,        // lane capture clock: new enables act from its rising edge
-    input  logic [9:0] main, tap1, tap2,
+    input  logic       clk,        // lane clock
+    input  logic [9:0] main,       // encoder's main thermometer
+    input  logic       mask,       // its mode, 1 for 3-bit
     output real        far         // far-end voltage, V
 );
 
@@ -47,6 +48,29 @@ module transmitter_model (
     function automatic bit unknown(input logic [29:0] enables);
         return ^enables === 1'bx;
     endfunction
+
+    // LANES' DELAY LINE
+    // Each main lane retimes the encoder's word in its first flop and drives its group from the
+    // second. Tap lanes hold the second flop's state one and two symbols later, and switch on
+    // while it was off: groups 0 to 3 in both modes, groups 5 to 9 only under the mask, which
+    // follows main through two flops of its own. Group 4 has no lanes. Lanes start cleared (off).
+    localparam logic [9:0] TAPS_BOTH = 10'b00_0000_1111;
+    localparam logic [9:0] TAPS_3B   = 10'b11_1110_0000;
+
+    logic [9:0] retimed = '0, driven = '0, after_one = '0, after_two = '0;
+    logic       mask_retimed = 1'b0, mask_driven = 1'b0;
+    logic [9:0] tap1, tap2;
+
+    task automatic shift_line();
+        after_two    = after_one;
+        after_one    = driven;
+        driven       = retimed;
+        retimed      = main;
+        mask_driven  = mask_retimed;
+        mask_retimed = mask;
+        tap1 = (TAPS_BOTH | (mask_driven ? TAPS_3B : 10'b0)) & ~after_one;
+        tap2 = (TAPS_BOTH | (mask_driven ? TAPS_3B : 10'b0)) & ~after_two;
+    endtask
 
     function automatic real read_real(input string what);
         real number;
@@ -311,11 +335,12 @@ module transmitter_model (
         real now, position, fraction, d, tail_start, tail_end;
 
         now = $realtime;
-        if (unknown({main, tap1, tap2}))
-            fail($sformatf("unknown enables at %0t ps (main %b tap1 %b tap2 %b)", $realtime, main, tap1, tap2));
-        index = find({main, tap1, tap2});
+        if (unknown({19'b0, main, mask}))
+            fail($sformatf("unknown enables at %0t ps (main %b mask %b)", $realtime, main, mask));
+        shift_line();
+        index = find({driven, tap1, tap2});
         if (index < 0)
-            fail($sformatf("no pad current for main %h tap1 %h tap2 %h at %0t ps", main, tap1, tap2, $realtime));
+            fail($sformatf("no pad current for main %h tap1 %h tap2 %h at %0t ps", driven, tap1, tap2, $realtime));
 
         // The period comes from the first two edges and must then hold; the first symbol waits for it.
         edges++;

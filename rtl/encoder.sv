@@ -1,13 +1,12 @@
-// Gray-coded symbols to main and de-emphasis tap enables for the load-modulation array.
+// Gray-coded symbols to the main group thermometer, its mode and the clock gate of lanes 5 to 9.
 module encoder (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       mode,        // 1: 3 bits a symbol, 0: 2 bits a symbol
     input  logic [2:0] data,
     output logic [9:0] main,
-    output logic [9:0] tap1,
-    output logic [9:0] tap2,
-    output logic       mode_q       // current or previous symbol in 3-bit mode, for the clock buffer
+    output logic       mask,        // mode of the symbol on main, 1 for 3-bit
+    output logic       mode_q       // clock gate of lanes 5 to 9
 );
 
     // GROUP THERMOMETERS
@@ -37,44 +36,33 @@ module encoder (
         end
     endfunction
 
-    // SYMBOL HISTORY
-    // Each symbol keeps the mode it was sent in, so the taps after a mode change decode it correctly.
-    logic [2:0] current, previous, earlier;
-    logic       three_bit, previous_three_bit, earlier_three_bit;
+    // REGISTERS
+    logic [2:0] current;
+    logic       three_bit, previous_three_bit;
     logic       lanes_high;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             current            <= 3'b000;
-            previous           <= 3'b000;
-            earlier            <= 3'b000;
             three_bit          <= 1'b0;
             previous_three_bit <= 1'b0;
-            earlier_three_bit  <= 1'b0;
             lanes_high         <= 1'b0;
         end else begin
             current            <= mode ? data : {1'b0, data[1:0]};
-            previous           <= current;
-            earlier            <= previous;
             three_bit          <= mode;
             previous_three_bit <= three_bit;
-            earlier_three_bit  <= previous_three_bit;
-            lanes_high         <= mode | three_bit;
+            lanes_high         <= mode | three_bit | previous_three_bit;
         end
     end
 
     // DECODE
-    // Taps carry the complement of the two previous symbols, limited to the current mode's groups.
-    logic [9:0] mask;
-    assign mask = three_bit ? 10'b11_1111_1111 : 10'b00_0001_1111;
-
     assign main = groups(three_bit, current);
-    assign tap1 = mask & ~groups(previous_three_bit, previous);
-    assign tap2 = mask & ~groups(earlier_three_bit, earlier);
+    assign mask = three_bit;
 
     // CLOCK GATE OF LANES 5 TO 9
-    // The lanes capture these outputs one clock later, so the gate stays open for one symbol after
-    // the last 3-bit symbol, which then leaves lanes 5 to 9 before their static clear acts.
+    // A main lane holds two flops between this output and its group, so lanes 5 to 9 keep their
+    // clock for two symbols after the last 3-bit one. Their flops then hold 2-bit symbols (off),
+    // and the static clear that follows changes nothing.
     assign mode_q = lanes_high;
 
 endmodule

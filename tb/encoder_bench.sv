@@ -5,27 +5,28 @@ module encoder_bench;
     localparam int PERIOD = 1250;       // ps, 800 MS/s
     localparam int SEED = 20613;
     localparam int SHOWN = 5;           // failure cases printed for each word and kind
+    localparam int WORDS = 3;           // main, mask, mode_q
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;           // no reset edge at power-up
     logic       mode = 1'bx;
     logic [2:0] data = 3'bxxx;
-    logic [9:0] main, tap1, tap2;
-    logic       mode_q;
+    logic [9:0] main;
+    logic       mask, mode_q;
 
-    logic [9:0] expected_main, expected_tap1, expected_tap2;
-    logic       expected_mode_q;
-    logic [3:0] known;
+    logic [9:0] expected_main;
+    logic       expected_mask, expected_mode_q;
+    logic [4:0] known;
 
     encoder dut (
         .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
-        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+        .main(main), .mask(mask), .mode_q(mode_q)
     );
 
     encoder_reference reference (
         .clk(clk), .rst_n(rst_n), .mode(mode), .data(data),
-        .main(expected_main), .tap1(expected_tap1), .tap2(expected_tap2), .mode_q(expected_mode_q),
-        .known(known)
+        .main(expected_main), .mask(expected_mask), .mode_q(expected_mode_q),
+        .tap1(), .tap2(), .known(known)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -33,9 +34,9 @@ module encoder_bench;
     // COUNTS
     int seed = SEED;
     int cycles, checks, failures, unknown_outputs, excused;
-    int failed_words [4];
-    int unknown_words [4];
-    int mixed_mode_checks, changes_to_3b, changes_to_2b, resets_in_traffic;
+    int failed_words [WORDS];
+    int unknown_words [WORDS];
+    int mode_change_checks, changes_to_3b, changes_to_2b, resets_in_traffic;
     int power_up_unknown_words, power_up_symbols_to_known;
     bit seen_2b [16];
     bit seen_3b [64];
@@ -57,8 +58,7 @@ module encoder_bench;
     function automatic string word_name(input int word);
         case (word)
             0:       return "main";
-            1:       return "tap1";
-            2:       return "tap2";
+            1:       return "mask";
             default: return "mode_q";
         endcase
     endfunction
@@ -96,19 +96,26 @@ module encoder_bench;
         end
     endtask
 
-    task automatic compare(input string when);
+    // A word counts as checked near a mode change in the first and the second symbol after it,
+    // while mask and mode_q still tell the modes apart.
+    function automatic bit near_mode_change();
         logic [5:0] now, previous, earlier;
-        judge(0, main, expected_main, when);
-        judge(1, tap1, expected_tap1, when);
-        judge(2, tap2, expected_tap2, when);
-        judge(3, {9'b0, mode_q}, {9'b0, expected_mode_q}, when);
         now      = reference.sent[0];
         previous = reference.sent[1];
         earlier  = reference.sent[2];
-        if (known[1] && previous[3] !== now[3])
-            mixed_mode_checks++;
-        if (known[2] && earlier[3] !== now[3])
-            mixed_mode_checks++;
+        if (!(now[5] && previous[5] && earlier[5]))
+            return 1'b0;
+        return now[3] !== previous[3] || previous[3] !== earlier[3];
+    endfunction
+
+    task automatic compare(input string when);
+        int earlier_checks;
+        earlier_checks = checks;
+        judge(0, main, expected_main, when);
+        judge(1, {9'b0, mask}, {9'b0, expected_mask}, when);
+        judge(2, {9'b0, mode_q}, {9'b0, expected_mode_q}, when);
+        if (near_mode_change())
+            mode_change_checks += checks - earlier_checks;
     endtask
 
     // Every output word is compared once a symbol, at the falling edge.
@@ -247,14 +254,14 @@ module encoder_bench;
         show_levels = $test$plusargs("levels");
 
         // Power-up, no reset yet: the flops are unknown until the first reset or until three
-        // known symbols have passed through the history.
+        // known symbols have passed through the mode history.
         #(PERIOD / 4);
-        power_up_unknown_words = unknown(main) + unknown(tap1) + unknown(tap2) + unknown({9'b0, mode_q});
-        $display("power-up, no reset edge: main %b tap1 %b tap2 %b mode_q %b", main, tap1, tap2, mode_q);
+        power_up_unknown_words = unknown(main) + unknown({9'b0, mask}) + unknown({9'b0, mode_q});
+        $display("power-up, no reset edge: main %b mask %b mode_q %b", main, mask, mode_q);
         mode = 1'b0;
         data = random_word(1'b0);
         power_up_symbols_to_known = 0;
-        while ((unknown(main) || unknown(tap1) || unknown(tap2) || unknown({9'b0, mode_q}))
+        while ((unknown(main) || unknown({9'b0, mask}) || unknown({9'b0, mode_q}))
                && power_up_symbols_to_known < 8) begin
             @(posedge clk);
             #1 power_up_symbols_to_known++;
@@ -306,9 +313,9 @@ module encoder_bench;
         prbs_record(15, 1'b1, 32767, 4000, 1'b0);
 
         segment = "random, mode changes";
-        mixed_record(1'b0, 8000, 6, 400);
+        mixed_record(1'b0, 24000, 6, 400);
         segment = "PRBS-7, mode changes";
-        mixed_record(1'b1, 4000, 5, 400);
+        mixed_record(1'b1, 8000, 5, 400);
 
         // The deepest 3-bit symbols, then 2-bit mode, as link_2b's pre-roll sends them
         segment = "deep 3-bit, then 2-bit";
@@ -318,10 +325,18 @@ module encoder_bench;
             repeat (1 + below(4)) send(1'b1, random_word(1'b1));
         end
 
+        // The shallowest 3-bit symbols (levels 0 and 1) ahead of 2-bit mode and after it
+        segment = "shallow 3-bit, then 2-bit";
+        repeat (8) begin
+            repeat (1 + below(3)) send(1'b1, 3'(below(2)));
+            repeat (1 + below(4)) send(1'b0, random_word(1'b0));
+            repeat (1 + below(3)) send(1'b1, 3'(below(2)));
+        end
+
         send(1'b0, 3'b000);
         @(negedge clk);
 
-        for (int word = 0; word < 4; word++)
+        for (int word = 0; word < WORDS; word++)
             $display("%s: %0d failed, %0d unknown", word_name(word), failed_words[word], unknown_words[word]);
         $display("encoder_bench finished at %0d ps", $time);
         $display("cycles = %0d", cycles);
@@ -334,7 +349,7 @@ module encoder_bench;
         $display("resets_in_traffic = %0d", resets_in_traffic);
         $display("changes_to_3b = %0d", changes_to_3b);
         $display("changes_to_2b = %0d", changes_to_2b);
-        $display("mixed_mode_checks = %0d", mixed_mode_checks);
+        $display("mode_change_checks = %0d", mode_change_checks);
         $display("transitions_2b = %0d", count_seen(1'b0));
         $display("transitions_3b = %0d", count_seen(1'b1));
         $finish;
@@ -371,8 +386,8 @@ module encoder_far_end;
     logic       rst_n;
     logic       mode;
     logic [2:0] data = 3'b000;
-    logic [9:0] main, tap1, tap2;
-    logic       mode_q;
+    logic [9:0] main;
+    logic       mask, mode_q;
     real        far;
     logic [6:0] lfsr = 7'h7f;
 
@@ -380,10 +395,10 @@ module encoder_far_end;
 
     encoder link_encoder (
         .clk(encoder_clk), .rst_n(rst_n), .mode(mode), .data(data),
-        .main(main), .tap1(tap1), .tap2(tap2), .mode_q(mode_q)
+        .main(main), .mask(mask), .mode_q(mode_q)
     );
 
-    transmitter_model model (.clk(lane_clk), .main(main), .tap1(tap1), .tap2(tap2), .far(far));
+    transmitter_model model (.clk(lane_clk), .main(main), .mask(mask), .far(far));
 
     task automatic clock();
         lane_clk = 1'b1;

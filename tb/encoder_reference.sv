@@ -1,14 +1,15 @@
-// Expected encoder outputs, from the level table and a queue of the symbols sent.
+// Expected encoder outputs and the lanes' taps, from the level table and a queue of the symbols sent.
 module encoder_reference (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       mode,
     input  logic [2:0] data,
     output logic [9:0] main,
-    output logic [9:0] tap1,
-    output logic [9:0] tap2,
+    output logic       mask,
     output logic       mode_q,
-    output logic [3:0] known     // {mode_q, tap2, tap1, main} must be known
+    output logic [9:0] tap1,     // as the lanes switch them for the symbol on main
+    output logic [9:0] tap2,
+    output logic [4:0] known     // {tap2, tap1, mode_q, mask, main} must be known
 );
 
     // LEVEL TABLE
@@ -25,6 +26,12 @@ module encoder_reference (
         groups_2b = '{0, 1, 3, 5};
         groups_3b = '{0, 2, 4, 6, 7, 8, 9, 10};
     end
+
+    // TAP LANES
+    // Groups 0 to 3 serve both modes, so their taps always follow. Groups 5 to 9 take the mask
+    // of the symbol on main. Group 4 has no lanes, and its taps read 0.
+    localparam logic [9:0] TAPS_BOTH = 10'b00_0000_1111;
+    localparam logic [9:0] TAPS_3B   = 10'b11_1110_0000;
 
     // SENT SYMBOLS
     // Newest first, each {mode known, level known, three_bit, level}. A symbol sent with its mode
@@ -58,8 +65,8 @@ module encoder_reference (
         return thermometer(entry[3] ? groups_3b[entry[2:0]] : groups_2b[entry[2:0]]);
     endfunction
 
-    function automatic logic [9:0] mode_groups(input logic three_bit);
-        return three_bit ? thermometer(groups_3b[7]) : thermometer(groups_2b[3]);
+    function automatic logic [9:0] tap_groups(input logic three_bit);
+        return three_bit ? TAPS_BOTH | TAPS_3B : TAPS_BOTH;
     endfunction
 
     // EXPECTED WORDS
@@ -69,16 +76,19 @@ module encoder_reference (
         previous = sent[1];
         earlier  = sent[2];
         known[0] = now[5] && now[4];
-        known[1] = now[5] && previous[5] && previous[4];
-        known[2] = now[5] && earlier[5] && earlier[4];
-        known[3] = now[5] && previous[5];
+        known[1] = now[5];
+        known[2] = now[5] && previous[5] && earlier[5];
+        known[3] = now[5] && previous[5] && previous[4];
+        known[4] = now[5] && earlier[5] && earlier[4];
         main   = known[0] ? groups_on(now) : 'x;
-        tap1   = known[1] ? mode_groups(now[3]) & ~groups_on(previous) : 'x;
-        tap2   = known[2] ? mode_groups(now[3]) & ~groups_on(earlier) : 'x;
-        mode_q = known[3] ? now[3] | previous[3] : 1'bx;
+        mask   = known[1] ? now[3] : 1'bx;
+        mode_q = known[2] ? now[3] | previous[3] | earlier[3] : 1'bx;
+        tap1   = known[3] ? tap_groups(now[3]) & ~groups_on(previous) : 'x;
+        tap2   = known[4] ? tap_groups(now[3]) & ~groups_on(earlier) : 'x;
     endtask
 
-    // Power-up leaves the history unknown, and reset fills it with level 0 in 2-bit mode.
+    // Power-up leaves the history unknown. Reset fills it with level 0 in 2-bit mode, which is
+    // also what the lanes hold once they have captured the cleared encoder on two edges.
     task automatic fill(input logic [5:0] entry);
         sent.delete();
         repeat (3) sent.push_back(entry);

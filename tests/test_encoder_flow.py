@@ -105,7 +105,7 @@ def test_missing_report_fails(tmp_path):
 
 
 OUTPUT = """      Delay        Time   Description
-   0.300000    1.183000 ^ tap1[5] (out)
+   0.300000    1.183000 ^ main[5] (out)
                1.183000   data arrival time
 
    1.250000    1.250000   clock lanes (rise edge)
@@ -118,15 +118,72 @@ OUTPUT = """      Delay        Time   Description
 """
 
 
+def arrival_lines(latest=1.183, earliest=0.30, mode_q=(0.60, 0.20)):
+    lines = [f"arrival main[{k}] {latest - 0.01 * k:.9f} {earliest + 0.01 * k:.9f}" for k in range(10)]
+    lines += [f"arrival mask {latest - 0.2:.9f} {earliest + 0.05:.9f}", f"arrival mode_q {mode_q[0]:.9f} {mode_q[1]:.9f}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_arrivals_of_every_output():
+    times = encoder_flow.arrivals(OUTPUT + arrival_lines())
+    assert len(times) == 12
+    assert times["main[0]"] == pytest.approx((1.183, 0.30))
+    assert times["mode_q"] == pytest.approx((0.60, 0.20))
+
+
+@pytest.mark.parametrize("damage", ["missing", "twice", "garbled"])
+def test_missing_doubled_or_garbled_arrivals_fail(damage):
+    text = arrival_lines()
+    if damage == "missing":
+        text = text.replace("arrival mask", "arrival masked")
+    elif damage == "twice":
+        text += "arrival main[3] 1.0 0.5\n"
+    else:
+        text = text.replace("arrival mode_q 0.600000000", "arrival mode_q late")
+    with pytest.raises(SystemExit):
+        encoder_flow.arrivals(text)
+
+
+def test_window_takes_the_latest_and_the_earliest_in_either_order():
+    # main[0] latest and mode_q earliest, then mode_q latest and main[9] earliest
+    times = encoder_flow.arrivals(arrival_lines(mode_q=(0.60, 0.20)))
+    assert encoder_flow.window(times) == pytest.approx((1.183, 0.20))
+    times = encoder_flow.arrivals(arrival_lines(mode_q=(1.40, 0.45)))
+    assert encoder_flow.window(times) == pytest.approx((1.40, 0.30))
+
+
 def test_output_settling_after_the_lanes_clock():
-    assert encoder_flow.output_settling(OUTPUT) == pytest.approx(0.963)
+    times = encoder_flow.arrivals(arrival_lines())
+    assert encoder_flow.output_settling(OUTPUT, times) == pytest.approx(0.963)
+
+
+def test_output_settling_leaves_out_mode_q():
+    times = encoder_flow.arrivals(arrival_lines(mode_q=(1.40, 0.45)))
+    assert encoder_flow.output_settling(OUTPUT, times) == pytest.approx(0.963)
 
 
 def test_output_settling_with_a_lagging_encoder_clock():
     lagging = OUTPUT.replace("   0.220000    1.470000   clock network delay", "  -0.220000    1.030000   clock network delay")
-    assert encoder_flow.output_settling(lagging) == pytest.approx(1.403)
+    times = encoder_flow.arrivals(arrival_lines())
+    assert encoder_flow.output_settling(lagging, times) == pytest.approx(1.403)
 
 
 def test_output_settling_without_latency_fails():
+    times = encoder_flow.arrivals(arrival_lines())
     with pytest.raises(SystemExit):
-        encoder_flow.output_settling(OUTPUT.replace("clock network delay (ideal)", "clock source latency"))
+        encoder_flow.output_settling(OUTPUT.replace("clock network delay (ideal)", "clock source latency"), times)
+
+
+def test_output_window_without_a_routed_design_fails(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        encoder_flow.output_window(tmp_path)
+    assert "missing" in str(stop.value.code)
+
+
+def test_output_window_on_a_garbled_design_fails(tmp_path):
+    # files newer than the sources, but nothing that OpenROAD can read
+    for name in encoder_flow.ROUTED:
+        (tmp_path / name).write_text("garbled\n")
+    with pytest.raises(SystemExit) as stop:
+        encoder_flow.output_window(tmp_path)
+    assert "openroad" in str(stop.value.code)

@@ -13,16 +13,23 @@ SPACING = 5e-12
 ARRIVAL = 2e-9          # the ideal line's delay
 DELAY = 100e-12         # 50% of the pad current after the clock edge
 PERIOD = 1e-9
-STEP_CURRENT = 2e-3     # state 001 000 000
+STEP_CURRENT = 2e-3     # main 001 from the change on
+
+# The words that the model's delay line drives around main 000 -> 001 in 2-bit mode: the main
+# lane's second flop takes the word one edge after the change, then tap1 and tap2 of group 0
+# switch off one symbol apart.
+BEFORE = (0x000, 0x00f, 0x00f)
+AFTER = [(0x001, 0x00f, 0x00f), (0x001, 0x00e, 0x00f), (0x001, 0x00e, 0x00e)]
 
 
-def ideal(conductance=0.0, pad=None, length=20e-9):
+def ideal(conductance=0.0, pad=None, length=20e-9, currents=(STEP_CURRENT,) * 3, words=(BEFORE, AFTER)):
     """An ideal 50 ohm line: the far end steps by -50 V/A at ARRIVAL, the pad by -50 V/A at once."""
     time = np.arange(0, length, SPACING)
     far = np.where(time >= ARRIVAL, -50.0, 0.0)
     pad = np.full(time.shape, -50.0) if pad is None else pad(time)
-    states = [(2, 0, 3, 3, 0x000, 0x000, 0x000, 0.0, 0.0),
-              (2, 1, 3, 3, 0x001, 0x000, 0x000, STEP_CURRENT, conductance)]
+    before, after = words
+    states = [(2, 0, 3, 3) + before + (0.0, 0.0)]
+    states += [(2, 1, 3 - index, 3) + word + (amps, conductance) for index, (word, amps) in enumerate(zip(after, currents))]
     return model.Parameters("ideal", 1.2, 10e-12, 10e-12, DELAY, DELAY, SPACING, far, pad, states)
 
 
@@ -57,11 +64,11 @@ def test_step_settles_at_vterm_less_50_ohm_times_the_current(image, tmp_path):
     assert far[-1] == pytest.approx(1.2 - 50 * STEP_CURRENT, abs=1e-6)
 
 
-def test_step_falls_at_the_captured_edge_plus_delay_and_line(image, tmp_path):
+def test_step_falls_one_edge_after_capture_plus_delay_and_line(image, tmp_path):
     ideal().write(tmp_path / "ideal.txt")
     result, data = run(image, tmp_path, tmp_path / "ideal.txt", "+change=10", "+stop=30")
     time, far = data[:, 0] * 1e-12, data[:, 1]
-    edge = 10.5 * PERIOD
+    edge = 11.5 * PERIOD
     # the far end falls: more current sunk pulls it down, half way at edge + delay + line
     assert crossing(time, far, 1.2 - 25 * STEP_CURRENT) == pytest.approx(edge + DELAY + ARRIVAL, abs=20e-12)
     before = (time > edge + ARRIVAL - PERIOD) & (time < edge + ARRIVAL)
@@ -77,9 +84,36 @@ def test_conductance_adds_current_while_the_pad_sits_above_its_dc_voltage(image,
     result, data = run(image, tmp_path, tmp_path / "pad.txt", "+change=10", "+stop=40")
     assert result.returncode == 0, result.stdout
     time, far = data[:, 0] * 1e-12, data[:, 1]
-    first = 10.5 * PERIOD + DELAY + ARRIVAL + PERIOD / 2
+    first = 11.5 * PERIOD + DELAY + ARRIVAL + PERIOD / 2
     assert np.interp(first, time, far) == pytest.approx(1.2 - 50 * (STEP_CURRENT + 80e-6), abs=2e-5)
     assert far[-1] == pytest.approx(1.2 - 50 * STEP_CURRENT, abs=2e-5)
+
+
+MASKED = [
+    # group 5 in 3-bit mode: the mask rises with the word and reaches the taps with it
+    ("+mask=1", ((0x000, 0x00f, 0x00f), [(0x020, 0x3ef, 0x3ef), (0x020, 0x3cf, 0x3ef), (0x020, 0x3cf, 0x3cf)])),
+    # group 5 without the mask: its taps stay off
+    ("+mask=0", ((0x000, 0x00f, 0x00f), [(0x020, 0x00f, 0x00f)] * 3)),
+    # group 4 has no tap lanes
+    ("+mask=0", ((0x000, 0x00f, 0x00f), [(0x010, 0x00f, 0x00f)] * 3)),
+]
+
+
+@pytest.mark.parametrize("mask, words", MASKED)
+def test_taps_follow_the_lanes_delay_line(image, tmp_path, mask, words):
+    # Each of the three words after the change carries its own current, so the far end shows
+    # which word the delay line drove in each symbol.
+    currents = (1e-3, 2e-3, 4e-3)
+    if len(set(words[1])) == 1:
+        currents = (2e-3,) * 3
+    ideal(currents=currents, words=words).write(tmp_path / "words.txt")
+    word = f"{words[1][0][0]:03x}"
+    result, data = run(image, tmp_path, tmp_path / "words.txt", "+change=10", "+stop=30", f"+word={word}", mask)
+    assert result.returncode == 0, result.stdout
+    time, far = data[:, 0] * 1e-12, data[:, 1]
+    for index, amps in enumerate(currents + (currents[-1],)):
+        middle = (11.5 + index) * PERIOD + DELAY + ARRIVAL + PERIOD / 2
+        assert np.interp(middle, time, far) == pytest.approx(1.2 - 50 * amps, abs=1e-6)
 
 
 def test_unknown_enables_stop_the_model(image, tmp_path):
@@ -111,7 +145,7 @@ def test_missing_or_garbled_parameters_fail(image, tmp_path, damage):
     if damage == "no end":
         text = text.replace("\nend\n", "\n")
     elif damage == "word":
-        text = text.replace("000 001 000 000", "000 0g1 000 000", 1).replace("001 000 000", "0g1 000 000", 1)
+        text = text.replace("001 00f 00f", "0g1 00f 00f", 1)
     elif damage == "number":
         text = text.replace("rise 1.000000e-11", "rise fast")
     path = tmp_path / "damaged.txt"
@@ -195,3 +229,35 @@ def test_lane_edges_fail_without_a_pulse():
     time, current, clock, period = lane_pulse()
     with pytest.raises(SystemExit):
         model.edges(time, np.zeros_like(current), clock, 2, period, 1.2)
+
+
+def pulse_train(slots, amps=(1e-3, 10e-3, 0.8e-3)):
+    """One-symbol pulses of pad current captured at the given clock edges, (n + 1/2) 1.25 ns."""
+    period = 1.25e-9
+    time = np.arange(0, 12e-9, 1e-12)
+    current = sum(amps[index] * (ramp(time, (slot + 0.5) * period + 400e-12, 125e-12)
+                                 - ramp(time, (slot + 1.5) * period + 300e-12, 62.5e-12))
+                  for index, slot in enumerate(slots))
+    return time, current, period
+
+
+@pytest.mark.parametrize("slots", [(2, 4, 6), (3, 5, 7)])
+def test_pulses_found_at_their_edges(slots):
+    time, current, period = pulse_train(slots)
+    assert model.pulse_slots(time, current, period, 3) == list(slots)
+
+
+@pytest.mark.parametrize("slots", [(2, 4), (3, 4, 6), (2, 4, 6, 7)])
+def test_missing_or_touching_pulses_fail(slots):
+    time, current, period = pulse_train(slots, amps=(1e-3,) * len(slots))
+    with pytest.raises(SystemExit):
+        model.pulse_slots(time, current, period, 3)
+
+
+def test_state_words_follow_the_lanes(tmp_path):
+    # (bits, current, previous, earlier level): main, tap1, tap2
+    states = model.encoder_states(tmp_path)
+    assert states[(2, 3, 0, 0)] == (0x01f, 0x00f, 0x00f)     # group 4 in main, never in a tap
+    assert states[(2, 0, 3, 1)] == (0x000, 0x000, 0x00e)     # groups 5 to 9 masked in 2-bit mode
+    assert states[(3, 7, 0, 7)] == (0x3ff, 0x3ef, 0x000)
+    assert states[(3, 0, 4, 2)] == (0x000, 0x380, 0x3e0)

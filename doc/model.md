@@ -1,18 +1,34 @@
 # Transmitter model
 
 The real-number model (model/transmitter_model.sv) stands for the whole transmitter from the
-lane clock to the far end. It looks up the pad current of each encoder state, shapes every change
-of that current with the lanes' edges, and convolves the changes with the ladder's far-end step
-response. All of its numbers come from three block runs of the transistors at the corner in
+lane clock to the far end. It takes the encoder's main thermometer and mask into a delay line
+that follows the lanes, looks up the pad current of the state that the lanes drive, shapes every
+change of that current with the lanes' edges, and convolves the changes with the ladder's far-end
+step response. All of its numbers come from three block runs of the transistors at the corner in
 question (clomod/model.py), written to one parameter file, so one compiled image serves every
 corner. It runs in Icarus (iverilog -g2012) behind the real encoder (rtl/encoder.sv) and gives
 the long-pattern eyes that a whole-circuit run cannot reach: PRBS-15 and the worst pattern.
 
+## Delay line
+
+The model holds the lanes' flops as they are built. At each rising edge of clk:
+
+- the first flop of every main lane takes the encoder's main, and the second takes the first,
+  whose state then drives the group;
+- the tap lanes take the second flop's state, tap1 one symbol after it and tap2 two;
+- the mask takes the encoder's mask through two flops of its own, so it stays with its symbol.
+
+A tap switches on while the state that it holds was off: tap1[k] = mask AND NOT main[k] one
+symbol back and tap2[k] the same two symbols back, for groups 5 to 9, and with the mask taken
+as 1 for groups 0 to 3. Group 4 has no lanes, and its tap bits are 0. Every flop starts off, as
+a cleared lane does. A symbol that the encoder takes at an edge therefore flows in the pad from
+the second lane clock edge after it, one symbol later than when the encoder made the taps.
+
 ## Equations
 
-Symbol n is the state captured at the n-th rising edge of clk: the levels of the current,
-previous and earlier symbol, as the words main, tap1 and tap2. The DC table gives the state's
-pad current Is(n) at its own DC pad voltage and its output conductance g(n) there.
+Symbol n is the state that the lanes drive from the n-th rising edge of clk: the levels of the
+current, previous and earlier symbol, as the words main, tap1 and tap2. The DC table gives the
+state's pad current Is(n) at its own DC pad voltage and its output conductance g(n) there.
 
 The pad does not sit at its DC voltage during a record. The line looks like about 50 ohm for the
 first nanosecond after a step and 61.25 ohm at DC, so the pad stays above its DC voltage for a
@@ -47,8 +63,9 @@ holds vterm until the second clock edge, which sets the period, and the period m
 
 | port | direction | type | function |
 |---|---|---|---|
-| clk | input | logic | lane capture clock; the words present at its rising edge act from it |
-| main, tap1, tap2 | input | logic [9:0] | encoder enables |
+| clk | input | logic | lane clock; the delay line takes main and mask at its rising edge |
+| main | input | logic [9:0] | encoder's main thermometer |
+| mask | input | logic | encoder's mask, the mode of the symbol on main (1 for 3-bit) |
 | far | output | real | far-end voltage, V, updated at the output points |
 
 | plusarg | function |
@@ -57,8 +74,8 @@ holds vterm until the second clock edge, which sets the period, and the period m
 | +far=FILE | writes every output point as time (ps) and far (V) |
 | +points=N | output points per symbol, 2 to 64, 16 by default |
 
-The model stops with $fatal on an enable word with an X or Z bit, on a word that has no state in
-the table, on a missing or garbled parameter file and on a change of the clock period.
+The model stops with $fatal on a main or mask with an X or Z bit, on a state of the delay line
+that has no entry in the table, on a missing or garbled parameter file and on a change of the clock period.
 
 ## Parameter file
 
@@ -86,12 +103,17 @@ measure fails.
   the bus and return resistances of netlist/clomod.sp, the ESD diodes, the ladder and 50 ohm to
   vterm. A DC sweep of a state index steps the gate inputs through the 64 states of 2-bit mode
   and the 512 of 3-bit mode, and a second sweep with the far end 50 mV higher gives each state's
-  output conductance. The words of each state come from rtl/encoder.sv in Icarus
-  (model/encoder_states.sv), and every gate input that the deck applied is checked against them.
+  output conductance. The words of each state come from the reference tap decode of
+  tb/encoder_reference.sv in Icarus (model/encoder_states.sv), which gives the words that the lanes
+  drive, and every gate input that the deck applied is checked against them. They are the words
+  that the encoder gave when it made the taps, but for group 4's tap bits, which are now 0.
 - **model_edges** (transient): one lane of each class (predriver_mid on main group 3, predriver
   on main group 9, predriver_tap on tap1 of group 9) on the drawn array, vreg held at the servo's
   value from model_levels and the pad held at 0.9 V. Each lane turns its group on for one symbol.
-  The model takes the mean of the three classes.
+  The three pulses are found in the pad current, in that order, at the clock edges where they
+  start (printed as edge_slot_mid, edge_slot_large and edge_slot_tap), so the run does not depend
+  on how many flops a lane holds ahead of its group. Each edge is timed from the clock edge where
+  its group switches. The model takes the mean of the three classes.
 - **model_step** (transient): netlist/awg42.sp with the drawn array on the pad, all gates low,
   the ESD diodes and bond pad, 50 ohm to vterm, and a 2 mA step of pad current on 4 mA, read per
   ampere at the far end and at the pad for 100 ns.
@@ -141,6 +163,21 @@ pattern is 20.6 to 21.4 mV and stays open (signoff/pending). At 533 MS/s the PRB
 27.0 mV against the stretch target of 15 mV, and the worst pattern leaves 6.3 to 6.7 mV. With the
 earlier counts the 3-bit PRBS-15 eye was 19.8 to 23.7 mV and the worst pattern 8.0 to 9.4 mV.
 
+### The delay line against the encoder's taps
+
+The model first took tap1 and tap2 from the encoder, which made them from 13 registers. With the
+delay line in the model, each symbol flows in the pad one lane clock later and the states keep
+their levels, so the eyes must not move. `signoff sim signoff/clomod.toml model --corner
+tt_27C_1v20 --samples 0` on the tree before and after the change, with the same lanes (model,
+drawn and extracted array), gave in mV:
+
+| run | PRBS-7 2-bit | PRBS-15 2-bit | worst 2-bit | PRBS-7 3-bit | PRBS-15 3-bit | worst 3-bit | PRBS-15 3-bit 533 MS/s | worst 3-bit 533 MS/s |
+|---|---|---|---|---|---|---|---|---|
+| taps from the encoder | 33.77 | 26.53 | 16.98 | 44.13 | 34.58 | 21.07 | 25.51 | 6.47 |
+| taps from the delay line | 33.77 | 26.53 | 16.98 | 44.13 | 34.58 | 21.07 | 25.51 | 6.47 |
+
+The level means and phases of both runs agree to the printed digit as well.
+
 ### Against the transistors
 
 PRBS-7 eyes of the model against link_2b and link_3b in the same CI run (transistors, extracted
@@ -182,14 +219,15 @@ extracted array), so model_prbs15_2b fails at every corner.
 - the pad's capacitance as it moves with the gates and the pad voltage: the step run has every
   gate low and the pad between 0.83 and 0.96 V;
 - mismatch: the block runs take the corner only;
-- a clock whose period changes, and a mode change within a record.
+- a clock whose period changes, and a mode change within a record: the delay line follows one,
+  but the table holds the states of one mode at a time.
 
 ## Running it
 
 | call | returns |
 |---|---|
 | model.block_runs(folder, corner) | Parameters, with model.txt written in folder |
-| model.record(parameters, folder, bits, period, pattern, symbols) | time (s), far end (V), levels sent from the first symbol after reset |
+| model.record(parameters, folder, bits, period, pattern, symbols) | time (s), far end (V), levels sent from the first symbol after reset, through rtl/encoder.sv and the delay line |
 | model.eye(parameters, folder, bits, period, pattern) | clomod.eye.Eye of one whole period of "prbs7" or "prbs15" |
 | model.worst_eye(parameters, bits, period) | worst-pattern eye, V |
 

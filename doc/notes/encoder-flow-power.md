@@ -12,3 +12,5 @@ The routed encoder draws about twice its budget. We ran the deck of encoder_deck
 The budget has 0.22 mW for the encoder on the kit's cells and 0.10 mW for its tree, hold buffers and wires. The registers alone are over the first line: 13 flops clocked at 800 MHz take 0.29 to 0.30 mW, which design review finding G3 estimated at 0.17 to 0.26 mW for ten. The tree's 0.13 mW is mostly the 13 clock pins and the buffers' own switching, since the clock nets hold only 22 fF of wire.
 
 The last row is the design that the flow now builds. Removing the port buffers and the double-drive flop saved 0.05 mW, and the smaller tree buffers 0.03 mW, with setup slack at the slow corner falling from 25 to 18 ps. A tree of buf_1 kept 9 ps of slack in a trial flow run, too little for a figure that moves with the lane bench, and was not simulated. The rest needs fewer registers, which the RTL decides: the data[2] registers still toggle their clock in 2-bit mode, and the tap history could come from the lanes' own flops one symbol later.
+
+With the tap history moved into the lanes, the routed encoder holds six registers, three clock buffers and four hold cells (33 cells, 117 fF of wire). The same deck with the new pins, each output loaded with 5 fF, gave 0.228 mA at tt_27C_1v20, 0.273 mW against 0.623 mW for the routed encoder with 13 registers in the same run.
