@@ -206,7 +206,9 @@ units for 26), in the schematic and in the layout's count table. In the .ci/run 
 commit 0c1c4e1, signoff applied it to a copy, rebuilt the netlists and the extracted array, and
 the model bench gave a PRBS-15 2-bit eye of 3.16 mV at tt_27C_1v20, 3.25 mV at ss_85C_1v08, 3.19
 mV at ss_0C_1v08 and 3.10 mV at ff_0C_1v32, against 26.53 to 26.93 mV without it (model, drawn and
-extracted array), so model_prbs15_2b fails at every corner.
+extracted array), so model_prbs15_2b fails at every corner. With the delay line in the model,
+`signoff sim signoff/clomod.toml model --corner tt_27C_1v20 --samples 0` on a patched copy gave
+3.16 mV again at tt_27C_1v20.
 
 ## Not modelled
 
