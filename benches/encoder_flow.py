@@ -133,12 +133,14 @@ def corner_timing(corner, folder, build=BUILD):
         "settling": output_settling(outputs, times),
         "latest": latest,
         "earliest": earliest,
+        "times": times,
     }
 
 
-def output_window(build=BUILD, folder=None):
-    """When the routed encoder's outputs (main, mask, mode_q) change, in ns after clk at its port,
-    both derated: the latest at the slow Liberty and the earliest at the fast one.
+def output_window(build=BUILD, folder=None, names=None):
+    """When the routed encoder's outputs (main, mask, mode_q, or those in names) change, in ns
+    after clk at its port, both derated: the latest at the slow Liberty and the earliest at the
+    fast one.
 
     Runs OpenROAD on flow/timing.tcl at both Liberty files, and exits with a message when the
     routed design is missing or stale or a report can't be read.
@@ -146,7 +148,13 @@ def output_window(build=BUILD, folder=None):
     routed_design(build)
     slow = corner_timing("slow", folder, build)
     fast = corner_timing("fast", folder, build)
-    return {"latest_slow_ns": slow["latest"], "earliest_fast_ns": fast["earliest"]}
+    if names is None:
+        return {"latest_slow_ns": slow["latest"], "earliest_fast_ns": fast["earliest"]}
+    unknown = [name for name in names if name not in OUTPUTS]
+    if unknown or not names:
+        fail(f"no output {', '.join(unknown)} in the routed encoder")
+    return {"latest_slow_ns": max(slow["times"][name][0] for name in names),
+            "earliest_fast_ns": min(fast["times"][name][1] for name in names)}
 
 
 def route_violations(build):

@@ -110,8 +110,9 @@ def encoder_delay(corner):
     if kind is None:
         sys.exit(f"link: no encoder timing for the corner {corner['name']}")
     arrivals, delays = {}, {}
-    for group, ports in (("enables", ["main[*]", "mask"]), ("mode_q", ["mode_q"])):
-        window = encoder_flow.output_window(ROOT / "build/flow", ports)
+    groups = (("enables", [name for name in encoder_flow.OUTPUTS if name != "mode_q"]), ("mode_q", ["mode_q"]))
+    for group, names in groups:
+        window = encoder_flow.output_window(ROOT / "build/flow", names=names)
         if kind == "latest":
             arrivals[group] = delays[group] = window["latest_slow_ns"] * 1e-9
             continue
