@@ -19,9 +19,11 @@ sys.path.insert(0, str(ROOT))
 from clomod import eye, model, netlist, prbs, rail, wave  # noqa: E402
 
 # link_2b passes through the deepest 3-bit symbol (hazard) before its 2-bit record: tb/link_source.sv
+# The largest time step keeps the eye within 0.2 mV, the levels within 1.5 mV and the rail figures
+# within 0.05 mV of runs at reltol 1e-3 and 20 ps (doc/notes/link-cpu.md); 2-bit mode needs 20 ps.
 MODES = {
-    "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 120e-9},
-    "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "hazard": 0, "preroll": 120e-9},
+    "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 120e-9, "step": 20e-12},
+    "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "hazard": 0, "preroll": 80e-9, "step": 50e-12},
 }
 # With hazard set, sent symbols 2 to 5 are the deepest 3-bit symbol and 6 and 7 a shallow one
 # (level 2, groups 5 to 9 off), then the 2-bit PRBS begins (tb/link_source.sv).
@@ -125,15 +127,14 @@ def encoder_delay(corner):
 
 def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, source="link_source", cable=True):
     """The whole-circuit deck, with the encoder's enables and mode_q each delays[...] after
-    ck_enc, from two instances of one source. hold forces vreg
+    ck_enc. hold forces vreg
     (the load run); load is the lanes' average vreg current, carried by the operating point until
     the clock starts. source is the compiled d_cosim source in the run folder; without the cable
     the pad is terminated at once."""
     period = setup["period"]
     names = lanes()
     # d_cosim maps its port list onto the vector most significant bit first: out[11] is mode_q
-    enables = " ".join(f"{'dx' if name == 'mode_q' else 'dn'}_{name}" for name in reversed(outputs()))
-    clock_gate = " ".join(f"{'dn' if name == 'mode_q' else 'dx'}_{name}" for name in reversed(outputs()))
+    vector = " ".join(f"dn_{name}" for name in reversed(outputs()))
     digital = " ".join(["dn_mode_q"] + [f"dn_{name}" for name in reversed(names)])
     bridged = " ".join(["an_mode_q"] + [f"an_{name}" for name in reversed(names)])
     lines = [
@@ -143,8 +144,8 @@ def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, sourc
         f".include {ROOT}/netlist/clomod.sp",
         f".include {ROOT}/netlist/awg42.sp",
         f".include {ROOT}/benches/drivers.sp",
-        # An eye needs 1 mV on 50 mV steps; 1e-3 keeps that and costs a third of the CPU of 1e-4.
-        ".option reltol=1e-3",
+        # An eye needs 1 mV on 50 mV steps; these tolerances keep it (doc/notes/link-cpu.md).
+        ".option reltol=2e-3 chgtol=1e-13",
         "",
         "* SUPPLIES",
         f"vvdd vdd 0 {corner['vdd']}",
@@ -168,11 +169,11 @@ def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, sourc
         f"vrst rst 0 pwl(0 0 {RESET_CYCLES * period} 0 {RESET_CYCLES * period + 50e-12} {corner['vdd']})",
         f"aadc [ck_enc rst mode_in hazard_in] [d_ck d_rst d_mode d_hazard] to_digital",
         f".model to_digital adc_bridge(in_low={corner['vdd'] / 2} in_high={corner['vdd'] / 2} rise_delay=10p fall_delay=10p)",
-        f"asource [d_ck d_rst d_mode d_hazard] [{enables}] null source",
-        f"asource_mode [d_ck d_rst d_mode d_hazard] [{clock_gate}] null source_mode",
+        f"asource [d_ck d_rst d_mode d_hazard] [{vector}] null source",
         # ngspice lowers the case of a path in sim_args, so the source is named from the run folder.
-        f'.model source d_cosim simulation="ivlng" sim_args=["./{source}.vvp"] delay={delays["enables"] * 1e12:.0f}p',
-        f'.model source_mode d_cosim simulation="ivlng" sim_args=["./{source}.vvp"] delay={delays["mode_q"] * 1e12:.0f}p',
+        # The source delays its enables and mode_q itself (one Icarus instance serves a run).
+        f'.model source d_cosim simulation="ivlng" delay=1p sim_args=["./{source}.vvp" '
+        f'"+enable_delay={delays["enables"] * 1e12:.0f}" "+mode_delay={delays["mode_q"] * 1e12:.0f}"]',
         f"adac [{digital}] [{bridged}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]
@@ -197,7 +198,7 @@ def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, sourc
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 5p {stop} 0 20p",
+        f"tran 5p {stop} 0 {setup['step'] * 1e12:.0f}p",
         "wrdata wave.txt v(far) v(xdut.vreg) i(vvdd) v(ck_enc) v(main0)",
         "rusage all",
         ".endc",

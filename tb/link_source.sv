@@ -59,6 +59,22 @@ module link_source (
         .main(main), .mask(mask), .mode_q(mode_q)
     );
 
-    assign out = ~{mode_q, mask, main};
+    // OUTPUT TIMING
+    // The bench gives the routed encoder's delays after clk, in ps, for the enables and for
+    // mode_q, which leaves its own register: +enable_delay=N +mode_delay=N.
+    integer enable_delay, mode_delay;
+    initial begin
+        if (!$value$plusargs("enable_delay=%d", enable_delay) || !$value$plusargs("mode_delay=%d", mode_delay))
+            $fatal(1, "the output delays are not given");
+    end
+
+    logic [10:0] enables;
+    logic        clock_gate;
+    always @(main, mask)
+        enables <= #(enable_delay) ~{mask, main};
+    always @(mode_q)
+        clock_gate <= #(mode_delay) ~mode_q;
+
+    assign out = {clock_gate, enables};
 
 endmodule
