@@ -100,7 +100,7 @@ end
 let vddnow = v(vdd)
 set high = $&vddnow
 * replica units
-let target = 50e-6 * 6
+let target = 50e-6 * 3
 set target = $&target
 
 * REPLICA SEARCH

@@ -49,6 +49,16 @@ let pass_idle_ua = @n.xpass.xmpass.nsg13_lv_pmos[ids]*1e6
 let bridge_ua = @n.xota.xmpbr.nsg13_lv_pmos[ids]*1e6
 print vreg bridge_top_v servo_supply_ua bridge_ua ota_input_margin_mv pass_idle_ua
 
+* POWER AT IDLE
+* The pass device carries only the bleeder here. The OTA line is the rest of vdd's current:
+* ibias, the OTA and its bias, the slew boost and the clamp detector.
+let supply = v(vdd)
+let bridge_mw = bridge_ua*supply*1e-3
+let bleeder_mw = pass_idle_ua*supply*1e-3
+let ota_mw = (servo_supply_ua-bridge_ua-pass_idle_ua)*supply*1e-3
+let servo_mw = servo_supply_ua*supply*1e-3
+print bridge_mw ota_mw bleeder_mw servo_mw
+
 * IDLE, MIDDLEBROOK DOUBLE INJECTION
 alter vinj acmag=1
 ac dec 40 1e3 1e9

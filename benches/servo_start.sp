@@ -1,13 +1,14 @@
-servo start-up from enable, vreg starting at 0 V and at vdd
+servo start-up from enable, vreg starting at 0 V and at vdd, and the supply current while disabled
 
 .param start_fraction=0
+.param enable_at=2n
 
 * SUPPLIES AND BENCH DRIVE
 vsup vdd 0 {vdd}
 vt vterm 0 {vterm}
 ibias ibias 0 10u
 rext rext 0 {17.5k*rext_scale}
-ven enable_n 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+ven enable_n 0 pwl(0 {vdd} {enable_at} {vdd} {enable_at+0.1n} 0)
 xinv_en enable enable_n vdd 0 bench_inverter
 xinv_lo low vdd vdd 0 bench_inverter
 
@@ -38,9 +39,19 @@ xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vreg) v(enable)
+save v(vreg) v(enable) i(vsup)
+
+* DISABLED
+* enable stays low for the whole run, and the current is averaged once the rail has discharged
+alterparam enable_at=3u
+reset
+tran 1n 1u
+meas tran disabled_supply avg i(vsup) from=0.5u to=1u
+let idle_disabled_ua = -disabled_supply*1e6
+alterparam enable_at=2n
 
 * FROM 0 V
+reset
 tran 1n 2u
 wrdata start_zero.txt v(vreg) v(enable)
 let vfinal = v(vreg)[length(v(vreg))-1]
@@ -62,13 +73,15 @@ meas tran t_settle_vdd when error=0.01 cross=last
 let settle_from_vdd_us = (t_settle_vdd-t_enable_vdd)*1e6
 let vreg_start_vdd = v(vreg)[0]
 
-let settle_us = tran1.settle_from_zero_us
+let settle_us = tran2.settle_from_zero_us
 if settle_from_vdd_us > settle_us
   let settle_us = settle_from_vdd_us
 end
-let settle_from_zero_us = tran1.settle_from_zero_us
+let settle_from_zero_us = tran2.settle_from_zero_us
 let vreg_final = vfinal
-let vreg_start_zero = tran1.vreg_start_zero
+let vreg_start_zero = tran2.vreg_start_zero
+let idle_disabled_ua = tran1.idle_disabled_ua
 print settle_us settle_from_zero_us settle_from_vdd_us vreg_final vreg_start_zero vreg_start_vdd
+print idle_disabled_ua
 .endc
 .end

@@ -5,7 +5,7 @@ set counts {
     tap1 {4 2 2 4 0 5 5 5 5 5}
     tap2 {1 1 1 2 0 1 1 1 1 2}
 }
-set replica 6
+set replica 3
 
 # FLOORPLAN
 set rows 14             ;# unit rows inside the dummy ring

@@ -24,28 +24,43 @@ C {lab_pin.sym} 240 40 0 0 {name=l5 lab=enable}
 C {lab_pin.sym} 280 70 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 280 40 0 1 {name=l7 lab=vss}
 T {REFERENCE AND BRIDGE} -100 250 0 0 0.3 0.3 {}
-T {Ra is three units in parallel, Rb two strings of five in series, so the six-unit replica is held at rext x 2/15} -100 275 0 0 0.2 0.2 {}
+T {Ra is three strings of two units, Rb two strings of five, so the three-unit replica is held at rext x 4/15} -100 275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 360 0 0 {name=MP0 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 390 0 1 {name=l8 lab=ibias}
 C {lab_pin.sym} -20 360 0 0 {name=l9 lab=ibias}
 C {lab_pin.sym} 20 330 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} 20 360 0 1 {name=l11 lab=vdd}
 T {bench sinks 10 uA} 30 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 360 0 0 {name=MPbr l=2u w=20u ng=2 m=34 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 390 0 1 {name=l12 lab=top}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 360 0 0 {name=MPbr l=2u w=20u ng=2 m=19 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 390 0 1 {name=l12 lab=mirror}
 C {lab_pin.sym} 240 360 0 0 {name=l13 lab=ibias}
 C {lab_pin.sym} 280 330 0 1 {name=l14 lab=vdd}
 C {lab_pin.sym} 280 360 0 1 {name=l15 lab=vdd}
-T {340 uA, stays on while disabled} 290 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 360 0 0 {name=Ra1 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 330 0 1 {name=l16 lab=top}
-C {lab_pin.sym} 520 390 0 1 {name=l17 lab=rep}
-C {sg13g2_pr/rppd.sym} 780 360 0 0 {name=Ra2 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 330 0 1 {name=l18 lab=top}
-C {lab_pin.sym} 780 390 0 1 {name=l19 lab=rep}
-C {sg13g2_pr/rppd.sym} 1040 360 0 0 {name=Ra3 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1040 330 0 1 {name=l20 lab=top}
-C {lab_pin.sym} 1040 390 0 1 {name=l21 lab=rep}
+T {190 uA, of which 150 uA reach the replica and 40 uA rext} 290 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 360 0 0 {name=MPbs l=0.13u w=100u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 390 0 1 {name=lbs0 lab=top}
+C {lab_pin.sym} 500 360 0 0 {name=lbs1 lab=enb}
+C {lab_pin.sym} 540 330 0 1 {name=lbs2 lab=mirror}
+C {lab_pin.sym} 540 360 0 1 {name=lbs3 lab=vdd}
+T {Opens the bridge while disabled. It sits in the drain, where its 10 mV cost only headroom, because in the source the same drop would move the mirror ratio} 550 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 780 360 0 0 {name=Ra11 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 330 0 1 {name=l16 lab=top}
+C {lab_pin.sym} 780 390 0 1 {name=l17 lab=ra_1}
+C {sg13g2_pr/rppd.sym} 1040 360 0 0 {name=Ra12 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 330 0 1 {name=l18 lab=ra_1}
+C {lab_pin.sym} 1040 390 0 1 {name=l19 lab=rep}
+C {sg13g2_pr/rppd.sym} 1300 360 0 0 {name=Ra21 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 330 0 1 {name=lra21p lab=top}
+C {lab_pin.sym} 1300 390 0 1 {name=lra21m lab=ra_2}
+C {sg13g2_pr/rppd.sym} 1560 360 0 0 {name=Ra22 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1560 330 0 1 {name=lra22p lab=ra_2}
+C {lab_pin.sym} 1560 390 0 1 {name=lra22m lab=rep}
+C {sg13g2_pr/rppd.sym} 1820 360 0 0 {name=Ra31 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 330 0 1 {name=l20 lab=top}
+C {lab_pin.sym} 1820 390 0 1 {name=lra31m lab=ra_3}
+C {sg13g2_pr/rppd.sym} 2080 360 0 0 {name=Ra32 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2080 330 0 1 {name=lra32p lab=ra_3}
+C {lab_pin.sym} 2080 390 0 1 {name=l21 lab=rep}
 C {sg13g2_pr/rppd.sym} 0 520 0 0 {name=Rb11 w=2e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 490 0 1 {name=lrb11p lab=top}
 C {lab_pin.sym} 0 550 0 1 {name=lrb11m lab=rb1_1}
@@ -180,8 +195,8 @@ T {Cc floats while the rext clamp holds the gate up, so the integrator keeps its
 C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=Rz w=0.5e-6 l=105e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l106 lab=gate}
 C {lab_pin.sym} 0 1830 0 1 {name=l107 lab=x}
-T {54 kOhm, 2.8 pF, zero near 1 MHz} 30 1840 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=Cc model=cap_cmim w=43.6e-6 l=43.6e-6 m=1 spiceprefix=X}
+T {54 kOhm, 4.1 pF, zero near 0.7 MHz, which holds the idle margin with the small bleeder} 30 1840 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 260 1800 0 0 {name=Cc model=cap_cmim w=52e-6 l=52e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1770 0 1 {name=l108 lab=x}
 C {lab_pin.sym} 260 1830 0 1 {name=l109 lab=y}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1800 0 0 {name=My1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -288,7 +303,7 @@ C {lab_pin.sym} 760 2440 0 0 {name=l187 lab=rd}
 C {lab_pin.sym} 800 2410 0 1 {name=l188 lab=vdd}
 C {lab_pin.sym} 800 2440 0 1 {name=l189 lab=vdd}
 T {REXT CLAMP} -100 2650 0 0 0.3 0.3 {}
-T {clamp is high while disabled or while rext is below the trip point} -100 2675 0 0 0.2 0.2 {}
+T {clamp is high while disabled, while rext is below the trip point, or while vreg overshoots} -100 2675 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2760 0 0 {name=MPd l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2790 0 1 {name=l190 lab=det}
 C {lab_pin.sym} -20 2760 0 0 {name=l191 lab=vbo}
@@ -323,10 +338,64 @@ C {lab_pin.sym} 1320 2760 0 1 {name=l213 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2920 0 0 {name=Mi2n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2890 0 1 {name=l214 lab=clamp}
 C {lab_pin.sym} -20 2920 0 0 {name=l215 lab=detb}
-C {lab_pin.sym} 20 2950 0 1 {name=l216 lab=vss}
+C {lab_pin.sym} 20 2950 0 1 {name=l216 lab=clamp_mid}
 C {lab_pin.sym} 20 2920 0 1 {name=l217 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2920 0 0 {name=Mpg l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2950 0 1 {name=l218 lab=gate}
 C {lab_pin.sym} 240 2920 0 0 {name=l219 lab=detb}
 C {lab_pin.sym} 280 2890 0 1 {name=l220 lab=vdd}
 C {lab_pin.sym} 280 2920 0 1 {name=l221 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2920 0 0 {name=Mi3p l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2950 0 1 {name=li3p0 lab=clamp}
+C {lab_pin.sym} 500 2920 0 0 {name=li3p1 lab=overb}
+C {lab_pin.sym} 540 2890 0 1 {name=li3p2 lab=vdd}
+C {lab_pin.sym} 540 2920 0 1 {name=li3p3 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2920 0 0 {name=Mi3n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2890 0 1 {name=li3n0 lab=clamp_mid}
+C {lab_pin.sym} 760 2920 0 0 {name=li3n1 lab=overb}
+C {lab_pin.sym} 800 2950 0 1 {name=li3n2 lab=vss}
+C {lab_pin.sym} 800 2920 0 1 {name=li3n3 lab=vss}
+T {OVERSHOOT DETECTOR} -100 3090 0 0 0.3 0.3 {}
+T {A PMOS pair raises over when rext sits about 20 mV above rep, that is while vreg overshoots, and clamp then discharges vreg. The OTA's own pair cannot see this, because the strong replica pulls both inputs down to about 0.5 V, where its tail has no headroom} -100 3115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MPot l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3230 0 1 {name=lpot0 lab=over_tail}
+C {lab_pin.sym} -20 3200 0 0 {name=lpot1 lab=vbo}
+C {lab_pin.sym} 20 3170 0 1 {name=lpot2 lab=vdd}
+C {lab_pin.sym} 20 3200 0 1 {name=lpot3 lab=vdd}
+T {1 uA} 30 3240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3200 0 0 {name=MPoa l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 3230 0 1 {name=lpoa0 lab=over}
+C {lab_pin.sym} 240 3200 0 0 {name=lpoa1 lab=rep}
+C {lab_pin.sym} 280 3170 0 1 {name=lpoa2 lab=over_tail}
+C {lab_pin.sym} 280 3200 0 1 {name=lpoa3 lab=over_tail}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3200 0 0 {name=MPob l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 3230 0 1 {name=lpob0 lab=over_ref}
+C {lab_pin.sym} 500 3200 0 0 {name=lpob1 lab=rext}
+C {lab_pin.sym} 540 3170 0 1 {name=lpob2 lab=over_tail}
+C {lab_pin.sym} 540 3200 0 1 {name=lpob3 lab=over_tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3200 0 0 {name=MNod l=2u w=1u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 3170 0 1 {name=lnod0 lab=over_ref}
+C {lab_pin.sym} 760 3200 0 0 {name=lnod1 lab=over_ref}
+C {lab_pin.sym} 800 3230 0 1 {name=lnod2 lab=vss}
+C {lab_pin.sym} 800 3200 0 1 {name=lnod3 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3360 0 0 {name=MNom l=2u w=1u ng=1 m=7 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 3330 0 1 {name=lnom0 lab=over}
+C {lab_pin.sym} 1280 3360 0 0 {name=lnom1 lab=over_ref}
+C {lab_pin.sym} 1320 3390 0 1 {name=lnom2 lab=vss}
+C {lab_pin.sym} 1320 3360 0 1 {name=lnom3 lab=vss}
+T {7:5, so the pair trips at a 1.4:1 split, about 20 mV, whatever its common mode} 1330 3400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3200 0 0 {name=MNoe l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 3170 0 1 {name=lnoe0 lab=over}
+C {lab_pin.sym} 1020 3200 0 0 {name=lnoe1 lab=enb}
+C {lab_pin.sym} 1060 3230 0 1 {name=lnoe2 lab=vss}
+C {lab_pin.sym} 1060 3200 0 1 {name=lnoe3 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 3200 0 0 {name=Mi4p l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 3230 0 1 {name=li4p0 lab=overb}
+C {lab_pin.sym} 1280 3200 0 0 {name=li4p1 lab=over}
+C {lab_pin.sym} 1320 3170 0 1 {name=li4p2 lab=vdd}
+C {lab_pin.sym} 1320 3200 0 1 {name=li4p3 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3360 0 0 {name=Mi4n l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 1 {name=li4n0 lab=overb}
+C {lab_pin.sym} -20 3360 0 0 {name=li4n1 lab=over}
+C {lab_pin.sym} 20 3390 0 1 {name=li4n2 lab=vss}
+C {lab_pin.sym} 20 3360 0 1 {name=li4n3 lab=vss}

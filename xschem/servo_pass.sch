@@ -22,10 +22,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 360 0 0 {name=Cv model=cap_cmim w=75e-6 l=75e-6 m=2
 C {lab_pin.sym} 0 330 0 1 {name=l4 lab=vreg}
 C {lab_pin.sym} 0 390 0 1 {name=l5 lab=vss}
 T {168 pF, 112500 um2} 30 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 360 0 0 {name=Rbl w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 360 0 0 {name=Rbl w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 330 0 1 {name=l6 lab=vreg}
 C {lab_pin.sym} 260 390 0 1 {name=l7 lab=vss}
-T {50 uA minimum load, sets the idle gm of the pass device} 290 400 0 0 0.15 0.15 {}
+T {20 uA minimum load. It sets the idle gm of the pass device, and with it the idle crossover against the Rz Cc zero} 290 400 0 0 0.15 0.15 {}
 T {DISABLE AND CLAMP} -100 570 0 0 0.3 0.3 {}
 T {the discharge on clamp is kept weak, because the clamp releases late and a strong one undershoots} -100 595 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 680 0 0 {name=Mpu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

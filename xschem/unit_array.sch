@@ -394,22 +394,7 @@ C {lab_pin.sym} 380 2900 0 0 {name=lr2g lab=vreg}
 C {lab_pin.sym} 420 2870 0 0 {name=lr2d lab=rep}
 C {lab_pin.sym} 420 2930 0 0 {name=lr2s lab=rep_source}
 C {lab_pin.sym} 420 2900 0 0 {name=lr2b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2900 0 0 {name=MR3 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 2900 0 0 {name=lr3g lab=vreg}
-C {lab_pin.sym} 620 2870 0 0 {name=lr3d lab=rep}
-C {lab_pin.sym} 620 2930 0 0 {name=lr3s lab=rep_source}
-C {lab_pin.sym} 620 2900 0 0 {name=lr3b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MR4 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2900 0 0 {name=lr4g lab=vreg}
-C {lab_pin.sym} 820 2870 0 0 {name=lr4d lab=rep}
-C {lab_pin.sym} 820 2930 0 0 {name=lr4s lab=rep_source}
-C {lab_pin.sym} 820 2900 0 0 {name=lr4b lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2900 0 0 {name=MR5 l=0.2u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 2900 0 0 {name=lr5g lab=vreg}
-C {lab_pin.sym} 1020 2870 0 0 {name=lr5d lab=rep}
-C {lab_pin.sym} 1020 2930 0 0 {name=lr5s lab=rep_source}
-C {lab_pin.sym} 1020 2900 0 0 {name=lr5b lab=vss}
-T {Six separate instances, so that each unit draws its own mismatch.} 0 3200 0 0 0.3 0.3 {}
+T {Three separate instances, so that each unit draws its own mismatch.} 0 3200 0 0 0.3 0.3 {}
 T {Sources on rep_source, the Kelvin line to the servo.} 0 3240 0 0 0.3 0.3 {}
 T {Unit counts come from the levels bench at tt_27C_1v20, with the taps at their steady state.} 0 -300 0 0 0.3 0.3 {}
 T {Units sink less as the pad falls, so the deep 3-bit groups hold up to 1.6 times their nominal count.} 0 -260 0 0 0.3 0.3 {}
