@@ -132,6 +132,7 @@ foreach side {left right} {
         incr index
     }
 }
+# The 14 unit rows cannot centre an odd replica, which then sits half a row below the centre.
 set first [expr {1 + ($rows - $replica) / 2}]
 for {set i 0} {$i < $replica} {incr i} {
     set tile($centre,[expr {$first + $i}]) replica

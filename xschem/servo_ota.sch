@@ -383,7 +383,7 @@ C {lab_pin.sym} 1320 3330 0 1 {name=lnom0 lab=over}
 C {lab_pin.sym} 1280 3360 0 0 {name=lnom1 lab=over_ref}
 C {lab_pin.sym} 1320 3390 0 1 {name=lnom2 lab=vss}
 C {lab_pin.sym} 1320 3360 0 1 {name=lnom3 lab=vss}
-T {7:5, so the pair trips at a 1.4:1 split, about 20 mV, whatever its common mode} 1330 3400 0 0 0.15 0.15 {}
+T {7:5, so the pair trips at a 1.4:1 split, 19 to 29 mV over corners, whatever its common mode} 1330 3400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 3200 0 0 {name=MNoe l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 3170 0 1 {name=lnoe0 lab=over}
 C {lab_pin.sym} 1020 3200 0 0 {name=lnoe1 lab=enb}
