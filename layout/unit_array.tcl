@@ -5,7 +5,7 @@ set counts {
     tap1 {4 2 2 4 0 5 5 5 5 5}
     tap2 {1 1 1 2 0 1 1 1 1 2}
 }
-set replica 6
+set replica 3
 
 # FLOORPLAN
 set rows 14             ;# unit rows inside the dummy ring
@@ -132,6 +132,7 @@ foreach side {left right} {
         incr index
     }
 }
+# The 14 unit rows cannot centre an odd replica, which then sits half a row below the centre.
 set first [expr {1 + ($rows - $replica) / 2}]
 for {set i 0} {$i < $replica} {incr i} {
     set tile($centre,[expr {$first + $i}]) replica
