@@ -25,9 +25,9 @@ MODES = {
     "2b": {"bits": 2, "period": 1.25e-9, "mode": 0, "hazard": 1, "preroll": 120e-9, "step": 20e-12},
     "3b": {"bits": 3, "period": 3.0e-9, "mode": 1, "hazard": 0, "preroll": 80e-9, "step": 50e-12},
 }
-# With hazard set, sent symbols 2 to 5 are the deepest 3-bit symbol and 6 and 7 a shallow one
-# (level 2, groups 5 to 9 off), then the 2-bit PRBS begins (tb/link_source.sv).
-DEEP_FROM, DEEP_COUNT, SHALLOW_COUNT, SHALLOW_LEVEL = 2, 4, 2, 2
+# With hazard set, sent symbols 2 to 5 are the deepest 3-bit symbol and 10 and 11 a shallow one
+# (level 2, groups 5 to 9 off), among the 2-bit PRBS (tb/link_source.sv).
+DEEP_FROM, DEEP_COUNT, SHALLOW_FROM, SHALLOW_COUNT = 2, 4, 10, 2
 DEEP_DEPTH = 0.245      # V below the lowest 2-bit level, half the way to the deepest 3-bit level
 AFTER_SWITCH = 4        # 2-bit symbols after the switch sliced on their own
 # Flop nodes that hold the lanes' states (low turns the state on); lanes 5 to 9 start from them
@@ -78,7 +78,7 @@ def compile_source(folder):
 
 def deep_end(setup):
     """Symbols after reset up to the end of a hazard run's 3-bit symbols."""
-    return DEEP_FROM + DEEP_COUNT + SHALLOW_COUNT if setup["hazard"] else 0
+    return SHALLOW_FROM + SHALLOW_COUNT if setup["hazard"] else 0
 
 
 def latency(period):
@@ -311,8 +311,9 @@ def sent_levels(setup, count):
     levels = prbs.levels(setup["bits"], count)
     if not setup["hazard"]:
         return levels
-    inserted = np.concatenate((np.full(DEEP_COUNT, -1), np.full(SHALLOW_COUNT, -2)))
-    return np.concatenate((levels[:DEEP_FROM], inserted, levels[DEEP_FROM:]))[:count]
+    between = SHALLOW_FROM - DEEP_FROM - DEEP_COUNT
+    return np.concatenate((levels[:DEEP_FROM], np.full(DEEP_COUNT, -1), levels[DEEP_FROM:DEEP_FROM + between],
+                           np.full(SHALLOW_COUNT, -2), levels[DEEP_FROM + between:]))[:count]
 
 
 def switch_errors(time, far, setup, start, found, sent):
@@ -321,13 +322,14 @@ def switch_errors(time, far, setup, start, found, sent):
 
     A lane of groups 5 to 9 cleared before the last deep symbol left it shows up as a deep symbol
     well above the deepest level: each must lie more than DEEP_DEPTH below the mean of the lowest
-    2-bit level. The shallow 3-bit symbol (groups 5 to 9 off) must lie between the lowest and the
-    highest 2-bit level. A tap of groups 5 to 9 switched on after it, as a line of complements
+    2-bit level. The shallow 3-bit symbols (groups 5 to 9 off, their taps on after a 2-bit
+    symbol) must lie less than DEEP_DEPTH below it and below the highest 2-bit level, so that a
+    group of 5 to 9 left on shows. A tap of groups 5 to 9 switched on after them, as a line of complements
     would do, pulls the first 2-bit symbols down by more than half a step: each is sliced at the
     record's thresholds and must decode as sent.
     """
     period = setup["period"]
-    first_after = DEEP_FROM + DEEP_COUNT + SHALLOW_COUNT
+    first_after = SHALLOW_FROM + SHALLOW_COUNT
 
     def sample(first, count):
         at = start + found.phase + period * (np.arange(first, first + count) - found.lag)
@@ -336,14 +338,14 @@ def switch_errors(time, far, setup, start, found, sent):
         return np.interp(at, time, far)
 
     deep = sample(DEEP_FROM, DEEP_COUNT)
-    shallow = sample(DEEP_FROM + DEEP_COUNT, SHALLOW_COUNT)
+    shallow = sample(SHALLOW_FROM, SHALLOW_COUNT)
     after = sample(first_after, AFTER_SWITCH)
     for index, value in enumerate(deep):
         print(f"deep_{index}_v = {value:.4f}")
     for index, value in enumerate(shallow):
         print(f"shallow_{index}_v = {value:.4f}")
     errors = int(np.count_nonzero(deep >= found.means[-1] - DEEP_DEPTH))
-    errors += int(np.count_nonzero((shallow <= found.means[-1]) | (shallow >= found.means[0])))
+    errors += int(np.count_nonzero((shallow <= found.means[-1] - DEEP_DEPTH) | (shallow >= found.means[0])))
     decided = (after[:, None] < found.thresholds[None, :]).sum(axis=1)
     expected = sent[first_after:first_after + AFTER_SWITCH]
     for index, (value, level) in enumerate(zip(after, expected)):

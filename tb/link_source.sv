@@ -15,12 +15,14 @@ module link_source (
     logic [3:0] count;          // symbols since reset, up to 15
 
     // MODE HAZARD
-    // With hazard high, symbols 2 to 5 after reset are the deepest 3-bit symbol and symbols 6 and
-    // 7 the shallowest, in 3-bit mode, and the PRBS waits meanwhile, so a 2-bit record passes
-    // through a switch from 3-bit mode with the taps of groups 5 to 9 last seen off and on.
+    // With hazard high, symbols 2 to 5 after reset are the deepest 3-bit symbol and symbols 10 and
+    // 11 a shallow one (level 2, groups 5 to 9 off), in 3-bit mode, and the PRBS waits meanwhile.
+    // A 2-bit record so passes through two switches from 3-bit mode, one after groups 5 to 9 were
+    // on and one after they were off, the second far enough from the deep symbols that their
+    // tail on the cable has decayed.
     logic deep, shallow;
     assign deep    = hazard && count >= 4'd2 && count < 4'd6;
-    assign shallow = hazard && count >= 4'd6 && count < 4'd8;
+    assign shallow = hazard && count >= 4'd10 && count < 4'd12;
 
     function automatic logic [9:0] advance(input logic [6:0] state, input int steps);
         logic [2:0] bits;
@@ -42,7 +44,7 @@ module link_source (
             if (count != 4'd15)
                 count <= count + 4'd1;
             if (deep || shallow) begin
-                data      <= deep ? 3'b100 : 3'b000;
+                data      <= deep ? 3'b100 : 3'b011;
                 mode_sent <= 1'b1;
             end else begin
                 {data, lfsr} <= advance(lfsr, mode ? 3 : 2);
