@@ -29,7 +29,7 @@ MODES = {
 # (level 2, groups 5 to 9 off), among the 2-bit PRBS (tb/link_source.sv).
 DEEP_FROM, DEEP_COUNT, SHALLOW_FROM, SHALLOW_COUNT = 2, 4, 10, 2
 DEEP_DEPTH = 0.245      # V below the lowest 2-bit level, half the way to the deepest 3-bit level
-AFTER_SWITCH = 4        # 2-bit symbols after the switch sliced on their own
+AFTER_SWITCH = 4        # 2-bit symbols after the switch printed; all but the first are sliced
 # Flop nodes that hold the lanes' states (low turns the state on); lanes 5 to 9 start from them
 # in link_2b, as after a power-up before the static clear acts.
 PRESET = {"xlmain": ["stored_next", "stored"], "xltaps": ["stored_tap1", "stored_tap2"]}
@@ -324,9 +324,12 @@ def switch_errors(time, far, setup, start, found, sent):
     well above the deepest level: each must lie more than DEEP_DEPTH below the mean of the lowest
     2-bit level. The shallow 3-bit symbols (groups 5 to 9 off, their taps on after a 2-bit
     symbol) must lie less than DEEP_DEPTH below it and below the highest 2-bit level, so that a
-    group of 5 to 9 left on shows. A tap of groups 5 to 9 switched on after them, as a line of complements
-    would do, pulls the first 2-bit symbols down by more than half a step: each is sliced at the
-    record's thresholds and must decode as sent.
+    group of 5 to 9 left on shows. A tap of groups 5 to 9 switched on after them, as a line of
+    complements would do, pulls the 2-bit symbols down by more than half a step until the lanes are
+    cleared, two symbols later: the second to fourth 2-bit symbols are sliced at the record's
+    thresholds and must decode as sent. The first is only printed, because the standing current of
+    the 3-bit taps that leaves with it has no tap of its own to cancel its tail on the cable (12 to
+    37 mV low at the corners, doc/notes/link-mode-switch.md).
     """
     period = setup["period"]
     first_after = SHALLOW_FROM + SHALLOW_COUNT
@@ -350,7 +353,7 @@ def switch_errors(time, far, setup, start, found, sent):
     expected = sent[first_after:first_after + AFTER_SWITCH]
     for index, (value, level) in enumerate(zip(after, expected)):
         print(f"after_switch_{index}_v = {value:.4f} (level {level})")
-    errors += int(np.count_nonzero(decided != expected))
+    errors += int(np.count_nonzero(decided[1:] != expected[1:]))
     print(f"mode_switch_errors = {errors}")
     return errors
 

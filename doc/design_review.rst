@@ -264,3 +264,98 @@ from the schematics of the servo, lanes and clock buffer with the extracted arra
        pre-roll is printed.
      - preroll_ns of the link benches
      - Built: the pre-roll is 85 to 112 ns in link_2b, which recovers from its deep 3-bit symbols, and 43 to 53 ns in link_3b, within 120 ns allowed (the .ci/run of 2026-12-21 on commit 0c1c4e1).
+
+Review of the signed-off circuit and of its revision
+----------------------------------------------------
+
+The circuit of commit 201f758 was rebuilt from a clean clone, its netlists were read and the link
+waveforms at ss_85C_1v08 were plotted, with one diagnostic run for each finding (H1 to H4). The
+revised plan (the delay line in the lanes, the power levers, a programmable de-emphasis) was then
+read with hand arithmetic (K1 to K5). The plan was changed in one place: the plan had each dummy
+decide after the edge from its own flop and its neighbour's, which moves the dummy's charge half a
+symbol after its group's and leaves tap2 needing one more flop for its history. The main lanes
+instead retime the encoder's output in a first flop and drive g from a second, so every dummy
+still predicts the next edge, in the ck-low half, from captured states, and rises on the same
+edge as its group would.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 17 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - H1
+     - The lanes' dummy pulse read d while ck was low, and the routed encoder's latest enable
+       settled 0.963 ns after ck at the slow Liberty, after ck falls. The link's encoder changed
+       its outputs a fixed 500 ps after ck_enc and hid it: at 1180 ps link_2b at ss_85C_1v08 gave
+       vreg_symbol_ptp_mv 4.51 against 3 and settled 34 ns later (doc/notes/link-routed-encoder-timing.md).
+     - major
+     - A lane decides only from what it has captured: two flops in each main lane, the tap pairs
+       fed from the main lane's second flop. The link benches take the routed encoder's output
+       window from the flow at every corner, separately for the enables and for mode_q.
+     - rail_symbol_2b and rail_symbol_3b at every corner; encoder_window_2b and encoder_window_3b
+     - STATUS_H1
+   * - H2
+     - supply_power was 2.20 mW at tt against 1.6 mW. The encoder's 13 registers and their tree
+       took 0.43 of its 0.62 mW, the dummies about four fifths of the vreg line, the bridge 0.405 mW.
+     - major
+     - The delay line in the lanes (six encoder registers), one shared dummy for tap1 and tap2 of a
+       group, a three-unit replica, a 20 uA bleeder (doc/power.md).
+     - supply_power
+     - STATUS_H2
+   * - H3
+     - With enable low the bridge's mirror kept its 340 uA.
+     - minor
+     - A switch in the mirror's drain opens the bridge while enable is low; the OTA's bias was
+       already off.
+     - servo_start prints idle_disabled_ua
+     - Done: 11.1 uA at the four corners, and vreg still settles from enable in 0.38 to 0.77 us
+       (servo_start, schematic servo).
+   * - H4
+     - doc/notes/encoder-flow-dummy-pulse.md gave the link's encoder 250 ps where the bench used 500 ps.
+     - minor
+     - The note is brought up to the bench and to the fix of H1.
+     - reading
+     - Done.
+   * - K1
+     - With the taps of a programmable setting changed and main kept, every step shrinks by the sum
+       of the change.
+     - major
+     - Each setting keeps main less the sum of its taps at one step.
+     - levels at each setting
+     - Open: belongs to the programmable de-emphasis, not built yet.
+   * - K2
+     - The servo's full load grows with the rate and the taps of a programmable setting.
+     - major
+     - The pass device, its driver and the bleeder sized for the heaviest setting offered.
+     - servo_loop and servo_start at that load
+     - Open: belongs to the programmable de-emphasis, not built yet.
+   * - K3
+     - A line of complements would switch the taps of groups 5 to 9 on in the first 2-bit symbol
+       after a shallow 3-bit one, and a miswired tap lane would cost only a few mV of the 3-bit eye.
+     - major
+     - The line carries main states and each tap of groups 5 to 9 is gated by the encoder's mask,
+       captured with it. A bench on the top netlist's lanes compares every gate line with the
+       reference tap decode; link_2b passes a second, shallow 3-bit burst and slices the 2-bit
+       symbols after it.
+     - taps (tap_gates, tap_words, tap_switches_shallow, tap_switches_3b, the planted
+       tap_neighbour_slip); link_2b's mode_switch_errors
+     - STATUS_K3
+   * - K4
+     - With the delay line alone the power table lands at 1.71 to 1.83 mW.
+     - major
+     - The levers beyond it, each measured: the shared tap dummy, three replica units, a smaller
+       bleeder (doc/power.md).
+     - supply_power
+     - STATUS_K4
+   * - K5
+     - CI took 60 minutes on 8 cores, and each link run 1470 to 2670 s, with no room for another mode.
+     - blocker
+     - Measured where a run's time goes (doc/notes/link-cpu.md); reltol 2e-3 and chgtol 1e-13,
+       a 50 ps step in 3-bit mode, a shorter 3-bit pre-roll.
+     - cpu_s of every run; the CI time in the README
+     - STATUS_K5

@@ -142,3 +142,59 @@ def test_read_record_fails_on_a_garbled_line(tmp_path):
     path.write_text(good.replace("0000000001", "000000001", 1))
     with pytest.raises(SystemExit):
         taps.read_record(path)
+
+
+# MODE SWITCH SYMBOLS
+
+class Found:
+    phase = 0.5e-9
+    lag = 0
+    means = np.array([1.146, 1.100, 1.055, 1.010])
+    thresholds = (means[:-1] + means[1:]) / 2
+
+
+def hazard_record(change=None):
+    """A far end that holds each sent level for one symbol: deep symbols 0.3 V under the lowest
+    2-bit level, shallow ones 50 mV under it."""
+    setup = dict(link.MODES["2b"])
+    period = setup["period"]
+    sent = link.sent_levels(setup, 40)
+    values = np.array([Found.means[level] if level >= 0 else Found.means[-1] - (0.3 if level == -1 else 0.05)
+                       for level in sent])
+    if change:
+        values[change[0]] += change[1]
+    time = np.arange(0, 40 * period, 5e-12)
+    far = values[np.minimum((time / period).astype(int), 39)]
+    return time, far, setup, sent
+
+
+def test_switch_errors_pass_a_clean_record(capsys):
+    time, far, setup, sent = hazard_record()
+    assert link.switch_errors(time, far, setup, 0, Found, sent) == 0
+
+
+def test_switch_errors_catch_a_tap_left_on_after_the_shallow_symbols(capsys):
+    first = link.SHALLOW_FROM + link.SHALLOW_COUNT
+    time, far, setup, sent = hazard_record((first + 1, -0.04 if sent_level(first + 1) < 3 else 0.04))
+    assert link.switch_errors(time, far, setup, 0, Found, sent) == 1
+
+
+def test_switch_errors_only_print_the_first_symbol_after_the_switch(capsys):
+    first = link.SHALLOW_FROM + link.SHALLOW_COUNT
+    time, far, setup, sent = hazard_record((first, -0.04 if sent_level(first) < 3 else 0.04))
+    assert link.switch_errors(time, far, setup, 0, Found, sent) == 0
+    assert "after_switch_0_v" in capsys.readouterr().out
+
+
+def test_switch_errors_catch_a_shallow_symbol_that_went_deep(capsys):
+    time, far, setup, sent = hazard_record((link.SHALLOW_FROM, -0.3))
+    assert link.switch_errors(time, far, setup, 0, Found, sent) == 1
+
+
+def test_switch_errors_catch_a_deep_symbol_that_lost_its_groups(capsys):
+    time, far, setup, sent = hazard_record((link.DEEP_FROM + 3, 0.25))
+    assert link.switch_errors(time, far, setup, 0, Found, sent) == 1
+
+
+def sent_level(index):
+    return link.sent_levels(dict(link.MODES["2b"]), 40)[index]

@@ -5,28 +5,34 @@ receive ASIC at the tip of an intravascular ultrasound catheter. It sends 1.6 Gb
 micro-coax, as 2 bits a symbol at 800 MS/s, or 3 bits a symbol at 333 MS/s. The system end terminates
 the line in 50 ohm to 1.2 V. The probe never drives the line: it sinks current through groups of unit
 NMOS, sized so that the far-end steps are equal (50 mV in 2-bit mode, 70 mV in 3-bit mode) although
-their conductances are not. A replica of six units is servoed to an external 1% resistor, and its
+their conductances are not. A replica of three units is servoed to an external 1% resistor, and its
 rail (vreg) is the gate-high level of every unit, so the levels follow the replica over process,
 supply and temperature. A fixed two-tap post-cursor de-emphasis, built from scaled copies of the
-groups, opens the eye that the cable's skin effect would close. The only logic, an encoder in
+groups, opens the eye that the cable's skin effect would close. Its delay line is the lanes' own
+retiming flops: each tap pair captures the state of its main lane's flop at the same clock edge,
+and every lane's charge dummy decides from captured states only. The only logic, an encoder in
 SystemVerilog, is taken through the kit's stock OpenROAD flow. A real-number SystemVerilog model of
 the transmitter and line, with its parameters from block runs at each corner, gives the PRBS-15 and
 worst-pattern eyes that whole-circuit runs cannot reach.
 
 ```
- data[2:0] mode rst_n                                                   far end
-      |                                                                 vterm 1.2 V
- +----v----+ main[9:0]  +-----------+  g, gd x27 +---------------+ pad   |
- | encoder | tap1[9:0]  | predriver |----------->| unit_array    |--+--[ AWG 42 ladder ]--[50 ohm]
- |  (SV)   | tap2[9:0]  |   x27     |            | groups, dummy |  |  kit ESD diodes, bond pad
- +----^----+----------->+--^--^--^--+            | groups,       |
-      |  ck_enc, mode_q   ck clr  | vreg         | replica       |
-      +---------+-[clock_buffer]<-- clk          +--^--------+---+
-                            |                       | vreg   | rep, rep_source (Kelvin)
- enable --------------+  +--+-------+  gate  +------+--------v--+
-                      +->|servo_pass|<-------| servo_ota        |<-- ibias (10 uA, sunk)
-                         | cap_cmim |<-clamp-| rppd bridge      |<-- rext (17.5 kohm, 1%)
-                         +----------+        +------------------+
+ data[2:0] mode rst_n                                                    far end
+      |                                                                  vterm 1.2 V
+ +----v----+ main[9:0] +--------------+ g, gd x9  +---------------+ pad   |
+ | encoder |---------->| main lanes x9|---------->| unit_array    |--+--[ AWG 42 ladder ]--[50 ohm]
+ |  (SV)   |           |  two flops   |           | main, tap1,   |  |  kit ESD diodes, bond pad
+ +----^----+           +------+-------+           | tap2 groups,  |
+      |    mask, mode_q       | q (main state)    | dummies,      |
+      |        |       +------v-------+ g1,g2,gd  | replica       |
+      |        |       | tap pairs x9 |---------->|               |
+      |        |       +--^----^------+           +--^--------+---+
+      |  ck_enc|          |    | mask_hi          | vreg   | rep, rep_source (Kelvin)
+      +--------+-[clock_buffer]<-- clk    +-------+--------v--+
+                         ck, ck_hi, clr_hi|       |            |
+ enable --------------+  +----------+  gate  +----+------------+--+
+                      +->|servo_pass|<-------| servo_ota          |<-- ibias (10 uA, sunk)
+                         | cap_cmim |<-clamp-| rppd bridge        |<-- rext (17.5 kohm, 1%)
+                         +----------+        +--------------------+
 ```
 
 ## Results
