@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := unit_array predriver predriver_mid predriver_tap servo_ota servo_pass clock_buffer
+CELLS := unit_array predriver predriver_mid predriver_taps servo_ota servo_pass clock_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all setup netlists encoder clean test demo taps crossings ibias rail plots

@@ -22,20 +22,26 @@ xck clk_source ck bench 0 bench_inv
 xckhi clk_source ck_hi bench 0 bench_inv
 
 * DATA
-* Each lane is on for one symbol in its own slot: mid from 2 periods, large from 4, tap
-* from 6. Data move a half period away from the capturing edge.
-vmid mid_source 0 pwl(0 {vdd} {2*period} {vdd} {2*period+edge} 0 {3*period} 0 {3*period+edge} {vdd})
-vlarge large_source 0 pwl(0 {vdd} {4*period} {vdd} {4*period+edge} 0 {5*period} 0 {5*period+edge} {vdd})
-vtap tap_source 0 pwl(0 {vdd} {6*period} {vdd} {6*period+edge} 0 {7*period} 0 {7*period+edge} {vdd})
+* Each group is on for one symbol in its own slot: mid from 2 periods, large from 4, tap from 6.
+* A main lane's g follows its d one symbol later, so that d is on a period earlier. The pair's d
+* is the main state, and tap1 is on in the symbol after main was off, so that d is off for one
+* symbol. Data move a half period away from the capturing edge.
+vmid mid_source 0 pwl(0 {vdd} {period} {vdd} {period+edge} 0 {2*period} 0 {2*period+edge} {vdd})
+vlarge large_source 0 pwl(0 {vdd} {3*period} {vdd} {3*period+edge} 0 {4*period} 0 {4*period+edge} {vdd})
+vtap tap_source 0 pwl(0 0 {6*period} 0 {6*period+edge} {vdd} {7*period} {vdd} {7*period+edge} 0)
 xmid mid_source d_mid bench 0 bench_inv
 xlarge large_source d_large bench 0 bench_inv
 xtap tap_source d_tap bench 0 bench_inv
 
 * LANES
-* main group 3 (mid class), main group 9 (large class), tap1 of group 9 (tap class)
-xlmid d_mid ck 0 g_mid gd_mid vdd vreg 0 predriver_mid
-xllarge d_large ck_hi 0 g_large gd_large vdd vreg 0 predriver
-xltap d_tap ck_hi 0 g_tap gd_tap vdd vreg 0 predriver_tap
+* main group 3 (mid class), main group 9 (large class), tap1 of group 9 (tap pair); tap2 of the
+* pair drives its line alone, and each q a pair's d and the wire
+xlmid d_mid ck 0 g_mid gd_mid q_mid vdd vreg 0 predriver_mid
+xllarge d_large ck_hi 0 g_large gd_large q_large vdd vreg 0 predriver
+xltap d_tap ck_hi 0 vdd vdd g_tap g2_tap gd_tap q_tap vdd vreg 0 predriver_taps
+cq_mid q_mid 0 3f
+cq_large q_large 0 3f
+cw_tap2 g2_tap 0 10f
 cw_mid g_mid 0 10f
 cw_large g_large 0 10f
 cw_tap g_tap 0 10f

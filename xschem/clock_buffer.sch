@@ -6,12 +6,15 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=ckin}
 C {ipin.sym} -300 20 0 0 {name=p2 lab=mode}
-C {opin.sym} -300 40 0 0 {name=p3 lab=ck}
-C {opin.sym} -300 60 0 0 {name=p4 lab=ck_hi}
-C {opin.sym} -300 80 0 0 {name=p5 lab=clr_hi}
-C {opin.sym} -300 100 0 0 {name=p6 lab=ck_enc}
-C {iopin.sym} -300 120 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 140 0 0 {name=p8 lab=vss}
+C {ipin.sym} -300 40 0 0 {name=p3 lab=mask}
+C {opin.sym} -300 60 0 0 {name=p4 lab=ck}
+C {opin.sym} -300 80 0 0 {name=p5 lab=ck_hi}
+C {opin.sym} -300 100 0 0 {name=p6 lab=clr_hi}
+C {opin.sym} -300 120 0 0 {name=p7 lab=ck_enc}
+C {opin.sym} -300 140 0 0 {name=p8 lab=mask_hi}
+C {opin.sym} -300 160 0 0 {name=p9 lab=mask_next_hi}
+C {iopin.sym} -300 180 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -300 200 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=ckin}
 C {lab_pin.sym} 20 30 0 0 {name=l2 lab=ckin_b}
@@ -172,3 +175,146 @@ C {lab_pin.sym} 420 1260 0 0 {name=l140 lab=vss}
 T {CLOCK GATE LATCH} 0 800 0 0 0.2 0.2 {}
 T {transparent while clock is low, so mode_q, which changes after ck rises, reaches the NAND only for the next edge} 0 1330 0 0 0.2 0.2 {}
 T {M27 to M30 hold enable_hi while clock is high} 400 1330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 900 0 0 {name=l141 lab=mask}
+C {lab_pin.sym} 820 930 0 0 {name=l142 lab=sample_stack_mask_next}
+C {lab_pin.sym} 820 870 0 0 {name=l143 lab=vdd}
+C {lab_pin.sym} 820 900 0 0 {name=l144 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1020 0 0 {name=M32 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1020 0 0 {name=l145 lab=ck_hi}
+C {lab_pin.sym} 820 1050 0 0 {name=l146 lab=sample_mask_next}
+C {lab_pin.sym} 820 990 0 0 {name=l147 lab=sample_stack_mask_next}
+C {lab_pin.sym} 820 1020 0 0 {name=l148 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1140 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1140 0 0 {name=l149 lab=mask}
+C {lab_pin.sym} 820 1170 0 0 {name=l150 lab=vss}
+C {lab_pin.sym} 820 1110 0 0 {name=l151 lab=sample_mask_next}
+C {lab_pin.sym} 820 1140 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 900 0 0 {name=M34 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 900 0 0 {name=l153 lab=ck_hi}
+C {lab_pin.sym} 1020 930 0 0 {name=l154 lab=precharge_stack_mask_next}
+C {lab_pin.sym} 1020 870 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 1020 900 0 0 {name=l156 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1020 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1020 0 0 {name=l157 lab=clr_hi}
+C {lab_pin.sym} 1020 1050 0 0 {name=l158 lab=precharge_mask_next}
+C {lab_pin.sym} 1020 990 0 0 {name=l159 lab=precharge_stack_mask_next}
+C {lab_pin.sym} 1020 1020 0 0 {name=l160 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1140 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1140 0 0 {name=l161 lab=sample_mask_next}
+C {lab_pin.sym} 1020 1170 0 0 {name=l162 lab=precharge_foot_mask_next}
+C {lab_pin.sym} 1020 1110 0 0 {name=l163 lab=precharge_mask_next}
+C {lab_pin.sym} 1020 1140 0 0 {name=l164 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1260 0 0 {name=M37 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1260 0 0 {name=l165 lab=ck_hi}
+C {lab_pin.sym} 1020 1290 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 1020 1230 0 0 {name=l167 lab=precharge_foot_mask_next}
+C {lab_pin.sym} 1020 1260 0 0 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1380 0 0 {name=M38 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1380 0 0 {name=l169 lab=clr_hi}
+C {lab_pin.sym} 1020 1410 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 1020 1350 0 0 {name=l171 lab=precharge_mask_next}
+C {lab_pin.sym} 1020 1380 0 0 {name=l172 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 900 0 0 {name=l173 lab=precharge_mask_next}
+C {lab_pin.sym} 1220 930 0 0 {name=l174 lab=stored_mask_next}
+C {lab_pin.sym} 1220 870 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 1220 900 0 0 {name=l176 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1020 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1020 0 0 {name=l177 lab=precharge_mask_next}
+C {lab_pin.sym} 1220 1050 0 0 {name=l178 lab=stored_foot_mask_next}
+C {lab_pin.sym} 1220 990 0 0 {name=l179 lab=stored_mask_next}
+C {lab_pin.sym} 1220 1020 0 0 {name=l180 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1140 0 0 {name=M41 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1140 0 0 {name=l181 lab=ck_hi}
+C {lab_pin.sym} 1220 1170 0 0 {name=l182 lab=vss}
+C {lab_pin.sym} 1220 1110 0 0 {name=l183 lab=stored_foot_mask_next}
+C {lab_pin.sym} 1220 1140 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 900 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 900 0 0 {name=l185 lab=stored_mask_next}
+C {lab_pin.sym} 1420 930 0 0 {name=l186 lab=mask_next_hi}
+C {lab_pin.sym} 1420 870 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 1420 900 0 0 {name=l188 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1020 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 1020 0 0 {name=l189 lab=stored_mask_next}
+C {lab_pin.sym} 1420 1050 0 0 {name=l190 lab=vss}
+C {lab_pin.sym} 1420 990 0 0 {name=l191 lab=mask_next_hi}
+C {lab_pin.sym} 1420 1020 0 0 {name=l192 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 900 0 0 {name=l193 lab=mask_next_hi}
+C {lab_pin.sym} 1620 930 0 0 {name=l194 lab=sample_stack_mask}
+C {lab_pin.sym} 1620 870 0 0 {name=l195 lab=vdd}
+C {lab_pin.sym} 1620 900 0 0 {name=l196 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1020 0 0 {name=M45 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1020 0 0 {name=l197 lab=ck_hi}
+C {lab_pin.sym} 1620 1050 0 0 {name=l198 lab=sample_mask}
+C {lab_pin.sym} 1620 990 0 0 {name=l199 lab=sample_stack_mask}
+C {lab_pin.sym} 1620 1020 0 0 {name=l200 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1140 0 0 {name=M46 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1140 0 0 {name=l201 lab=mask_next_hi}
+C {lab_pin.sym} 1620 1170 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 1620 1110 0 0 {name=l203 lab=sample_mask}
+C {lab_pin.sym} 1620 1140 0 0 {name=l204 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 900 0 0 {name=M47 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 900 0 0 {name=l205 lab=ck_hi}
+C {lab_pin.sym} 1820 930 0 0 {name=l206 lab=precharge_stack_mask}
+C {lab_pin.sym} 1820 870 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 1820 900 0 0 {name=l208 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1020 0 0 {name=M48 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 1020 0 0 {name=l209 lab=clr_hi}
+C {lab_pin.sym} 1820 1050 0 0 {name=l210 lab=precharge_mask}
+C {lab_pin.sym} 1820 990 0 0 {name=l211 lab=precharge_stack_mask}
+C {lab_pin.sym} 1820 1020 0 0 {name=l212 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1140 0 0 {name=M49 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1140 0 0 {name=l213 lab=sample_mask}
+C {lab_pin.sym} 1820 1170 0 0 {name=l214 lab=precharge_foot_mask}
+C {lab_pin.sym} 1820 1110 0 0 {name=l215 lab=precharge_mask}
+C {lab_pin.sym} 1820 1140 0 0 {name=l216 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1260 0 0 {name=M50 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1260 0 0 {name=l217 lab=ck_hi}
+C {lab_pin.sym} 1820 1290 0 0 {name=l218 lab=vss}
+C {lab_pin.sym} 1820 1230 0 0 {name=l219 lab=precharge_foot_mask}
+C {lab_pin.sym} 1820 1260 0 0 {name=l220 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1380 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 1380 0 0 {name=l221 lab=clr_hi}
+C {lab_pin.sym} 1820 1410 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 1820 1350 0 0 {name=l223 lab=precharge_mask}
+C {lab_pin.sym} 1820 1380 0 0 {name=l224 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 900 0 0 {name=M52 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 900 0 0 {name=l225 lab=precharge_mask}
+C {lab_pin.sym} 2020 930 0 0 {name=l226 lab=stored_mask}
+C {lab_pin.sym} 2020 870 0 0 {name=l227 lab=vdd}
+C {lab_pin.sym} 2020 900 0 0 {name=l228 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1020 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1020 0 0 {name=l229 lab=precharge_mask}
+C {lab_pin.sym} 2020 1050 0 0 {name=l230 lab=stored_foot_mask}
+C {lab_pin.sym} 2020 990 0 0 {name=l231 lab=stored_mask}
+C {lab_pin.sym} 2020 1020 0 0 {name=l232 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1140 0 0 {name=M54 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1140 0 0 {name=l233 lab=ck_hi}
+C {lab_pin.sym} 2020 1170 0 0 {name=l234 lab=vss}
+C {lab_pin.sym} 2020 1110 0 0 {name=l235 lab=stored_foot_mask}
+C {lab_pin.sym} 2020 1140 0 0 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 900 0 0 {name=M55 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 900 0 0 {name=l237 lab=stored_mask}
+C {lab_pin.sym} 2220 930 0 0 {name=l238 lab=mask_hi}
+C {lab_pin.sym} 2220 870 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 2220 900 0 0 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1020 0 0 {name=M56 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1020 0 0 {name=l241 lab=stored_mask}
+C {lab_pin.sym} 2220 1050 0 0 {name=l242 lab=vss}
+C {lab_pin.sym} 2220 990 0 0 {name=l243 lab=mask_hi}
+C {lab_pin.sym} 2220 1020 0 0 {name=l244 lab=vss}
+C {capa.sym} 2400 1020 0 0 {name=C3 m=1 value=20f}
+C {lab_pin.sym} 2400 990 0 0 {name=l245 lab=mask_next_hi}
+C {lab_pin.sym} 2400 1050 0 0 {name=l246 lab=vss}
+C {capa.sym} 2400 1260 0 0 {name=C4 m=1 value=20f}
+C {lab_pin.sym} 2400 1230 0 0 {name=l247 lab=mask_hi}
+C {lab_pin.sym} 2400 1290 0 0 {name=l248 lab=vss}
+T {MASK FLOPS} 840 800 0 0 0.2 0.2 {}
+T {mask_next_hi is the encoder's mask one ck_hi edge later, mask_hi one edge more,} 840 1400 0 0 0.2 0.2 {}
+T {so mask_hi lines up with the main lanes' g and mask_next_hi with their F0} 840 1436 0 0 0.2 0.2 {}
+T {clr_hi clears both low while ck_hi is stopped} 840 1472 0 0 0.2 0.2 {}
+T {M37 and M50 at 1.0 um as in the lanes' flops, so mask holds as d does} 840 1508 0 0 0.2 0.2 {}
+T {wire estimate, five tap pairs} 2440 1000 0 0 0.2 0.2 {}
+T {wire estimate, five tap pairs} 2440 1240 0 0 0.2 0.2 {}

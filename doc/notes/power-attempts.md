@@ -17,3 +17,13 @@ Attempt 4 judges the same row on the routed encoder, with its clock tree, hold b
 | 4: as 3, routed encoder, ck_enc from the clock buffer's first stage | 1.58 | 0.62 | 2.20 | link_2b at tt, the .ci/run of 2026-12-21 on commit 0c1c4e1 |
 
 The routed encoder draws 0.62 mW against 0.38 mW synthesized. Its 13 registers take 0.30 mW and its clock tree 0.13 mW (doc/notes/encoder-flow-power.md), so the next lever is the number of clocked registers, for example the tap lanes taking their data from the main lanes' flops one symbol later, which the plan names as an option.
+
+Attempts 5 to 7 move the taps' history into the lanes (findings H2 and K4) and take the levers of the power table, each judged by link_2b at tt_27C_1v20 with the routed encoder (doc/power.md):
+
+| attempt | core (mW) | encoder (mW) | supply_power (mW) | run |
+|---|---|---|---|---|
+| 5: delay line in the lanes, six-register encoder, one dummy per tap pair; servo as in attempt 4 | 1.504 | about 0.27 | about 1.78 | link_2b at tt, run outside CI on a scratch copy of the lanes' first cut (the encoder figure from a hand run of the power deck) |
+| 6: as 5 with a three-unit replica and a 20 uA bleeder | 1.291 | 0.272 | 1.562 | link_2b at tt, run outside CI on a scratch copy with the same lanes |
+| 7: as 6 with the lanes as built | ATTEMPT7_CORE | ATTEMPT7_ENCODER | ATTEMPT7_TOTAL | ATTEMPT7_RUN |
+
+Attempt 6 is the first to meet the row. It stays 0.11 mW over the 1.45 mW design target.
