@@ -1,6 +1,6 @@
 # clomod datasheet
 
-clomod is a multi-level load-modulation transmitter for the tip of an intravascular ultrasound catheter, on IHP SG13G2 sg13_lv devices at 1.2 V. It sends 1.6 Gb/s over one AWG 42 micro-coax, as 2 bits a symbol at 800 MS/s or 3 bits a symbol at 333 MS/s. The system end terminates the line in 50 ohm to a fixed 1.2 V (vterm). The probe never drives the line. It sinks current through groups of unit NMOS, sized so that the far-end steps are equal (50 mV in 2-bit mode, 70 mV in 3-bit mode), and a fixed two-tap post-cursor de-emphasis opens the eye that the cable's skin effect would close. A replica of six units is servoed to an external resistor, and its rail (vreg) is the gate-high level of every unit.
+clomod is a multi-level load-modulation transmitter for the tip of an intravascular ultrasound catheter, on IHP SG13G2 sg13_lv devices at 1.2 V. It sends 1.6 Gb/s over one AWG 42 micro-coax, as 2 bits a symbol at 800 MS/s or 3 bits a symbol at 333 MS/s. The system end terminates the line in 50 ohm to a fixed 1.2 V (vterm). The probe never drives the line. It sinks current through groups of unit NMOS, sized so that the far-end steps are equal (50 mV in 2-bit mode, 70 mV in 3-bit mode), and a fixed two-tap post-cursor de-emphasis opens the eye that the cable's skin effect would close. A replica of three units is servoed to an external resistor, and its rail (vreg) is the gate-high level of every unit.
 
 Every figure below names the run that made it and says where it comes from:
 - **extracted**: the schematics of the lanes, the servo and the clock buffer with the drawn unit array extracted (capacitance only, merged to one device per group);
@@ -23,7 +23,7 @@ Unless another run is named, figures come from `signoff run signoff/clomod.toml`
 | pad | analog | line output, to the micro-coax through the bond pad and the kit's ESD diodes |
 | vdd, vss | supply | probe supply and ground |
 
-Inside the IP the encoder's outputs (main, tap1 and tap2 for groups 0 to 9 and mode_q) drive 27 lanes, since group 4 has no units. The clock buffer gives the lanes ck, gates the clock of lanes 5 to 9 in 2-bit mode, and gives the encoder ck_enc from its first stage, so that ck_enc leads ck (doc/encoder.md).
+Inside the IP the encoder's main thermometer drives nine main lanes, since group 4 has no units. Each main lane retimes its enable in two flops, and the tap pair beside it takes the main lane's state into its own two flops on the same clock edge, so the de-emphasis taps come from the lanes' own delay line (doc/lane.md). The encoder's mask gates the taps of groups 5 to 9 in 2-bit symbols. The clock buffer gives the lanes ck, gates the clock of lanes 5 to 9 in 2-bit mode, takes the mask into two flops of its own, and gives the encoder ck_enc from its first stage, so that ck_enc leads ck (doc/encoder.md). From data to pad the latency is three symbols: the encoder's register and the main lane's two flops.
 
 ## Operating conditions
 
@@ -121,7 +121,7 @@ With the array off only the termination and the line remain. At the deepest leve
 
 ## Servo
 
-The servo holds the replica's on-resistance to rext x 2/15 through vreg (doc/servo.md). Figures from the servo_loop bench (schematic servo, extracted array, loop broken at the pass gate by double injection) and the servo_start bench (transient from enable, vreg starting at 0 V and at vdd):
+The servo holds the replica's on-resistance to rext x 4/15 through vreg (doc/servo.md). Figures from the servo_loop bench (schematic servo, extracted array, loop broken at the pass gate by double injection) and the servo_start bench (transient from enable, vreg starting at 0 V and at vdd):
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | row |
 |---|---|---|---|---|---|
@@ -180,7 +180,7 @@ The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at t
 
 The encoder's own bench (encoder_sim, RTL in Icarus) compared 346,780 output words with a reference decode written apart from the RTL, over random and PRBS data in both modes, 2252 mode changes and 61 resets in traffic, with no failure and no unknown output after reset. Through the model at tt (encoder_far), 800 symbols were decoded back at the far end without error.
 
-At the slow corner the enables settle 0.963 ns after ck rises, after ck falls at 0.625 ns, where the lanes' dummy pulse stage reads them. The lanes capture the right data, but a dummy then pulses once too often in some symbols. The link benches drive the lanes from the encoder's RTL with their outputs 500 ps after ck_enc, so they do not show this. It is open (signoff/pending).
+The lanes read the enables only at their capturing edge, so an enable may settle after ck falls. The link benches drive the lanes from the encoder's RTL with the enables and mode_q each at the routed encoder's own figure for the corner: its latest output at the slow Liberty at ss_85C_1v08, ss_0C_1v08 and tt_27C_1v20, its earliest at the fast Liberty at ff_0C_1v32.
 
 ## Area
 

@@ -1,59 +1,37 @@
 # Lane: predriver and clock buffer
 
-Each of the 27 lanes (main, tap1 and tap2 of groups 0 to 3 and 5 to 9) has one predriver. It retimes the encoder's output on the rising edge of its clock and drives the gate of its unit group (g) and of the group's charge dummy (gd) between vss and vreg. The predriver comes in three size classes, so that a one-unit tap lane does not carry the driver of a 59-unit group. One clock buffer feeds all lanes and the encoder. Lane figures come from benches/lane.sp on the schematics, run with `signoff sim signoff/clomod.toml lane --corner CORNER`. The charge figures of the whole circuit come from benches/rail.py, run with `signoff sim signoff/clomod.toml rail_2b --corner CORNER` (and rail_3b).
+The lanes drive the unit array's gate lines from the encoder's main thermometer. Each group k has a main lane and a tap pair. The main lane retimes the encoder's enable in a first flop (F0) and drives the group's gate line g from a second (F1), so F0 always holds the symbol ahead. The tap pair takes F1's state (q) into its flop T1 on the same edge, and T1's state into T2, so T1 and T2 hold the main state one and two symbols back: this is the de-emphasis delay line, and it carries main states. tap1 and tap2 switch on while their flop holds "off", gated by the encoder's mask in groups 5 to 9 (both modes use groups 0 to 3, whose taps are never masked). Every lane decides only from what it has captured, and no lane reads d between edges.
 
-## Predriver
+All lines swing 0 to vdd except the final stages, which sit on vreg, so the gates of the units go to vreg. Lanes 5 to 9 run on the gated clock ck_hi and are held cleared while it is stopped.
 
-| port | dir | function |
+## Cells
+
+| cell | lanes | ports |
 |---|---|---|
-| d | in | data from the encoder (0 to vdd), 1 turns the group on |
-| ck | in | lane clock, captures on the rising edge |
-| clr | in | static clear, high holds g and gd low with the clock stopped |
-| g | out | gate of the lane's unit group, 0 to vreg |
-| gd | out | gate of the dummy group, 0 to vreg |
-| vdd, vreg, vss | supply | flop, buffers and dummy pulse on vdd, final stages on vreg |
+| predriver_mid | main lane of groups 0 to 3 (4) | d ck clr g gd q vdd vreg vss |
+| predriver | main lane of groups 5 to 9 (5) | d ck clr g gd q vdd vreg vss |
+| predriver_taps | tap pair of every group (9) | d ck clr mask mask_next g1 g2 gd q vdd vreg vss |
+| clock_buffer | one | ckin mode mask ck ck_hi clr_hi ck_enc mask_hi mask_next_hi vdd vss |
 
-The flop is a true single-phase clock (TSPC) flop of nine devices on vdd, with its clocked devices at 0.4 um. Two more devices clear it: under clr the precharge path is opened and the middle stage is pulled low, which forces the flop's output high without a clock edge. Two small inverters on vdd follow, and the final inverter (M16, M17) sits on vreg with its body on vreg. Its input swings to vdd, which is above vreg, so the final PMOS turns off hard and only the last stage draws from vreg.
+| port | function |
+|---|---|
+| d | main lane: the encoder's enable, 1 turns the group on; tap pair: the main lane's q |
+| ck | lane clock, captures on the rising edge |
+| clr | static clear, high holds every flop at "off" and g, g1, g2 and gd low with the clock stopped |
+| mask, mask_next | tap pair: the encoder's mask aligned with g, and one symbol ahead; vdd in groups 0 to 3 |
+| g, g1, g2 | gate lines of the main group, of tap1 and of tap2, 0 to vreg |
+| gd | gate line of the dummy group (tap1's dummy group for a pair), 0 to vreg |
+| q | the state of F1 (main lane) or T2 (tap pair) on vdd, for the next flop of the line |
 
-The dummy pulse stage is a dynamic stage on vdd. It is pulled low while ck is high and, while ck is low, is pulled up when g is high or the next d is low, or when clr is asserted. Its output drives the gd driver (M23, M24), so gd is high except for a low pulse during the second half of a symbol. clr wins with the clock stopped low, which is how the clock buffer holds ck_hi whenever it asserts clr_hi.
+The flops are true single-phase clock (TSPC) flops of nine devices on vdd with two more for the clear. Their clocked devices are 0.4 um wide, except the precharge devices of F0 (M33, M7 at 1.0 um), which discharge early in the slow clock edge and hold the lane's hold time at ss under the SDC's 65 ps. The final inverters (M16, M17 in a main lane, sized as before per class) sit on vreg with their bodies on vreg, and a compensating PMOS on vreg (M25) returns the charge that the final PMOS's gate draws while g is high. In a tap pair each of g1 and g2 has its own driver of the former tap class (12 units plus 17 fF), behind a NAND with the mask; the mask input has the clear taken out, so the NANDs hold g1 and g2 low under clr whatever the flops hold.
 
-### Size classes
+## The dummies
 
-| cell | lanes | sized for | M16, M17 (um) | M23, M24 (um) | M25 (um) | M26 (um) | devices |
-|---|---|---|---|---|---|---|---|
-| predriver_tap | tap1 and tap2 of every group (18) | 12 units plus 17 fF | 12, 1.7 | 6, 0.85 | 5.4 | 2.4/0.2 | 26 |
-| predriver_mid | main 0 to 3 (4) | 26 units plus 19 fF | 18, 2.5 | 9, 1.25 | 8.1 | 3.6/0.2 | 26 |
-| predriver | main 5 to 9 (5) | 59 units plus 24 fF | 32, 4.4 | 32, 4.4 | 14.4 | none | 25 |
+Each lane draws one gate charge from vreg in every symbol. Its dummy pulse stage is a dynamic stage on vdd, pulled low while ck is high and, while ck is low, pulled up unless a gate line of the lane is about to rise. Its output drives the gd driver, so gd falls during the second half of a symbol and rises again with the next rising edge of ck, the edge at which a gate line would have risen. The stage reads captured states only:
+- In a main lane, g is about to rise when F1 holds "off" and F0 holds "on".
+- In a tap pair, tap j is about to rise when its g is low, mask_next is high and its flop's input (the main lane's q for T1, T1's state for T2) holds "off". tap1 and tap2 of a group never rise at the same edge, because tap1 rises when the main group fell one symbol earlier and tap2 when it fell two symbols earlier, so one dummy serves the pair. It drives tap1's dummy group, and tap2's dummy group is held off at the top level. A rise of tap2 then takes the charge of tap2's group where the dummy would have taken tap1's, which differs by one to three units (the tap2 groups hold one or two units, the tap1 groups two to five), about 2 to 5 fC.
 
-The tap class covers tap groups up to 12 units, 20% above the largest tap group today, and its load is set mostly by the gate line, so a change of the tap counts does not move a lane out of its class. The buffers and the dummy pulse stage scale with the final stage. The 27 lanes hold 697 devices, against 648 in the first circuit, because the compensator and the trim device were added and none was taken out.
-
-## Equal load on vreg
-
-Each lane draws one gate charge from vreg in every symbol. When g is about to rise, the dummy pulse is skipped and g takes the charge. In every other symbol gd falls during the second half of the symbol and rises again at the next rising ck edge, which takes the same charge into the dummy. The benches count the charge in windows from one falling ck edge to the next, so that each window holds exactly one of the two events.
-
-Two devices keep the windows equal:
-- M25 is a PMOS with source, drain and body on vreg and its gate on the buffer node, which moves against the gate of M16. The gate charge that M16 draws from vreg when g rises, and returns only when g falls some symbols later, is returned at once by M25, and the reverse on a fall. At 0.5 times the width of M16 it overcompensated by 2 to 3 fC in the mid class at tt, and 0.45 is used.
-- In the tap and mid classes the gd driver is half the size of the g driver, which saves about a third of the lane's vdd current because the pulse node toggles in three symbols out of four. The smaller driver takes less overlap and junction charge with gd, and M26, a MOS capacitor of the dummy's own kind on gd, makes it up. The large class runs only in 3-bit mode, where power is not budgeted, and keeps an exact copy.
-
-The lane bench holds the group's drains at 1.05 V for the tap and mid classes (the 2-bit levels) and at 0.7 V for the large class, and the dummies' drains on vss. charge_swing is the largest departure of the running charge from its mean over the record.
-
-| figure (fC) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
-|---|---|---|---|---|
-| charge_tap_fc | 36.9 | 34.9 | 34.8 | 38.2 |
-| charge_rise_tap_fc | 36.7 | 35.8 | 35.9 | 38.3 |
-| charge_fall_tap_fc | 36.7 | 34.9 | 34.9 | 37.7 |
-| charge_hold_tap_fc | 37.1 | 34.3 | 34.1 | 38.5 |
-| charge_swing_tap_fc | 0.6 | 2.5 | 3.0 | 1.0 |
-| charge_mid_fc | 56.4 | 54.0 | 53.7 | 59.0 |
-| charge_rise_mid_fc | 55.6 | 54.6 | 54.9 | 58.3 |
-| charge_fall_mid_fc | 57.2 | 53.7 | 53.2 | 59.3 |
-| charge_hold_mid_fc | 56.5 | 53.8 | 53.4 | 59.3 |
-| charge_swing_mid_fc | 0.7 | 3.0 | 3.5 | 1.0 |
-| charge_large_fc | 104.9 | 100.5 | 100.4 | 110.1 |
-| charge_rise_large_fc | 102.1 | 98.3 | 95.3 | 107.6 |
-| charge_fall_large_fc | 106.2 | 98.5 | 100.1 | 110.5 |
-| charge_hold_large_fc | 105.7 | 101.3 | 101.6 | 111.2 |
-| charge_swing_large_fc | 3.5 | 4.4 | 4.4 | 3.9 |
+The pair's dummy costs one gate charge a symbol where the two tap lanes of the earlier circuit cost two. The gd drivers are half the size of the g drivers and a MOS capacitor of the dummy's own kind on gd (M26, M61) makes up the charge they no longer take.
 
 ## Charge in the whole circuit
 
@@ -74,83 +52,80 @@ In the first circuit the same bench at tt_27C_1v20 gave 58.5 fC for the 3-bit av
 
 ## Clock buffer
 
-| port | dir | function |
-|---|---|---|
-| ckin | in | bench clock |
-| mode | in | the encoder's mode_q: 1 while the current or the previous symbol is a 3-bit symbol |
-| ck | out | clocks of the 12 predrivers of groups 0 to 3 |
-| ck_hi | out | clocks of the 15 predrivers of groups 5 to 9, held low when mode is 0 |
-| clr_hi | out | high when mode is 0, clears the lanes of groups 5 to 9 |
-| ck_enc | out | encoder clock, taken from the first stage so that it leads ck |
-| vdd, vss | supply | |
+Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and enable_hi in place of the third inverter. enable_hi is the encoder's mode_q through a latch that is transparent while that stage is low, so a change of mode reaches ck_hi only at the next whole rising edge. clr_hi is enable_hi through one inverter, so lanes 5 to 9 are cleared only once their clock has stopped low. ck_enc is the first stage through one inverter, so it leads ck.
 
-Four inverters lead to ck. ck_hi has the same number of stages, with a NAND of the second stage and enable_hi in place of the third inverter. enable_hi is mode through a latch that is transparent while that stage is low and holds while it is high (M21 to M30, ten devices). mode_q leaves the encoder shortly after ck rises, so without the latch a rising mode would start ck_hi in the middle of a clock phase, with a runt edge at the moment the encoder's outputs change. With the latch a change of mode reaches ck_hi only at the next whole rising edge, the edge at which lanes 5 to 9 capture the first symbol of the new mode. ck_enc is the first stage (ckin_b) through one inverter (M17, M18), so it leads ck by the three stages that follow, less its own. clr_hi is enable_hi through one inverter, so the lanes are cleared only once their clock has stopped low.
+Two TSPC flops on ck_hi, cleared low by clr_hi, take the encoder's mask: mask_next_hi one edge later and mask_hi one edge more, so mask_hi lines up with the main lanes' g and mask_next_hi with their F0. The encoder keeps mode_q high for two symbols after the last 3-bit symbol (mode_q is the OR of the mode and the registered modes of the current and previous symbols), so F0 and then F1 of lanes 5 to 9 capture the first 2-bit symbol, with their groups off and mask_hi low, before the clear acts. At the first 3-bit symbol F1 still holds "off" and mask_hi is low at ck_hi's first edge, so the taps of groups 5 to 9 come on only with the symbol after it, as the reference tap decode has them.
 
-The encoder keeps mode_q high for one symbol after the last 3-bit symbol. Lanes 5 to 9 capture one more symbol, the first 2-bit one, in which their groups are off, before the clear acts. link_2b passes through four of the deepest 3-bit symbols from lanes 5 to 9 preset to a 1 and scores them (doc/notes/link-mode-switch.md).
+Each of ck and ck_hi carries a 50 fF wire estimate in the schematic and each mask line 40 fF at the top level. The lane bench adds the clock pins of the lanes that it does not instantiate and, on ck_enc, the routed encoder's clock tree with its six registers.
 
-Each of ck and ck_hi carries a 50 fF wire estimate in the schematic. The lane bench adds the clock pins of the lanes that it does not instantiate (4.5 fF a tap lane, 5.4 fF a mid lane and 8.5 fF a large lane, from ck_pin_*_ff at tt) and on ck_enc the first buffer of the encoder's clock tree with 27 fF for its wires and the wire from the clock buffer. With the smaller clock pins the output stages were scaled down to 9 um PMOS on ck (10 um on ck_hi) and 4 um NMOS.
+## Figures
 
-## Timing and edges
+The figures below are from benches/lane.sp on the schematics, run with `signoff sim signoff/clomod.toml lane --corner tt_27C_1v20,ss_85C_1v08,ss_0C_1v08,ff_0C_1v32` on the netlists of commit 545a73f, outside CI. The bench holds the group's drains at 1.05 V for the mid class and the tap pair (the 2-bit levels) and at 0.7 V for the large class, and the dummies' drains on vss. It places its data edges late, after ck falls, to show that the dummies no longer depend on when d settles. charge_swing is the largest departure of the running charge from its mean over the record.
+
+### Charge per symbol from vreg (fC)
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| ck_to_g_tap_ps | 654.6 | 1104.4 | 1111.4 | 440.8 |
-| ck_to_g_mid_ps | 661.6 | 1070.3 | 1070.1 | 446.7 |
-| ck_to_g_large_ps | 678.9 | 1071.9 | 1071.2 | 460.0 |
-| g_rise_tap_ps | 71.5 | 98.4 | 105.3 | 53.8 |
-| g_rise_mid_ps | 73.2 | 100.0 | 106.8 | 55.6 |
-| g_rise_large_ps | 75.4 | 101.6 | 108.0 | 57.7 |
-| g_fall_tap_ps | 63.5 | 102.3 | 95.4 | 46.1 |
-| g_fall_mid_ps | 64.0 | 102.2 | 94.7 | 46.9 |
-| g_fall_large_ps | 63.5 | 99.7 | 91.6 | 46.9 |
-| setup_ps | 69.8 | 144.0 | 152.2 | 41.5 |
-| hold_ps | 46.4 | 59.4 | 56.8 | 30.7 |
-| ck_enc_skew_ps | -146.3 | -228.1 | -227.5 | -100.7 |
-| enc_output_ps | 274.7 | 458.5 | 466.5 | 184.1 |
-| encoder_hold_margin_ps | 228.3 | 399.1 | 409.7 | 153.4 |
-| ck_duty_pct | 50.6 | 50.3 | 50.5 | 50.2 |
-| ck_edge_ps | 105.8 | 159.2 | 151.3 | 74.5 |
-| clr_ok | 1 | 1 | 1 | 1 |
+| charge_taps_fc | 36.4 | 35.2 | 35.2 | 37.7 |
+| charge_rise_taps_fc | 36.3 | 35.3 | 35.0 | 37.8 |
+| charge_fall_taps_fc | 36.2 | 34.9 | 35.3 | 37.2 |
+| charge_hold_taps_fc | 36.7 | 35.4 | 35.6 | 38.1 |
+| charge_swing_taps_fc | 1.2 | 0.9 | 2.0 | 1.8 |
+| charge_mid_fc | 56.3 | 54.0 | 53.7 | 58.9 |
+| charge_rise_mid_fc | 55.4 | 54.1 | 53.9 | 58.2 |
+| charge_fall_mid_fc | 56.9 | 53.9 | 53.5 | 59.1 |
+| charge_hold_mid_fc | 56.5 | 53.9 | 53.6 | 59.3 |
+| charge_swing_mid_fc | 1.5 | 1.2 | 1.9 | 2.0 |
+| charge_large_fc | 104.8 | 100.3 | 100.2 | 109.9 |
+| charge_rise_large_fc | 102.1 | 95.7 | 90.0 | 107.4 |
+| charge_fall_large_fc | 106.0 | 100.0 | 102.7 | 110.3 |
+| charge_hold_large_fc | 105.7 | 103.1 | 104.6 | 111.1 |
+| charge_swing_large_fc | 5.7 | 6.7 | 12.9 | 6.8 |
 
-Currents at 800 MS/s, averaged over the PRBS record. The clock figure is for 2-bit mode, with ck_hi stopped. The large lane's figures are at 800 MS/s, which it never runs at in the transmitter.
+### Timing and edges
 
-| figure (uA, fF) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
+setup_ps and hold_ps come from a seven-step bisection of one data edge on a probe lane of the mid class, for both data polarities. line_margin_main_ps is the hold margin from F0 to F1 inside a main lane, line_margin_boundary_ps from a main lane's q to its tap pair's T1 across a lane pitch of wire, line_margin_pair_ps from T1 to T2, and line_hold_margin_ps the worst of them. The SDC of the encoder (flow/encoder.sdc) takes setup_ps, hold_ps and ck_enc_skew_ps from this bench, and rows of signoff/clomod.toml hold each figure inside the SDC's number.
+
+| figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| lane_vdd_tap_ua | 24.9 | 20.4 | 20.1 | 28.4 |
-| lane_vdd_mid_ua | 34.3 | 28.6 | 28.3 | 39.0 |
-| lane_vdd_large_ua | 76.4 | 61.8 | 61.4 | 86.9 |
-| lane_vreg_tap_ua | 29.5 | 27.9 | 27.8 | 30.6 |
-| lane_vreg_mid_ua | 45.2 | 43.2 | 43.0 | 47.3 |
-| lane_vreg_large_ua | 84.0 | 80.4 | 80.3 | 88.1 |
-| clock_vdd_ua | 228.1 | 200.7 | 200.9 | 257.1 |
-| ck_pin_tap_ff | 4.4 | 4.1 | 4.1 | 4.8 |
-| ck_pin_mid_ff | 5.3 | 4.9 | 4.9 | 5.7 |
-| ck_pin_large_ff | 8.5 | 7.6 | 7.6 | 9.1 |
+| ck_to_g_taps_ps | 664.6 | 1067.5 | 1071.4 | 448.4 |
+| ck_to_g_mid_ps | 652.7 | 1047.3 | 1052.5 | 440.2 |
+| ck_to_g_large_ps | 665.6 | 1059.3 | 1063.4 | 457.1 |
+| g_rise_taps_ps | 73.2 | 99.2 | 105.7 | 55.7 |
+| g_rise_mid_ps | 74.5 | 101.2 | 107.6 | 56.3 |
+| g_rise_large_ps | 76.1 | 101.9 | 108.2 | 58.3 |
+| g_fall_taps_ps | 65.4 | 104.2 | 96.9 | 48.1 |
+| g_fall_mid_ps | 64.6 | 102.9 | 95.3 | 47.3 |
+| g_fall_large_ps | 63.8 | 100.0 | 92.0 | 47.1 |
+| setup_ps | 68.6 | 119.7 | 127.8 | 40.5 |
+| hold_ps | 36.5 | 61.7 | 64.6 | 20.6 |
+| ck_enc_skew_ps | -148.5 | -230.4 | -229.4 | -102.7 |
+| enc_output_ps | 266.9 | 434.6 | 442.6 | 173.8 |
+| encoder_hold_margin_ps | 230.4 | 372.9 | 378.0 | 153.2 |
+| line_margin_main_ps | 80.0 | 129.8 | 133.5 | 55.5 |
+| line_margin_boundary_ps | 211.6 | 349.5 | 359.1 | 138.2 |
+| line_margin_pair_ps | 159.6 | 269.9 | 280.7 | 102.8 |
+| line_hold_margin_ps | 80.0 | 129.8 | 133.5 | 55.5 |
+| ck_duty_pct | 50.7 | 50.4 | 50.7 | 50.3 |
+| ck_edge_ps | 119.4 | 176.8 | 168.0 | 84.9 |
+| clr_ok | 1.0 | 1.0 | 1.0 | 1.0 |
+| mask_ok | 1.0 | 1.0 | 1.0 | 1.0 |
 
-The encoder's clock leads the lanes' clock. With ck_enc taken after ck, as in the first circuit, it lagged ck by 87.7 to 213.1 ps, and the routed encoder missed setup at the slow Liberty by 0.37 ns, because its tree, clock-to-output, decode and port buffer take about 1.23 ns there (doc/notes/encoder-flow-setup.md). ck_enc now comes from the first stage through one inverter and leads ck by 100.7 to 228.1 ps. The lead grows with the gate delay, as the encoder's path does, so it is largest where the encoder is slowest. The extra load on ckin_b delays ck against ckin by 70 ps at tt and 120 ps at the slow corners, which shows in ck_to_g and moves nothing else in the lane. The clock current fell by 6.4 uA at tt, since the small inverter of the old ck_enc path is gone.
+### Currents
 
-The encoder's SDC (flow/encoder.sdc) takes setup_ps, hold_ps and ck_enc_skew_ps from this bench at each corner, and rows of signoff/clomod.toml (lane_setup_slow and those after it) hold the lane's figures inside the SDC's, so a slower lane fails there. Setup at the slow corners rose from 130.5 and 141.3 ps to 144.0 and 152.2 ps with the new clock buffer, and hold fell from 70.7 to 59.4 ps at ss_85C_1v08.
+At 800 MS/s, averaged over the PRBS record. The clock figure is for 2-bit mode, with ck_hi stopped. The large lane's figures are at 800 MS/s, which it never runs at in the transmitter.
 
-The bench also carries the routed encoder's shortest kind of path on the kit's cells: ck_enc through two tree buffers to a toggling flop and one gate, loaded as in the routed layout. enc_output_ps is the time from the rising edge of ck to the change of that output, taken from the ck_enc edge that launched it, and encoder_hold_margin_ps is that time less the lane's hold time. At ff_0C_1v32, where hold binds, the output moves 184.1 ps after ck and 153.4 ps after the end of the lane's hold time. The encoder_flow bench checks the same with the real routed paths (doc/encoder.md).
-
-Setup and hold come from a seven-step bisection of one data edge on a probe lane of the mid class, for both data polarities, so they resolve to about 3 ps. Edges are 10-90% at the largest group of each class with its gate line. The large class is clocked at 800 MS/s in the bench, although it runs at 333 MS/s in the transmitter.
-
-The dummy pulse evaluates d while ck is low, so d must settle before ck falls, half a symbol after the capturing edge. A later d is still captured correctly, but the dummy then pulses once more than it should. The bench places every data edge 600 ps after the source clock edge, which lands it between the lane's hold time and the fall of ck at every corner.
-
-## Power
-
-At tt_27C_1v20 in 2-bit mode at 800 MS/s, with the 12 lanes of groups 0 to 3 running and the 15 lanes of groups 5 to 9 cleared. All lines are from the schematics and are paid at vdd.
-
-| line | first circuit (mW) | now (mW) | target (mW) | how it is measured |
+| figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| lanes on vdd (flops, buffers, dummy pulse) | about 1.0 | 0.403 | 0.28 | lane: 8 times lane_vdd_tap_ua (24.9 uA) and 4 times lane_vdd_mid_ua (34.3 uA), at 1.2 V |
-| vreg charge (units, gate lines, final stages) | about 0.66 | 0.365 | 0.22 | rail_2b: charge_per_symbol_fc (380.3 fC) at 800 MS/s, 304 uA at 1.2 V |
-| clock buffer with its ck and ck_enc loads | 0.43 | 0.274 | 0.15 | lane: clock_vdd_ua (228.1 uA) with ck_hi stopped |
-| total of these lines | about 2.09 | 1.042 | 0.65 | |
+| lane_vdd_taps_ua | 46.5 | 39.5 | 39.0 | 54.8 |
+| lane_vdd_mid_ua | 40.9 | 34.9 | 34.6 | 46.6 |
+| lane_vdd_large_ua | 83.9 | 68.9 | 68.5 | 95.5 |
+| lane_vreg_taps_ua | 29.1 | 28.2 | 28.2 | 30.2 |
+| lane_vreg_mid_ua | 45.1 | 43.2 | 42.9 | 47.2 |
+| lane_vreg_large_ua | 84.0 | 80.2 | 80.2 | 88.0 |
+| clock_vdd_ua | 239.5 | 209.4 | 209.4 | 272.3 |
+| ck_pin_taps_ff | 9.4 | 8.6 | 8.6 | 10.0 |
+| ck_pin_mid_ff | 9.6 | 8.9 | 8.9 | 10.3 |
+| ck_pin_large_ff | 12.7 | 11.7 | 11.7 | 13.7 |
 
-The lane lines do not depend on the group, so the lane bench's largest groups do not bias them. The vreg line comes from the whole circuit, so it holds the real groups and gate lines.
-
-None of the three lines meets its target:
-- The vreg line has a floor in the gate lines. Each lane charges either its g line or its gd line in every symbol, and 12 lines of 10 fF plus the array's own 5 to 9 fF take about 150 fC a symbol, 0.14 mW, before any unit or driver. The final stages are set by the 100 ps edges at the slow corners on those lines.
-- The clock line has a floor in its loads. The 50 fF wire estimate on ck, the 30 fF of the encoder's flops and 12 clock pins of 4.5 to 5.4 fF cost about 0.16 mW at 800 MHz with no buffer at all.
-- The lanes on vdd are now led by the dummy pulse, which swings the gate of the gd driver in three symbols out of four, and by the g driver's gate and M25. Halving the gd driver took the tap lane from 32.2 to 24.9 uA and the mid lane from 46.8 to 34.3 uA.
+At tt_27C_1v20 in 2-bit mode the four main lanes of groups 0 to 3 and their four tap pairs draw 0.42 mW from vdd (against 0.40 mW for the twelve lanes of the earlier circuit), and the clock buffer 0.29 mW (0.27 mW). The second flop of each main lane and the clock buffer's mask flops are what the delay line costs on vdd, and the shared dummy of each tap pair is what it saves on vreg. doc/power.md has every line of the supply power.
