@@ -37,6 +37,8 @@ The pair's dummy costs one gate charge a symbol where the two tap lanes of the e
 
 benches/rail.py runs the whole circuit (netlist/clomod.sp with the encoder in Icarus and the cable) with vreg held at its idle value by a bench source, PRBS-7 data through the encoder, and 60 symbols after 20 ns. It integrates the source's current from one falling ck edge to the next and removes the mean and a straight line in time, because the pass device still feeds a slowly drifting current into the held rail. What remains is the data-dependent charge. The servo corrects over about 16 symbols, so the budget (about 8 fC a symbol on 42 pF, 30 fC on 150 pF) compares with the peak-to-peak of the 16-symbol average. The bench then fits the window charge on the units and lanes that rise and fall and on the units held on times the fall of the pad. A run takes 630 to 1130 s of CPU (cpu_s) on this machine.
 
+With the delay line, rail_2b at tt_27C_1v20 (`signoff sim benches/rail.toml rail_2b --corner tt_27C_1v20`, the lanes and servo of commit 545a73f on their schematics, extracted array, outside CI, 421 s of CPU) gave 370.3 fC a symbol, a spread of 22.7 fC rms, 81.6 fC peak to peak and 7.4 fC for the 16-symbol average, within the 30 fC of the budget on 168 pF. The fit gives 9.3 fC more in a symbol where a lane's gate line fell and 5.0 fC less where one rose: 2 to 5 fC of that is the pair's dummy, which stands for tap1's group when tap2 rises, and the rest was not traced further. The rail rows of link_2b judge the result. The table below is the earlier circuit's, with one dummy for every lane.
+
 | figure (fC a symbol, summed over the lanes) | 2-bit, tt_27C_1v20 | 2-bit, ss_85C_1v08 | 3-bit, tt_27C_1v20 | 3-bit, ss_85C_1v08 | 3-bit, ff_0C_1v32 |
 |---|---|---|---|---|---|
 | charge_per_symbol_fc | 380.3 | 395.5 | 1110.4 | 1159.1 | 1063.3 |

@@ -8,12 +8,12 @@ Every line is paid at vdd and measured by its own bench at tt_27C_1v20. The serv
 
 | line | before, commit 201f758 (mW) | now (mW) | run |
 |---|---|---|---|
-| replica bridge (mirror, Ra and Rb arms) | 0.405 | LINE_BRIDGE | servo_loop bridge_mw |
-| OTA, its bias and ibias | 0.057 | LINE_OTA | servo_loop ota_mw |
-| bleeder | 0.061 | LINE_BLEEDER | servo_loop bleeder_mw |
-| lanes on vdd (flops, buffers, dummy pulse) | 0.403 | LINE_LANES | lane: four main lanes of the mid class and four tap pairs |
-| vreg charge (units, gate lines, final stages, dummies) | 0.365 | LINE_VREG | rail_2b: charge_per_symbol_fc at 800 MS/s |
-| clock buffer with its ck and ck_enc loads | 0.274 | LINE_CLOCK | lane: clock_vdd_ua with ck_hi stopped |
+| replica bridge (mirror, Ra and Rb arms) | 0.405 | 0.226 | servo_loop bridge_mw |
+| OTA, its bias and ibias | 0.057 | 0.058 | servo_loop ota_mw |
+| bleeder | 0.061 | 0.025 | servo_loop bleeder_mw |
+| lanes on vdd (flops, buffers, dummy pulse) | 0.403 | 0.420 | lane: four main lanes of the mid class and four tap pairs |
+| vreg charge (units, gate lines, final stages, dummies) | 0.365 | 0.356 | rail_2b: charge_per_symbol_fc at 800 MS/s |
+| clock buffer with its ck and ck_enc loads | 0.274 | 0.287 | lane: clock_vdd_ua with ck_hi stopped |
 | encoder: cells, registers, clock tree, routed wires | 0.62 | LINE_ENCODER | link_2b encoder_power_mw |
 | total | 2.20 | LINE_TOTAL | link_2b supply_power_mw |
 
