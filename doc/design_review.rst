@@ -298,7 +298,7 @@ edge as its group would.
        fed from the main lane's second flop. The link benches take the routed encoder's output
        window from the flow at every corner, separately for the enables and for mode_q.
      - rail_symbol_2b and rail_symbol_3b at every corner; encoder_window_2b and encoder_window_3b
-     - STATUS_H1
+     - Done: rail_symbol_2b 1.35 to 1.82 mV and rail_symbol_3b 1.98 to 2.39 mV at the four corners with the routed timing; the link used 7.5 to 91.2 ps beyond the routed latest output (or under the earliest at ff_0C_1v32); 0 symbol errors (link_2b, link_3b, the .ci/run of 2026-12-21 on commit 545a73f).
    * - H2
      - supply_power was 2.20 mW at tt against 1.6 mW. The encoder's 13 registers and their tree
        took 0.43 of its 0.62 mW, the dummies about four fifths of the vreg line, the bridge 0.405 mW.
@@ -306,7 +306,7 @@ edge as its group would.
      - The delay line in the lanes (six encoder registers), one shared dummy for tap1 and tap2 of a
        group, a three-unit replica, a 20 uA bleeder (doc/power.md).
      - supply_power
-     - STATUS_H2
+     - Met: 1.575 mW at tt_27C_1v20 (link_2b, same run), the routed encoder 0.272 mW of it; 0.125 mW over the 1.45 mW design target.
    * - H3
      - With enable low the bridge's mirror kept its 340 uA.
      - minor
@@ -344,18 +344,18 @@ edge as its group would.
        symbols after it.
      - taps (tap_gates, tap_words, tap_switches_shallow, tap_switches_3b, the planted
        tap_neighbour_slip); link_2b's mode_switch_errors
-     - STATUS_K3
+     - Done: 0 of 2160 gate lines wrong over 80 words with 10 switches to 3-bit mode and 9 to 2-bit mode, 6 of them after a shallow 3-bit symbol, at tt_27C_1v20 and ff_0C_1v32; the planted miswire gives 8 wrong gate lines (taps, same run). link_2b: mode_switch_errors 0 at the four corners; the first 2-bit symbol after the shallow burst lies 12 to 37 mV under its level and is only printed (doc/notes/link-mode-switch.md).
    * - K4
      - With the delay line alone the power table lands at 1.71 to 1.83 mW.
      - major
      - The levers beyond it, each measured: the shared tap dummy, three replica units, a smaller
        bleeder (doc/power.md).
      - supply_power
-     - STATUS_K4
+     - Met as H2. Every line is measured in doc/power.md.
    * - K5
      - CI took 60 minutes on 8 cores, and each link run 1470 to 2670 s, with no room for another mode.
      - blocker
      - Measured where a run's time goes (doc/notes/link-cpu.md); reltol 2e-3 and chgtol 1e-13,
        a 50 ps step in 3-bit mode, a shorter 3-bit pre-roll.
      - cpu_s of every run; the CI time in the README
-     - STATUS_K5
+     - Partly met: link_3b 910 to 1147 s and link_2b 1168 s at ss_85C_1v08, but 1310 s at ss_0C_1v08 and 1331 s at tt_27C_1v20 (open in signoff/pending); CI took 56 minutes on 8 cores and about 19,000 s of CPU (the .ci/run of 2026-12-21 on commit 545a73f), against 60 minutes and 24,900 s before, with a fifth more transistors.

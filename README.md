@@ -38,7 +38,7 @@ worst-pattern eyes that whole-circuit runs cannot reach.
 ## Results
 
 All figures come from `signoff run` of signoff/clomod.toml and signoff/unit_array.toml in `.ci/run` on a
-clean clone of commit 0c1c4e1 on 2026-12-21, which took 60 minutes on 8 cores. The whole-circuit runs simulate the
+clean clone of commit 545a73f on 2026-12-21, with an empty HOME, which took 56 minutes on 8 cores. The whole-circuit runs simulate the
 schematics of the lanes, the servo and the clock buffer with the extracted layout of the unit array
 (capacitance only, merged to one device per group). Figures marked model come from the real-number
 model with its parameters from block runs at the same corner. Rows that are not met are listed, with
@@ -48,25 +48,29 @@ their reasons, in signoff/pending. The datasheet (doc/datasheet.md) gives the fu
 |---|---|---|---|---|
 | symbol errors, PRBS-7, 2-bit, 800 MS/s, 127 symbols | 0 | 0 | all four | link_2b |
 | symbol errors, PRBS-7, 3-bit, 333 MS/s, 127 symbols | 0 | 0 | all four | link_3b |
-| smallest adjacent-level eye, 2-bit | at least 15 mV | 33.4 to 34.6 mV | all four | link_2b |
-| smallest adjacent-level eye, 3-bit | at least 25 mV | 42.7 to 45.2 mV | all four | link_3b |
-| model against transistors, smallest PRBS-7 eye, 2-bit / 3-bit | at most 15% | 0.7 to 6.1% / 1.0 to 3.8% | all four | link_2b, link_3b |
-| PRBS-15 eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 26.5 to 26.9 mV / 33.4 to 35.5 mV | all four | model |
-| worst-pattern eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 17.0 to 17.6 mV / 20.6 to 21.4 mV, 3-bit not met | all four | model |
-| 3-bit eye at 533 MS/s, PRBS-15 (model, stretch) | at least 15 mV | 24.3 to 26.6 mV | all four | link_3b |
-| worst level step error, 2-bit / 3-bit | at most 15% | 2.8 to 4.9% / 1.5 to 4.2% | all four | levels |
-| worst step error over 30 mismatch seeds, 2-bit / 3-bit | at most 15% | 8.5% / 7.7% | tt_27C_1v20 | levels |
-| steps of the drawn array alone, replica held at its on-resistance | at most 15% | 2.8 to 3.0% (2-bit), 3.0 to 3.8% (3-bit) | all four | array (unit_array.toml) |
-| DRC, LVS of the drawn array | clean, match | no violation, circuits match | | unit_array.toml |
-| servo phase margin, worst of idle and full load | at least 45 deg | 51.6 to 69.0 deg | all four | servo_loop |
-| vreg settling to 1% from enable, from 0 V and from vdd | at most 1 us | 0.47 to 0.54 us | all four | servo_start |
-| vreg per-symbol averages, peak to peak, 2-bit / 3-bit (project rows) | at most 3 mV | 1.5 to 2.1 mV / 2.1 to 2.5 mV | all four | link_2b, link_3b |
-| supply power, 2-bit, routed encoder included, line current excluded | at most 1.6 mW | 2.20 mW, not met | tt_27C_1v20 | link_2b |
-| encoder at 800 MHz, 5% derate, slow / fast Liberty: setup and hold slack | no negative slack | 0.018 and 0.218 ns / 0.445 and 0.090 ns, no route violation | | encoder_flow |
-| encoder bench: words checked, failures, unknown outputs after reset | 0 failures, 0 unknown | 346,780 words, 0, 0 | | encoder_sim |
+| smallest adjacent-level eye, 2-bit | at least 15 mV | 32.2 to 32.7 mV | all four | link_2b |
+| smallest adjacent-level eye, 3-bit | at least 25 mV | 39.7 to 44.2 mV | all four | link_3b |
+| model against transistors, smallest PRBS-7 eye, 2-bit / 3-bit | at most 15% | 0.03 to 3.7% / 1.5 to 10.6% | all four | link_2b, link_3b |
+| PRBS-15 eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 25.1 to 26.6 mV / 32.9 to 33.7 mV | all four | model |
+| worst-pattern eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 16.3 to 16.8 mV / 19.9 to 20.5 mV, 3-bit not met | all four | model |
+| 3-bit eye at 533 MS/s, PRBS-15 (model, stretch) | at least 15 mV | 23.7 to 24.7 mV | all four | link_3b |
+| worst level step error, 2-bit / 3-bit | at most 15% | 2.9 to 4.8% / 1.6 to 4.4% | all four | levels |
+| worst step error over 30 mismatch seeds, 2-bit / 3-bit | at most 15% | 11.2% / 10.7% | tt_27C_1v20 | levels |
+| steps of the drawn array alone, replica held at its on-resistance | at most 15% | 3.0 to 3.8% | all four | array (unit_array.toml) |
+| DRC, LVS of the drawn array | clean, match | no violation, 57 devices and 59 ports match | | unit_array.toml |
+| servo phase margin, worst of idle and full load | at least 45 deg | 53.1 to 64.0 deg | all four | servo_loop |
+| vreg settling to 1% from enable, from 0 V and from vdd | at most 1 us | 0.43 to 0.77 us | all four | servo_start |
+| supply power, 2-bit, routed encoder included, line current excluded | at most 1.6 mW | 1.575 mW | tt_27C_1v20 | link_2b |
+| vreg per-symbol averages, peak to peak, 2-bit / 3-bit (project rows) | at most 3 mV | 1.35 to 1.82 mV / 1.98 to 2.39 mV | all four | link_2b, link_3b |
+| every gate line against the reference tap decode, random traffic with 10 and 9 mode switches (project rows) | no mismatch | 0 of 2160 over 80 words | tt_27C_1v20, ff_0C_1v32 | taps |
+| the link's encoder delay beyond the routed latest output, or under the routed earliest at ff_0C_1v32 (project rows) | at least 0 | 7.5 to 91.2 ps | all four | link_2b, link_3b |
+| encoder at 800 MHz, 5% derate, slow / fast Liberty: setup and hold slack | no negative slack | 0.219 and 0.048 ns / 0.562 and 0.066 ns, no route violation | | encoder_flow |
+| encoder bench: words checked, failures, unknown outputs after reset | 0 failures, 0 unknown | 320,749 words, 0, 0 | | encoder_sim |
 | ladder DC resistance / loss at 3.5 GHz | 11.25 ohm / 15 dB | 11.25 ohm / 14.99 dB | all four | cable |
-| ladder loss at 400 MHz / 167 MHz (the Nyquist frequencies), delay, Q at 3.5 GHz | | 4.67 dB / 3.28 dB, 8.39 ns, 56 | (no supply) | cable |
-| devices simulated in one link run / CPU of one scored run | 15 min in the plan | 902 transistors, 5032 devices / 1254 to 2507 s | all four | link_2b, link_3b |
+| devices simulated in one link run / CPU of one scored run | 1200 s at the slow corner | 1091 transistors, 5228 devices / 1168 to 1331 s (2-bit), 910 to 1147 s (3-bit), 2-bit not met | all four | link_2b, link_3b |
+
+The eye figures of the link runs hold to about 0.2 mV, the levels to 1.5 mV and the rail figures to
+0.05 mV against runs at the tighter tolerances used before (doc/notes/link-cpu.md).
 
 The far-end eye of link_2b at tt_27C_1v20 in that run, with the sampling phase (red) and the
 mid-level thresholds (dashed):
@@ -110,11 +114,11 @@ failure is listed in signoff/pending with its reason, which `.ci/run` prints.
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells: unit_array, predriver (large, mid and tap classes), servo_ota, servo_pass, clock_buffer |
+| xschem/ | leaf cells: unit_array, predriver and predriver_mid (main lanes), predriver_taps (tap pairs), servo_ota, servo_pass, clock_buffer |
 | layout/ | the Magic script that draws the unit array, the merge of its extraction, its plot |
-| netlist/clomod.sp | the top level: 27 lanes, array, servo, clock buffer, pad with ESD diodes |
+| netlist/clomod.sp | the top level: nine main lanes and nine tap pairs (the delay line), array, servo, clock buffer, pad with ESD diodes |
 | netlist/awg42.sp | the cable, a 300-section skin-effect ladder (outside the IP) |
-| rtl/encoder.sv | the encoder; tb/link_source.sv holds it with a PRBS-7 source for d_cosim, tb/encoder_bench.sv is its self-checking bench |
+| rtl/encoder.sv | the encoder; tb/link_source.sv and tb/tap_source.sv hold it with the link's PRBS-7 source and the tap bench's random traffic for d_cosim, tb/encoder_bench.sv is its self-checking bench |
 | flow/ | the encoder's ORFS configuration, SDC and run script |
 | model/ | the real-number model of the transmitter and line, and its PRBS bench |
 | benches/ | ngspice decks, the link and rail benches, and the configurations of the runs outside CI |

@@ -4,7 +4,7 @@ Supply power is judged by link_2b at tt_27C_1v20 in 2-bit mode at 800 MS/s: the 
 
 ## Lines
 
-Every line is paid at vdd and measured by its own bench at tt_27C_1v20. The servo's lines come from servo_loop at idle (schematic servo, extracted array), the lanes' and the clock buffer's from the lane bench (schematic lanes), the vreg charge from the rail bench (the whole circuit with vreg held by a source, schematic lanes and servo, extracted array) and the encoder's from link_2b's second run. The total is link_2b's own figure. The sum of the lines differs from it because the lane bench's loads are its own and because the servo's operating point follows the lanes' load.
+Every line is paid at vdd and measured by its own bench at tt_27C_1v20. The servo's lines come from servo_loop at idle (schematic servo, extracted array), the lanes' and the clock buffer's from the lane bench (schematic lanes), the vreg charge from the rail bench (the whole circuit with vreg held by a source, schematic lanes and servo, extracted array) and the encoder's from link_2b's second run. The total is link_2b's own figure in the .ci/run of 2026-12-21 on commit 545a73f, and the encoder's line comes from the same run; the other lines are from runs of the same netlists outside CI. The sum of the lines differs from it because the lane bench's loads are its own and because the servo's operating point follows the lanes' load.
 
 | line | before, commit 201f758 (mW) | now (mW) | run |
 |---|---|---|---|
@@ -14,8 +14,8 @@ Every line is paid at vdd and measured by its own bench at tt_27C_1v20. The serv
 | lanes on vdd (flops, buffers, dummy pulse) | 0.403 | 0.420 | lane: four main lanes of the mid class and four tap pairs |
 | vreg charge (units, gate lines, final stages, dummies) | 0.365 | 0.356 | rail_2b: charge_per_symbol_fc at 800 MS/s |
 | clock buffer with its ck and ck_enc loads | 0.274 | 0.287 | lane: clock_vdd_ua with ck_hi stopped |
-| encoder: cells, registers, clock tree, routed wires | 0.62 | LINE_ENCODER | link_2b encoder_power_mw |
-| total | 2.20 | LINE_TOTAL | link_2b supply_power_mw |
+| encoder: cells, registers, clock tree, routed wires | 0.62 | 0.272 | link_2b encoder_power_mw |
+| total | 2.20 | 1.575 | link_2b supply_power_mw |
 
 With enable low the servo draws 11.1 uA (servo_start idle_disabled_ua, 0.013 mW): a switch in the mirror's drain opens the bridge, and the OTA's bias was already off. The lanes hold their last state with the clock stopped and draw only leakage then.
 

@@ -24,6 +24,6 @@ Attempts 5 to 7 move the taps' history into the lanes (findings H2 and K4) and t
 |---|---|---|---|---|
 | 5: delay line in the lanes, six-register encoder, one dummy per tap pair; servo as in attempt 4 | 1.504 | about 0.27 | about 1.78 | link_2b at tt, run outside CI on a scratch copy of the lanes' first cut (the encoder figure from a hand run of the power deck) |
 | 6: as 5 with a three-unit replica and a 20 uA bleeder | 1.291 | 0.272 | 1.562 | link_2b at tt, run outside CI on a scratch copy with the same lanes |
-| 7: as 6 with the lanes as built | ATTEMPT7_CORE | ATTEMPT7_ENCODER | ATTEMPT7_TOTAL | ATTEMPT7_RUN |
+| 7: as 6 with the lanes as built (stronger tap-pair dummy stage, flop sizes for the hold time) | 1.303 | 0.272 | 1.575 | link_2b at tt, the .ci/run of 2026-12-21 on commit 545a73f |
 
-Attempt 6 is the first to meet the row. It stays 0.11 mW over the 1.45 mW design target.
+Attempts 6 and 7 meet the row. The circuit as built stays 0.125 mW over the 1.45 mW design target.
