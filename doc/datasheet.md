@@ -60,22 +60,22 @@ Far-end DC levels of both modes from the levels bench (extracted array, servo sc
 
 | level | 2-bit data | 3-bit data | 2-bit tt (V) | 2-bit ss_85C (V) | 2-bit ss_0C (V) | 2-bit ff (V) | 3-bit tt (V) | 3-bit ss_85C (V) | 3-bit ss_0C (V) | 3-bit ff (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 00 | 000 | 1.1529 | 1.1538 | 1.1541 | 1.1522 | 1.0697 | 1.0721 | 1.0728 | 1.0679 |
-| 1 | 01 | 001 | 1.1042 | 1.1060 | 1.1065 | 1.1028 | 0.9976 | 1.0010 | 1.0021 | 0.9950 |
-| 2 | 11 | 011 | 1.0540 | 1.0566 | 1.0574 | 1.0520 | 0.9260 | 0.9302 | 0.9316 | 0.9226 |
-| 3 | 10 | 010 | 1.0027 | 1.0060 | 1.0070 | 1.0001 | 0.8553 | 0.8603 | 0.8618 | 0.8514 |
-| 4 |  | 110 |  |  |  |  | 0.7840 | 0.7895 | 0.7909 | 0.7796 |
-| 5 |  | 111 |  |  |  |  | 0.7129 | 0.7189 | 0.7199 | 0.7082 |
-| 6 |  | 101 |  |  |  |  | 0.6415 | 0.6480 | 0.6481 | 0.6366 |
-| 7 |  | 100 |  |  |  |  | 0.5705 | 0.5778 | 0.5758 | 0.5656 |
+| 0 | 00 | 000 | 1.1528 | 1.1538 | 1.1541 | 1.1521 | 1.0696 | 1.0720 | 1.0728 | 1.0677 |
+| 1 | 01 | 001 | 1.1041 | 1.1059 | 1.1065 | 1.1027 | 0.9974 | 1.0009 | 1.0020 | 0.9947 |
+| 2 | 11 | 011 | 1.0539 | 1.0565 | 1.0574 | 1.0518 | 0.9257 | 0.9301 | 0.9315 | 0.9223 |
+| 3 | 10 | 010 | 1.0025 | 1.0059 | 1.0070 | 0.9998 | 0.8550 | 0.8601 | 0.8617 | 0.8510 |
+| 4 |  | 110 |  |  |  |  | 0.7835 | 0.7893 | 0.7908 | 0.7791 |
+| 5 |  | 111 |  |  |  |  | 0.7124 | 0.7187 | 0.7198 | 0.7076 |
+| 6 |  | 101 |  |  |  |  | 0.6410 | 0.6478 | 0.6480 | 0.6360 |
+| 7 |  | 100 |  |  |  |  | 0.5700 | 0.5776 | 0.5757 | 0.5649 |
 
 ![far-end DC levels](plots/levels.png)
 
 | figure | 2-bit | 3-bit | run |
 |---|---|---|---|
-| worst step error over the four corners | 2.75 to 4.85% | 1.54 to 4.24% | levels, extracted |
-| worst step error over 30 mismatch seeds at tt | 8.50% | 7.69% | levels, extracted, seeds 1 to 30 |
-| steps of the drawn array alone, replica held at its on-resistance | 2.82 to 3.01% | 3.04 to 3.79% | array bench, signoff/unit_array.toml, extracted |
+| worst step error over the four corners | 2.86 to 4.84% | 1.59 to 4.36% | levels, extracted |
+| worst step error over 30 mismatch seeds at tt | 11.18% | 10.68% | levels, extracted, seeds 1 to 30 |
+| steps of the drawn array alone, replica held at its on-resistance | 3.04 to 3.79% (worst of both modes) | | array bench, signoff/unit_array.toml, extracted |
 
 There is no trim. The row of the specification is 15%.
 
@@ -85,18 +85,18 @@ The eye is the smallest opening between adjacent levels at the far end, at one s
 
 | eye (mV) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | limit | source |
 |---|---|---|---|---|---|---|
-| PRBS-7, 2-bit, 800 MS/s | 33.36 | 34.31 | 34.55 | 33.65 | 15 | transistors, extracted |
-| PRBS-7, 2-bit | 33.77 | 32.81 | 32.43 | 33.90 | | model |
-| PRBS-15, 2-bit | 26.53 | 26.68 | 26.60 | 26.93 | 15 | model |
-| worst pattern, 2-bit | 16.98 | 17.64 | 17.20 | 17.03 | 15 | model |
-| PRBS-7, 3-bit, 333 MS/s | 43.27 | 45.20 | 44.19 | 42.65 | 25 | transistors, extracted |
-| PRBS-7, 3-bit | 44.13 | 43.76 | 43.76 | 44.25 | | model |
-| PRBS-15, 3-bit | 34.58 | 34.90 | 35.47 | 33.37 | 25 | model |
-| worst pattern, 3-bit | 21.07 | 21.41 | 20.57 | 20.99 | 25, not met | model |
-| PRBS-15, 3-bit, 533 MS/s | 25.51 | 26.99 | 26.25 | 24.78 | 15 (stretch) | model |
-| worst pattern, 3-bit, 533 MS/s | 6.47 | 6.72 | 6.33 | 6.55 | | model |
+| PRBS-7, 2-bit, 800 MS/s | 32.73 | 32.44 | 32.15 | 32.37 | 15 | transistors, extracted |
+| PRBS-7, 2-bit | 33.29 | 32.45 | 32.18 | 33.56 | | model |
+| PRBS-15, 2-bit | 26.59 | 26.23 | 25.11 | 26.20 | 15 | model |
+| worst pattern, 2-bit | 16.52 | 16.79 | 16.26 | 16.83 | 15 | model |
+| PRBS-7, 3-bit, 333 MS/s | 42.86 | 42.39 | 44.23 | 39.68 | 25 | transistors, extracted |
+| PRBS-7, 3-bit | 43.50 | 43.37 | 42.92 | 43.89 | | model |
+| PRBS-15, 3-bit | 33.70 | 33.57 | 33.61 | 32.90 | 25 | model |
+| worst pattern, 3-bit | 20.21 | 19.89 | 20.04 | 20.48 | 25, not met | model |
+| PRBS-15, 3-bit, 533 MS/s | 24.22 | 25.50 | 24.76 | 23.44 | 15 (stretch) | model |
+| worst pattern, 3-bit, 533 MS/s | 6.08 | 6.00 | 5.54 | 6.21 | | model |
 
-The transistor rows come from link_2b and link_3b, and the model rows from the model bench, both in the CI run. Inside each link bench the model runs again from its own block runs, and its PRBS-7 eye lies within 0.7 to 6.1% of the transistors' (2-bit) and 1.0 to 3.8% (3-bit), against the 15% of the specification's row. The stretch figure printed by link_3b (model_eye_533_mv) is 24.3 to 26.6 mV over the corners.
+The transistor rows come from link_2b and link_3b, and the model rows from the model bench, both in the .ci/run of 2026-12-21 on commit 545a73f. Inside each link bench the model runs again from its own block runs, and its PRBS-7 eye lies within 0.03 to 3.67% of the transistors' (2-bit) and 1.5 to 10.6% (3-bit), against the 15% of the specification's row. The stretch figure printed by link_3b (model_eye_533_mv) is 23.7 to 24.7 mV over the corners.
 
 The PRBS-7 transistor runs give no symbol error at any corner in either mode. PRBS-7's runs of equal symbols are short, so the long-pattern eyes of the model are what a receiver sees. The PRBS-15 eyes hold in both modes, and so does the 2-bit worst pattern. The 3-bit worst pattern is short of 25 mV at every corner, and that is open (signoff/pending). The worst pattern is a local worst found by search in the model, not a proven bound (doc/model.md).
 
@@ -125,12 +125,13 @@ The servo holds the replica's on-resistance to rext x 4/15 through vreg (doc/ser
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | row |
 |---|---|---|---|---|---|
-| phase margin, idle / full load (deg) | 72.5 / 58.3 | 69.0 / 74.6 | 73.0 / 64.0 | 73.3 / 51.6 | at least 45 |
-| unity-gain frequency, idle / full load (MHz) | 5.2 / 21.6 | 3.2 / 10.6 | 5.2 / 17.8 | 6.5 / 28.3 | |
-| peak output impedance of vreg (ohm) | 189 | 280 | 167 | 168 | |
-| OTA input margin (mV) | 285 | 257 | 246 | 314 | |
-| settling to 1% from 0 V / from vdd (us) | 0.35 / 0.54 | 0.51 / 0.54 | 0.47 / 0.46 | 0.28 / 0.52 | at most 1 |
-| vreg (V, levels) | 0.755 | 0.823 | 0.825 | 0.692 | |
+| phase margin, idle / full load (deg) | 66.7 / 57.7 | 64.0 / 73.2 | 68.8 / 62.0 | 66.5 / 53.1 | at least 45 |
+| unity-gain frequency, idle / full load (MHz) | 2.6 / 17.6 | 1.6 / 9.3 | 2.7 / 15.4 | 3.2 / 22.1 | |
+| peak output impedance of vreg, idle / full load (ohm) | 380 / 56 | 556 / 83 | 315 / 54 | 346 / 57 | |
+| OTA input margin (mV) | 284 | 256 | 244 | 315 | |
+| settling to 1% from 0 V / from vdd (us) | 0.51 / 0.45 | 0.77 / 0.48 | 0.66 / 0.41 | 0.38 / 0.43 | at most 1 |
+| supply current with enable low (uA) | 11.1 | 11.1 | 11.1 | 11.2 | |
+| vreg (V, levels) | 0.756 | 0.823 | 0.825 | 0.692 | |
 
 ![servo loop gain and phase](plots/servo_loop.png)
 
@@ -140,10 +141,10 @@ In the running link the rail's per-symbol averages stay within 3 mV peak to peak
 
 | figure (mV) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| per-symbol averages, peak to peak, 2-bit (row: at most 3) | 1.71 | 1.99 | 2.11 | 1.51 |
-| per-symbol averages, peak to peak, 3-bit (row: at most 3) | 2.35 | 2.12 | 2.14 | 2.53 |
-| ripple within a symbol, 2-bit | 1.94 | 1.64 | 1.61 | 2.24 |
-| ripple within a symbol, 3-bit | 7.11 | 6.29 | 6.26 | 7.94 |
+| per-symbol averages, peak to peak, 2-bit (row: at most 3) | 1.61 | 1.82 | 1.59 | 1.35 |
+| per-symbol averages, peak to peak, 3-bit (row: at most 3) | 2.19 | 2.07 | 1.98 | 2.39 |
+| ripple within a symbol, 2-bit | 1.54 | 1.29 | 1.29 | 1.69 |
+| ripple within a symbol, 3-bit | 5.95 | 5.29 | 5.29 | 6.59 |
 
 ## Power
 
@@ -151,18 +152,17 @@ Probe supply power in 2-bit mode at 800 MS/s at tt_27C_1v20, line current exclud
 
 | line | mW | measured by |
 |---|---|---|
-| replica bridge (mirror, Ra and Rb arms) | 0.405 | servo_loop, bridge_ua at 1.2 V |
-| OTA, its bias, bleeder | 0.118 | servo_loop, servo supply less the bridge |
-| lanes on vdd (12 lanes of groups 0 to 3) | 0.403 | lane bench, 8 tap lanes at 24.9 uA and 4 mid lanes at 34.3 uA |
-| vreg charge of units, gate lines and final stages | 0.37 | rail bench outside CI, before the lighter groups 5 to 9 (doc/lane.md) |
-| clock buffer with its loads | 0.274 | lane bench, clock_vdd_ua |
-| core in all (whole circuit) | 1.582 | link_2b, core_power_mw |
-| encoder, routed, with its clock tree and wires | 0.623 | link_2b, encoder_power_mw |
-| supply power | 2.205 | link_2b, supply_power_mw |
+| replica bridge (mirror, Ra and Rb arms) | 0.226 | servo_loop, bridge_mw |
+| OTA, its bias and ibias | 0.058 | servo_loop, ota_mw |
+| bleeder | 0.025 | servo_loop, bleeder_mw |
+| lanes on vdd (4 main lanes and 4 tap pairs of groups 0 to 3) | 0.420 | lane bench outside CI, lane_vdd_mid_ua and lane_vdd_taps_ua (doc/lane.md) |
+| vreg charge of units, gate lines, final stages and dummies | 0.356 | rail bench outside CI, 370.3 fC a symbol (doc/lane.md) |
+| clock buffer with its loads | 0.287 | lane bench outside CI, clock_vdd_ua |
+| core in all (whole circuit) | 1.303 | link_2b, core_power_mw |
+| encoder, routed, with its clock tree and wires | 0.272 | link_2b, encoder_power_mw |
+| supply power | 1.575 | link_2b, supply_power_mw |
 
-The lines of the core come from the block benches and add up to about its whole-circuit figure. At the other corners link_2b gives 1.73 mW (ss_85C_1v08), 1.84 mW (ss_0C_1v08) and 2.60 mW (ff_0C_1v32).
-
-The specification's row is 1.6 mW, and it is not met (signoff/pending). The lines are measured as doc/lane.md, doc/servo.md and doc/encoder.md describe.
+The lines of the core come from the block benches, run on the same netlists, and add up to a little more than its whole-circuit figure, since the lane bench's loads are its own. At the other corners link_2b gives 1.31 mW (ss_85C_1v08), 1.31 mW (ss_0C_1v08) and 1.87 mW (ff_0C_1v32). The specification's row is 1.6 mW at typical, and it is met. With enable low the servo draws 11.1 uA. doc/power.md has the lines before and after the delay line.
 
 ## Encoder timing
 
@@ -172,13 +172,14 @@ The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at t
 |---|---|---|---|
 | period | 1.25 ns | 1.25 ns | at most 1.25 ns |
 | derate | 5% | 5% | at least 5% |
-| worst setup slack | 0.018 ns | 0.445 ns | at least 0 |
-| worst hold slack | 0.218 ns | 0.090 ns | at least 0 |
-| latest enable after ck | 0.963 ns | 0.403 ns | |
+| worst setup slack | 0.219 ns | 0.562 ns | at least 0 |
+| worst hold slack | 0.048 ns | 0.066 ns | at least 0 |
+| latest enable after ck | 0.861 ns | 0.355 ns | |
+| latest output after clk, earliest output after clk | 1.081 ns | 0.226 ns (mode_q) | |
 | route violations | 0 | | 0 |
-| cells without fillers, cell area | 88, 1435 um² | | |
+| cells without fillers, cell area | 33, 552 um² | | |
 
-The encoder's own bench (encoder_sim, RTL in Icarus) compared 346,780 output words with a reference decode written apart from the RTL, over random and PRBS data in both modes, 2252 mode changes and 61 resets in traffic, with no failure and no unknown output after reset. Through the model at tt (encoder_far), 800 symbols were decoded back at the far end without error.
+The encoder's own bench (encoder_sim, RTL in Icarus) compared 320,749 output words (main, mask and mode_q) with a reference decode written apart from the RTL, over random and PRBS data in both modes, with 30,951 words in the two symbols after a mode change and 97 resets in traffic, with no failure and no unknown output after reset. The taps are the lanes' now, and the tap bench (taps) checks every gate line of the top netlist against the reference tap decode: no mismatch in 80 words with 19 mode switches at tt_27C_1v20 and ff_0C_1v32. Through the model at tt (encoder_far), 800 symbols were decoded back at the far end without error.
 
 The lanes read the enables only at their capturing edge, so an enable may settle after ck falls. The link benches drive the lanes from the encoder's RTL with the enables and mode_q each at the routed encoder's own figure for the corner: its latest output at the slow Liberty at ss_85C_1v08, ss_0C_1v08 and tt_27C_1v20, its earliest at the fast Liberty at ff_0C_1v32.
 
@@ -188,7 +189,7 @@ The lanes read the enables only at their capturing edge, so an enable may settle
 |---|---|
 | unit array, drawn (layout/unit_array.tcl) | 252.3 um by 132.4 um, 33,405 um² |
 | vreg decoupling, cap_cmim (schematic) | 112,500 um² of capacitor, 168 pF |
-| encoder, routed | 1435 um² of cells in a 99.3 um square die |
+| encoder, routed | 552 um² of cells in a 94.5 um square die |
 
 Only the array is drawn. DRC is clean and LVS matches (signoff/unit_array.toml).
 
@@ -197,8 +198,8 @@ Only the array is drawn. DRC is clean and LVS matches (signoff/unit_array.toml).
 ## Open items
 
 signoff/pending lists every item that is not met, with its reason. In short:
-- Supply power is 2.20 mW at tt in 2-bit mode against 1.6 mW, after four recorded attempts. The routed encoder takes 0.62 mW of it, and the lanes, their vreg charge and the clock are each over their budget lines.
-- The model's worst-pattern eye in 3-bit mode is 20.6 to 21.4 mV against 25 mV, after three recorded attempts. The taps' strength falls with the level, because every unit on the pad sees the same drain voltage.
-- At the slow Liberty corner the routed encoder's enables settle after ck falls, so a dummy pulses once too often in some symbols. The link runs do not show it.
-- Each whole-circuit run takes 1254 to 2507 s of CPU, over the 15 minutes of the plan.
-- Design targets below the specification's rows: the OTA's offset, the servo's crossover, the rail's output impedance at one crossing, the mismatch budget lines, the lanes' power lines, and the drawn array's wiring loads.
+- The model's worst-pattern eye in 3-bit mode is 19.9 to 20.5 mV against 25 mV, after three recorded attempts. The taps' strength falls with the level, because every unit on the pad sees the same drain voltage.
+- link_2b takes 1310 s of CPU at ss_0C_1v08 and 1331 s at tt_27C_1v20, over the 1200 s of the plan.
+- The lane bench reads its hold time early at the slow corners, so the lane_hold_slow row is passed on an optimistic figure (doc/notes/lane-hold-reading.md).
+- The first 2-bit symbol after a switch from 3-bit mode lies 12 to 37 mV under its level at the far end, because the standing current of the 3-bit taps of groups 5 to 9 leaves with no tap to cancel its tail (doc/notes/link-mode-switch.md). The symbols after it are right.
+- Design targets below the specification's rows: the OTA's offset, the servo's crossover, the rail's output impedance at idle, the mismatch budget lines, the lanes' power lines, and the drawn array's wiring loads.
