@@ -91,7 +91,7 @@ pytest) are installed by the make targets. On a fresh machine these two commands
 
 | command | what it does |
 |---|---|
-| `make demo` | the main job: builds everything (netlists, the drawn array and its extraction, the encoder through the flow), runs the model at tt_27C_1v20 from that corner's block runs (PRBS-7, PRBS-15 and worst-pattern eyes in both modes and at 533 MS/s) beside a short transistor run of the 2-bit link (40 scored symbols after the servo has settled, without the mode hazard), prints both and draws the transistor eye in build/demo/eye_2b_tt.png. On a fresh clone it took 20 minutes of wall time and 25 minutes of CPU on this machine, most of it the transistor run (672 s of CPU for its 40 symbols) |
+| `make demo` | the main job: builds everything (netlists, the drawn array and its extraction, the encoder through the flow), runs the model at tt_27C_1v20 from that corner's block runs (PRBS-7, PRBS-15 and worst-pattern eyes in both modes and at 533 MS/s) beside a short transistor run of the 2-bit link (40 scored symbols after the servo has settled, without the mode hazard), prints both and draws the transistor eye in build/demo/eye_2b_tt.png. On a fresh clone of the circuit before the delay line it took 20 minutes of wall time and 25 minutes of CPU on this machine, most of it the transistor run. With the delay line the transistor run alone took 545 s of CPU (0 errors, a 35.2 mV eye over its 40 symbols), run by its signoff sim outside a fresh clone |
 | `make test` | passes the tests of the eye measurement, the model, the encoder bench, the PRBS source, the waveform reader, the rail figures, the netlist conversion, the flow's figures and the plots |
 
 The full runs:
