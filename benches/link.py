@@ -41,6 +41,8 @@ REXT = 17.5e3           # external 1% reference, moved to the corner's tolerance
 IBIAS = 10e-6           # level reference, sunk from the ibias pin
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LANE_INPUT = "5f"       # a predriver's d input with its wire, estimated
+ROUTED = ROOT / "build/flow/encoder_routed.sp"
+CLOCK_WIRE = "27f"      # ck_enc from the clock buffer to the encoder's clk port, estimated as in the lane bench
 ENCODER_CYCLES = 24
 STRETCH_PERIOD = 1 / 533e6     # 3-bit mode at 533 MS/s, judged on the model alone
 # ck_enc to the lanes' inputs beyond the d_cosim delay: input bridge, output bridge and driver
@@ -175,6 +177,11 @@ def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, sourc
         f'.model source d_cosim simulation="ivlng" delay=1p sim_args=["./{source}.vvp" '
         f'"+enable_delay={delays["enables"] * 1e12:.0f}" "+mode_delay={delays["mode_q"] * 1e12:.0f}"]',
         f"adac [{digital}] [{bridged}] to_analog",
+        "",
+        "* ENCODER CLOCK PORT",
+        f".include {STDCELL}",
+        f"cw_ck_enc ck_enc 0 {CLOCK_WIRE}",
+        *clock_port(ROUTED),
         f".model to_analog dac_bridge(out_low=0 out_high={corner['vdd']} t_rise=60p t_fall=60p input_load=1f)",
     ]
     lines += [f"xdrv_{name} an_{name} {name} bench 0 bench_inv" for name in names + ["mode_q"]]
@@ -206,9 +213,35 @@ def deck(setup, corner, stop, delays, hold=None, load=None, analysis=None, sourc
     return "\n".join(lines + [".end"]) + "\n"
 
 
+def clock_port(path):
+    """What ck_enc drives at the routed encoder's clk port: the port's extracted wire and the cells
+    on it, each with its output net's wire. The cells run from the bench supply, since the
+    encoder's own run (encoder_deck) pays their switching."""
+    text = Path(path).read_text(errors="replace").replace("\n+", " ")
+    body = re.search(r"^\.subckt\s+encoder_routed\b.*?$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if body is None:
+        sys.exit(f"link: no encoder_routed subcircuit in {path}")
+    lines = [line.split() for line in body[1].splitlines() if line.strip() and not line.startswith("*")]
+    cells = [words for words in lines if words[0].lower().startswith("x") and "clk" in words[1:-1]]
+    if not cells:
+        sys.exit(f"link: no cell on the routed encoder's clk port in {path}")
+    rename = {"clk": "ck_enc", "vdd": "bench", "vss": "0"}
+    nets = {"clk"} | {net for words in cells for net in words[1:-1]} - {"vdd", "vss"}
+    wires = [words for words in lines if words[0].lower().startswith("c") and words[1] in nets]
+    if "clk" not in {words[1] for words in wires}:
+        sys.exit(f"link: no wire capacitance on the routed encoder's clk port in {path}")
+
+    def node(net):
+        return rename.get(net, f"enc_{net}")
+
+    return ([f"{words[0]}_port {' '.join(node(net) for net in words[1:-1])} {words[-1]}" for words in cells]
+            + [f"{words[0]}_port {node(words[1])} 0 {words[3]}" for words in wires])
+
+
 def encoder_deck(corner, cycles):
     """The routed encoder on the kit's cells, with its clock tree, hold buffers and wire loads,
-    clocked with the same PRBS-7 words."""
+    clocked with the same PRBS-7 words. The bench driver pays the clk port's input, which the
+    whole-circuit run puts on ck_enc."""
     period = MODES["2b"]["period"]
     symbols = prbs.prbs7_bits(2 * cycles).reshape(cycles, 2)
     vdd, edge = corner["vdd"], 40e-12
