@@ -133,7 +133,8 @@ model: all
 
 # ENCODER FLOW
 # The stock ORFS flow at $(FLOW_HOME), about two minutes on one thread.
-FLOW_SOURCES := rtl/encoder.sv flow/run.sh flow/config.mk flow/encoder.sdc flow/derate.tcl flow/tracks.tcl flow/fastroute.tcl
+FLOW_SOURCES := rtl/encoder.sv flow/run.sh flow/config.mk flow/encoder.sdc flow/derate.tcl flow/tracks.tcl flow/fastroute.tcl \
+  flow/clock_root.tcl
 
 .PHONY: flow
 

@@ -17,7 +17,8 @@ LIBERTY = {
 ROUTED = ["encoder_6_final.odb", "encoder_6_final.spef", "encoder_route_drc.rpt", "encoder_route.log"]
 OUTPUTS = [f"main[{k}]" for k in range(10)] + ["mask", "mode_q"]
 ENABLES = [name for name in OUTPUTS if name != "mode_q"]     # captured by the lanes' flops on ck
-SOURCES = ["rtl/encoder.sv", "flow/encoder.sdc", "flow/config.mk", "flow/derate.tcl", "flow/tracks.tcl", "flow/fastroute.tcl"]
+SOURCES = ["rtl/encoder.sv", "flow/encoder.sdc", "flow/config.mk", "flow/derate.tcl", "flow/tracks.tcl", "flow/fastroute.tcl",
+           "flow/clock_root.tcl"]
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 
 

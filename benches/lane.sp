@@ -153,16 +153,14 @@ cg2hightaps g2_hightaps 0 17f
 cgdhightaps gd_hightaps 0 17f
 
 * ENCODER OUTPUT
-* The routed encoder's shortest kind of path on the kit's cells: ck_enc through the tree's two
-* buffers to a flop, then one gate to a lane input. The flop toggles, so its output changes after
-* every ck_enc edge; the loads stand for the other flops' clock pins and the wires of the routed
-* layout, with the encoder's registers cut to about six.
+* The routed encoder's shortest kind of path on the kit's cells: ck_enc through the tree's one
+* buffer to a flop, then one gate to a lane input. The flop toggles, so its output changes after
+* every ck_enc edge; the load stands for the other five flops' clock pins and the clock net's
+* routed wire.
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 xtreeroot tree_root ck_enc vdd 0 sg13g2_buf_2
-ctreeroot tree_root 0 5.2f $ wire
-xtreeleaf tree_leaf tree_root vdd 0 sg13g2_buf_2
-ctreeleaf tree_leaf 0 21f $ 7.0 fF of wire, five more clock pins
-xencflop enc_q tree_leaf enc_d vdd vdd 0 sg13g2_dfrbpq_1
+ctreeroot tree_root 0 18f $ 4.1 fF of wire, five more clock pins
+xencflop enc_q tree_root enc_d vdd vdd 0 sg13g2_dfrbpq_1
 xenctoggle enc_d enc_q vdd 0 sg13g2_inv_1
 xencgate enc_out enc_q vdd 0 sg13g2_inv_1
 cencout enc_out 0 8f $ lane input and wire

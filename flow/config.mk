@@ -34,9 +34,9 @@ export DONT_BUFFER_PORTS = 1
 export DONT_USE_CELLS += sg13g2_dfrbpq_2
 
 # HOLD REPAIR
-# The inputs need about 0.14 ns of hold fix at the slow corner, where the clock tree adds
-# 0.27 ns. The repair reaches first for dlygate4sd3 (0.54 ns there), which leaves no setup
-# margin through mode_q's OR, and then leaves the violation, so the shorter delay cells serve.
+# The inputs need hold fix at the slow corner, where the clock tree adds about 0.16 ns. The
+# repair reaches first for dlygate4sd3 (0.54 ns there), which leaves no setup margin through
+# mode_q's OR, and then leaves the violation, so the shorter delay cells serve.
 export DONT_USE_CELLS += sg13g2_dlygate4sd3_1
 
 # FLOORPLAN
@@ -47,11 +47,14 @@ export CORE_AREA = 17.5 17.5 77.0 77.0
 export PLACE_DENSITY = 0.6
 
 # CLOCK TREE
-# The Liberty fanout limit of 8 holds on the clock nets too. A tree of buf_2 draws a fifth
-# less than one of buf_4 and costs 8 ps of setup slack at the slow corner.
+# The Liberty fanout limit of 8 holds on the clock nets too, so one buf_2 drives the six
+# registers. TritonCTS builds a level of leaves below its root whatever the sink count, and
+# flow/clock_root.tcl merges them into the root before the hold repair.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 export CTS_BUF_LIST = sg13g2_buf_2
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(CLOMOD_ROOT)/flow/clock_root.tcl
 
 # ROUTING
 export MAKE_TRACKS = $(CLOMOD_ROOT)/flow/tracks.tcl

@@ -84,6 +84,44 @@ def test_routed_ports_fail_without_the_subcircuit(tmp_path):
         link.routed_ports(path)
 
 
+# ENCODER CLOCK PORT
+
+ROUTED_CLOCK = """* routed
+.subckt encoder_routed clk rst_n
++ q vdd vss
+xroot clknet_0 clk vdd vss sg13g2_buf_2
+xflop q clknet_0 d rst_n vdd vss sg13g2_dfrbpq_1
+cclk clk vss 3.7f
+cclknet_0 clknet_0 vss 4.1f
+cq q vss 1.0f
+.ends encoder_routed
+"""
+
+
+def test_clock_port_puts_the_root_and_its_wires_on_ck_enc(tmp_path):
+    path = tmp_path / "routed.sp"
+    path.write_text(ROUTED_CLOCK)
+    assert link.clock_port(path) == [
+        "xroot_port enc_clknet_0 ck_enc bench 0 sg13g2_buf_2",
+        "cclk_port ck_enc 0 3.7f",
+        "cclknet_0_port enc_clknet_0 0 4.1f",
+    ]
+
+
+def test_clock_port_fails_without_a_cell_on_clk(tmp_path):
+    path = tmp_path / "routed.sp"
+    path.write_text(ROUTED_CLOCK.replace("xroot clknet_0 clk", "xroot clknet_0 other"))
+    with pytest.raises(SystemExit):
+        link.clock_port(path)
+
+
+def test_clock_port_fails_without_the_port_wire(tmp_path):
+    path = tmp_path / "routed.sp"
+    path.write_text(ROUTED_CLOCK.replace("cclk clk vss 3.7f\n", ""))
+    with pytest.raises(SystemExit):
+        link.clock_port(path)
+
+
 # TAP REFERENCE
 
 def word(mask, groups):
