@@ -17,9 +17,9 @@ Unless another run is named, figures come from `signoff run signoff/clomod.toml`
 | mode | in | 1 for 3 bits a symbol at 333 MS/s, 0 for 2 bits at 800 MS/s; acts from the next symbol |
 | rst_n | in | asynchronous reset of the encoder, low turns every group off |
 | clk | in | symbol clock, 800 MHz in 2-bit mode and 333 MHz in 3-bit mode |
-| enable | in | servo enable, high to run |
+| enable | in | servo enable, high to run; raise it only once vdd is within its operating range |
 | ibias | in | level reference, 10 uA sunk from the pin |
-| rext | analog | external 17.5 kohm 1% resistor to vss |
+| rext | analog | external 17.5 kohm 1% resistor to vss, with at most 300 fF on the pin |
 | pad | analog | line output, to the micro-coax through the bond pad and the kit's ESD diodes |
 | vdd, vss | supply | probe supply and ground |
 
@@ -34,6 +34,9 @@ Inside the IP the encoder's main thermometer drives nine main lanes, since group
 | vterm, far-end termination | | 1.20 V into 50 ohm | |
 | ibias, sunk from the pin | | 10 uA | |
 | rext | 17.33 kohm | 17.5 kohm | 17.68 kohm |
+| capacitance on rext (bond pad, ESD and the resistor's wiring) | | | 300 fF |
+
+The servo's phase margin is judged with 300 fF on rext, counting the bond pad, the ESD and the resistor's wiring. More capacitance lowers the margin, which falls below 45 degrees with 1 pF at 0 C and 1.32 V.
 
 Sign-off covers tt_27C_1v20, ss_85C_1v08, ss_0C_1v08 and ff_0C_1v32, with rext at its tolerance edge against the corner. The crossings that those corners leave out are recorded in doc/crossings.md. The steps follow ibias at about 0.7% for every 1% in 2-bit mode and 0.45% in 3-bit mode (`make ibias`, doc/crossings.md), so ibias must be held to a few percent.
 
@@ -121,7 +124,7 @@ With the array off only the termination and the line remain. At the deepest leve
 
 ## Servo
 
-The servo holds the replica's on-resistance to rext x 4/15 through vreg (doc/servo.md). Figures from the servo_loop bench (schematic servo, extracted array, loop broken at the pass gate by double injection) and the servo_start bench (transient from enable, vreg starting at 0 V and at vdd):
+The servo holds the replica's on-resistance to rext x 4/15 through vreg (doc/servo.md). Raise enable only once vdd is within its operating range, and vreg settles within 1 us of that edge. If enable is tied to vdd through a fast power-up, the rail takes longer than 1 us to settle. Figures from the servo_loop bench (schematic servo, extracted array, loop broken at the pass gate by double injection) and the servo_start bench (transient from enable, vreg starting at 0 V and at vdd):
 
 | figure | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | row |
 |---|---|---|---|---|---|

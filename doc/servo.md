@@ -75,6 +75,8 @@ Full load is a 1.8 kOhm resistor on vreg, 0.42 mA at 0.756 V, which stands for t
 
 The loop is broken at the pass gate with Middlebrook's double injection (a series voltage and a shunt current, two AC runs), so the OTA side sees the pass gate's loading. The gate pole is read from the gate node impedance with vreg shorted for AC, at the high -45 degree crossing. The gate pole ratio is taken against the higher of the two crossovers.
 
+Every figure of the loop is taken with 300 fF on rext, counting the bond pad, the ESD and the resistor's wiring, and the datasheet states that value as the limit. The bridge's error is rep less rext, and each of them moves several times more than vreg, so a pole at rext raises the loop gain near the full-load crossover. More capacitance lowers the margin, which falls below 45 degrees with 1 pF at 0 C and 1.32 V.
+
 The phase margin holds the 45 degree bar by 8.1 degrees at the worst case (ff_0C_1v32, full load), and the idle margin is at least 64 degrees at the four corners. The idle crossover now sits at 1.6 to 3.2 MHz, below the 3 to 5 MHz target except at ff_0C_1v32, because the smaller bleeder gives the pass device less gm at idle. The full-load crossover is 12 to 22% lower than with six units, which leaves the gate pole 2.3 to 4.5 times above it.
 
 ## Bleeder
