@@ -104,10 +104,13 @@ def gates():
     return [f"g_{kind}{k}" for kind in ("main", "tap1_", "tap2_") for k in groups]
 
 
-def encoder_delay(corner):
+def encoder_delay(corner, step):
     """The d_cosim delays for the corner from the routed encoder's output window (encoder_flow),
     and the arrivals they stand for, in seconds after ck_enc: one for the enables (main and mask)
-    and one for mode_q, which leaves its own register."""
+    and one for mode_q, which leaves its own register. step is the run's largest time step.
+
+    The input bridge reads ck_enc at the run's time points, so it sees an edge up to one step
+    late. Where the earliest output binds, the delay leaves that step out as well as the bridges."""
     sys.path.insert(0, str(ROOT / "benches"))
     import encoder_flow  # noqa: E402
     kind = ENCODER_TIMING.get(corner["name"])
@@ -121,7 +124,7 @@ def encoder_delay(corner):
             arrivals[group] = delays[group] = window["latest_slow_ns"] * 1e-9
             continue
         arrivals[group] = window["earliest_fast_ns"] * 1e-9
-        delays[group] = arrivals[group] - BRIDGE_DELAY
+        delays[group] = arrivals[group] - BRIDGE_DELAY - step
         if delays[group] <= 0:
             sys.exit(f"link: the encoder's earliest {group} output is inside the bench's bridges")
     return kind, arrivals, delays
@@ -514,7 +517,7 @@ def main():
     # ENCODER TIMING
     # The outputs change at the routed encoder's own figure for the corner, which the run's
     # measured delay from ck_enc to a lane input must cover (encoder_window_margin_ps).
-    kind, arrivals, delay = encoder_delay(corner)
+    kind, arrivals, delay = encoder_delay(corner, setup["step"])
     for group in arrivals:
         print(f"encoder_{group}_{kind}_ps = {arrivals[group] * 1e12:.1f}")
         print(f"encoder_{group}_cosim_delay_ps = {delay[group] * 1e12:.0f}")

@@ -19,6 +19,7 @@ from link import MODES, compile_source, deck, encoder_delay, environment, gates,
 
 SETTLE = 20e-9          # reset and pipeline fill before the first window
 SYMBOLS = 60
+STEP = 20e-12           # largest time step of the run
 AVERAGE = 16            # symbols over which the servo corrects
 
 
@@ -71,7 +72,7 @@ def main():
     corner = signoff_corner()
     units = unit_counts(corner["netlist"])
     names = gates()
-    _, _, delay = encoder_delay(corner)
+    _, _, delay = encoder_delay(corner, STEP)
 
     compile_source(folder)
 
@@ -88,7 +89,7 @@ def main():
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran 5p {stop} 0 20p",
+        f"tran 5p {stop} 0 {STEP * 1e12:.0f}p",
         "wrdata rail.txt " + " ".join(probes),
         ".endc",
     ]))

@@ -91,7 +91,7 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     corner = signoff_corner()
     compile_source(folder)
-    _, _, delay = encoder_delay(corner)
+    _, _, delay = encoder_delay(corner, setup["step"])
 
     stop = (RESET_CYCLES + SYMBOLS + 2) * period
     lines = gates()
