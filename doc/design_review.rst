@@ -359,6 +359,12 @@ edge as its group would.
        a 50 ps step in 3-bit mode, a shorter 3-bit pre-roll.
      - cpu_s of every run; the CI time in the README
      - Partly met: link_3b 910 to 1147 s and link_2b 1168 s at ss_85C_1v08, but 1310 s at ss_0C_1v08 and 1331 s at tt_27C_1v20 (open in signoff/pending); CI took 56 minutes on 8 cores and about 19,000 s of CPU (the .ci/run of 2026-12-21 on commit 545a73f), against 60 minutes and 24,900 s before, with a fifth more transistors.
+   * - N1
+     - supply_power left out ck_enc's load (about 34 fF): 1.615 mW against 1.6.
+     - minor
+     - ck_enc loaded in the link runs; the encoder's clock tree cut to one buffer.
+     - supply_power
+     - Met: 1.572 mW (link_2b, tt_27C_1v20).
    * - N2
      - The datasheet gave no limit on rext's capacitance and no order for vdd and enable.
      - minor

@@ -38,7 +38,7 @@ worst-pattern eyes that whole-circuit runs cannot reach.
 ## Results
 
 All figures come from `signoff run` of signoff/clomod.toml and signoff/unit_array.toml in `.ci/run` on a
-clean clone of commit 545a73f on 2026-12-21, with an empty HOME, which took 56 minutes on 8 cores. The whole-circuit runs simulate the
+clean clone of commit bf49dd2 on 2026-12-22, with an empty HOME, which took 25 minutes on 8 cores (46 minutes in an earlier .ci/run of the same commit, where the link runs took up to 1444 s of CPU, link_2b at tt_27C_1v20 with the same 92,579 Newton iterations). The whole-circuit runs simulate the
 schematics of the lanes, the servo and the clock buffer with the extracted layout of the unit array
 (capacitance only, merged to one device per group). Figures marked model come from the real-number
 model with its parameters from block runs at the same corner. Rows that are not met are listed, with
@@ -48,9 +48,9 @@ their reasons, in signoff/pending. The datasheet (doc/datasheet.md) gives the fu
 |---|---|---|---|---|
 | symbol errors, PRBS-7, 2-bit, 800 MS/s, 127 symbols | 0 | 0 | all four | link_2b |
 | symbol errors, PRBS-7, 3-bit, 333 MS/s, 127 symbols | 0 | 0 | all four | link_3b |
-| smallest adjacent-level eye, 2-bit | at least 15 mV | 32.2 to 32.7 mV | all four | link_2b |
-| smallest adjacent-level eye, 3-bit | at least 25 mV | 39.7 to 44.2 mV | all four | link_3b |
-| model against transistors, smallest PRBS-7 eye, 2-bit / 3-bit | at most 15% | 0.03 to 3.7% / 1.5 to 10.6% | all four | link_2b, link_3b |
+| smallest adjacent-level eye, 2-bit | at least 15 mV | 32.1 to 32.7 mV | all four | link_2b |
+| smallest adjacent-level eye, 3-bit | at least 25 mV | 40.2 to 43.4 mV | all four | link_3b |
+| model against transistors, smallest PRBS-7 eye, 2-bit / 3-bit | at most 15% | 0.09 to 4.1% / 1.1 to 9.2% | all four | link_2b, link_3b |
 | PRBS-15 eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 25.1 to 26.6 mV / 32.9 to 33.7 mV | all four | model |
 | worst-pattern eye, 2-bit / 3-bit (model, project rows) | at least 15 / 25 mV | 16.3 to 16.8 mV / 19.9 to 20.5 mV, 3-bit not met | all four | model |
 | 3-bit eye at 533 MS/s, PRBS-15 (model, stretch) | at least 15 mV | 23.7 to 24.7 mV | all four | link_3b |
@@ -60,14 +60,14 @@ their reasons, in signoff/pending. The datasheet (doc/datasheet.md) gives the fu
 | DRC, LVS of the drawn array | clean, match | no violation, 57 devices and 59 ports match | | unit_array.toml |
 | servo phase margin, worst of idle and full load | at least 45 deg | 53.1 to 64.0 deg | all four | servo_loop |
 | vreg settling to 1% from enable, from 0 V and from vdd | at most 1 us | 0.43 to 0.77 us | all four | servo_start |
-| supply power, 2-bit, routed encoder included, line current excluded | at most 1.6 mW | 1.575 mW | tt_27C_1v20 | link_2b |
-| vreg per-symbol averages, peak to peak, 2-bit / 3-bit (project rows) | at most 3 mV | 1.35 to 1.82 mV / 1.98 to 2.39 mV | all four | link_2b, link_3b |
+| supply power, 2-bit, routed encoder included, line current excluded | at most 1.6 mW | 1.572 mW | tt_27C_1v20 | link_2b |
+| vreg per-symbol averages, peak to peak, 2-bit / 3-bit (project rows) | at most 3 mV | 1.33 to 1.82 mV / 2.07 to 2.51 mV | all four | link_2b, link_3b |
 | every gate line against the reference tap decode, random traffic with 10 and 9 mode switches (project rows) | no mismatch | 0 of 2160 over 80 words | tt_27C_1v20, ff_0C_1v32 | taps |
-| the link's encoder delay beyond the routed latest output, or under the routed earliest at ff_0C_1v32 (project rows) | at least 0 | 7.5 to 91.2 ps | all four | link_2b, link_3b |
-| encoder at 800 MHz, 5% derate, slow / fast Liberty: setup and hold slack | no negative slack | 0.219 and 0.048 ns / 0.562 and 0.066 ns, no route violation | | encoder_flow |
+| the link's encoder delay beyond the routed latest output, or under the routed earliest at ff_0C_1v32 (project rows) | at least 0 | 33.7 to 108.7 ps | all four | link_2b, link_3b |
+| encoder at 800 MHz, 5% derate, slow / fast Liberty: setup and hold slack | no negative slack | 0.240 and 0.083 ns / 0.583 and 0.032 ns, no route violation | | encoder_flow |
 | encoder bench: words checked, failures, unknown outputs after reset | 0 failures, 0 unknown | 320,749 words, 0, 0 | | encoder_sim |
 | ladder DC resistance / loss at 3.5 GHz | 11.25 ohm / 15 dB | 11.25 ohm / 14.99 dB | all four | cable |
-| devices simulated in one link run / CPU of one scored run | 1200 s at the slow corner | 1091 transistors, 5228 devices / 1168 to 1331 s (2-bit), 910 to 1147 s (3-bit), 2-bit not met | all four | link_2b, link_3b |
+| devices simulated in one link run / CPU of one scored run | 1200 s at the slow corner | 1095 transistors, 5235 devices / 661 to 729 s (2-bit), 573 to 663 s (3-bit); 1095 to 1444 s in the earlier run, open (signoff/pending) | all four | link_2b, link_3b |
 
 The eye figures of the link runs hold to about 0.2 mV, the levels to 1.5 mV and the rail figures to
 0.05 mV against runs at the tighter tolerances used before (doc/notes/link-cpu.md).

@@ -88,18 +88,18 @@ The eye is the smallest opening between adjacent levels at the far end, at one s
 
 | eye (mV) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 | limit | source |
 |---|---|---|---|---|---|---|
-| PRBS-7, 2-bit, 800 MS/s | 32.73 | 32.44 | 32.15 | 32.37 | 15 | transistors, extracted |
+| PRBS-7, 2-bit, 800 MS/s | 32.69 | 32.48 | 32.14 | 32.24 | 15 | transistors, extracted |
 | PRBS-7, 2-bit | 33.29 | 32.45 | 32.18 | 33.56 | | model |
 | PRBS-15, 2-bit | 26.59 | 26.23 | 25.11 | 26.20 | 15 | model |
 | worst pattern, 2-bit | 16.52 | 16.79 | 16.26 | 16.83 | 15 | model |
-| PRBS-7, 3-bit, 333 MS/s | 42.86 | 42.39 | 44.23 | 39.68 | 25 | transistors, extracted |
+| PRBS-7, 3-bit, 333 MS/s | 42.67 | 42.44 | 43.39 | 40.19 | 25 | transistors, extracted |
 | PRBS-7, 3-bit | 43.50 | 43.37 | 42.92 | 43.89 | | model |
 | PRBS-15, 3-bit | 33.70 | 33.57 | 33.61 | 32.90 | 25 | model |
 | worst pattern, 3-bit | 20.21 | 19.89 | 20.04 | 20.48 | 25, not met | model |
 | PRBS-15, 3-bit, 533 MS/s | 24.22 | 25.50 | 24.76 | 23.44 | 15 (stretch) | model |
 | worst pattern, 3-bit, 533 MS/s | 6.08 | 6.00 | 5.54 | 6.21 | | model |
 
-The transistor rows come from link_2b and link_3b, and the model rows from the model bench, both in the .ci/run of 2026-12-21 on commit 545a73f. Inside each link bench the model runs again from its own block runs, and its PRBS-7 eye lies within 0.03 to 3.67% of the transistors' (2-bit) and 1.5 to 10.6% (3-bit), against the 15% of the specification's row. The stretch figure printed by link_3b (model_eye_533_mv) is 23.7 to 24.7 mV over the corners.
+The transistor rows come from link_2b and link_3b, and the model rows from the model bench, both in the .ci/run of 2026-12-22 on commit bf49dd2. Inside each link bench the model runs again from its own block runs, and its PRBS-7 eye lies within 0.09 to 4.09% of the transistors' (2-bit) and 1.07 to 9.23% (3-bit), against the 15% of the specification's row. The stretch figure printed by link_3b (model_eye_533_mv) is 23.7 to 24.7 mV over the corners.
 
 The PRBS-7 transistor runs give no symbol error at any corner in either mode. PRBS-7's runs of equal symbols are short, so the long-pattern eyes of the model are what a receiver sees. The PRBS-15 eyes hold in both modes, and so does the 2-bit worst pattern. The 3-bit worst pattern is short of 25 mV at every corner, and that is open (signoff/pending). The worst pattern is a local worst found by search in the model, not a proven bound (doc/model.md).
 
@@ -140,18 +140,18 @@ The servo holds the replica's on-resistance to rext x 4/15 through vreg (doc/ser
 
 ![servo start-up](plots/servo_start.png)
 
-In the running link the rail's per-symbol averages stay within 3 mV peak to peak (a project row), and its ripple within a symbol is printed beside them:
+In the running link the rail's per-symbol averages stay within 3 mV peak to peak (a project row), and its ripple within a symbol is printed beside them (link_2b and link_3b, extracted, in the .ci/run of 2026-12-22 on commit bf49dd2):
 
 | figure (mV) | tt_27C_1v20 | ss_85C_1v08 | ss_0C_1v08 | ff_0C_1v32 |
 |---|---|---|---|---|
-| per-symbol averages, peak to peak, 2-bit (row: at most 3) | 1.61 | 1.82 | 1.59 | 1.35 |
-| per-symbol averages, peak to peak, 3-bit (row: at most 3) | 2.19 | 2.07 | 1.98 | 2.39 |
-| ripple within a symbol, 2-bit | 1.54 | 1.29 | 1.29 | 1.69 |
-| ripple within a symbol, 3-bit | 5.95 | 5.29 | 5.29 | 6.59 |
+| per-symbol averages, peak to peak, 2-bit (row: at most 3) | 1.60 | 1.82 | 1.61 | 1.33 |
+| per-symbol averages, peak to peak, 3-bit (row: at most 3) | 2.20 | 2.07 | 2.51 | 2.40 |
+| ripple within a symbol, 2-bit | 1.53 | 1.29 | 1.26 | 1.69 |
+| ripple within a symbol, 3-bit | 5.94 | 5.29 | 5.37 | 6.59 |
 
 ## Power
 
-Probe supply power in 2-bit mode at 800 MS/s at tt_27C_1v20, line current excluded. The whole-circuit figure comes from link_2b (extracted), and the encoder's from a second run in the same bench of the routed encoder on the kit's cells with its clock tree and extracted wire capacitance.
+Probe supply power in 2-bit mode at 800 MS/s at tt_27C_1v20, line current excluded. The whole-circuit figure comes from link_2b (extracted), with ck_enc carrying the encoder's clock port and a 27 fF estimate of its wire, and the encoder's from a second run in the same bench of the routed encoder on the kit's cells with its clock tree of one buffer and extracted wire capacitance. The link_2b figures are from the .ci/run of 2026-12-22 on commit bf49dd2.
 
 | line | mW | measured by |
 |---|---|---|
@@ -161,11 +161,11 @@ Probe supply power in 2-bit mode at 800 MS/s at tt_27C_1v20, line current exclud
 | lanes on vdd (4 main lanes and 4 tap pairs of groups 0 to 3) | 0.420 | lane bench outside CI, lane_vdd_mid_ua and lane_vdd_taps_ua (doc/lane.md) |
 | vreg charge of units, gate lines, final stages and dummies | 0.356 | rail bench outside CI, 370.3 fC a symbol (doc/lane.md) |
 | clock buffer with its loads | 0.287 | lane bench outside CI, clock_vdd_ua |
-| core in all (whole circuit) | 1.303 | link_2b, core_power_mw |
-| encoder, routed, with its clock tree and wires | 0.272 | link_2b, encoder_power_mw |
-| supply power | 1.575 | link_2b, supply_power_mw |
+| core in all (whole circuit) | 1.343 | link_2b, core_power_mw |
+| encoder, routed, with its clock tree and wires | 0.228 | link_2b, encoder_power_mw |
+| supply power | 1.572 | link_2b, supply_power_mw |
 
-The lines of the core come from the block benches, run on the same netlists, and add up to a little more than its whole-circuit figure, since the lane bench's loads are its own. At the other corners link_2b gives 1.31 mW (ss_85C_1v08), 1.31 mW (ss_0C_1v08) and 1.87 mW (ff_0C_1v32). The specification's row is 1.6 mW at typical, and it is met. With enable low the servo draws 11.1 uA. doc/power.md has the lines before and after the delay line.
+The lines of the core come from the block benches, run on the same netlists, and add up to a little more than its whole-circuit figure, since the lane bench's loads are its own. At the other corners link_2b gives 1.31 mW (ss_85C_1v08), 1.31 mW (ss_0C_1v08) and 1.86 mW (ff_0C_1v32). The specification's row is 1.6 mW at typical, and it is met. With enable low the servo draws 11.1 uA. doc/power.md has the lines before and after the delay line.
 
 ## Encoder timing
 
@@ -175,12 +175,12 @@ The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at t
 |---|---|---|---|
 | period | 1.25 ns | 1.25 ns | at most 1.25 ns |
 | derate | 5% | 5% | at least 5% |
-| worst setup slack | 0.219 ns | 0.562 ns | at least 0 |
-| worst hold slack | 0.048 ns | 0.066 ns | at least 0 |
-| latest enable after ck | 0.861 ns | 0.355 ns | |
-| latest output after clk, earliest output after clk | 1.081 ns | 0.226 ns (mode_q) | |
+| worst setup slack | 0.240 ns | 0.583 ns | at least 0 |
+| worst hold slack | 0.083 ns | 0.032 ns | at least 0 |
+| latest enable after ck | 0.769 ns | 0.317 ns | |
+| latest output after clk, earliest output after clk | 0.989 ns | 0.191 ns (mode_q) | |
 | route violations | 0 | | 0 |
-| cells without fillers, cell area | 33, 552 um² | | |
+| cells without fillers, cell area | 30, 519 um² | | |
 
 The encoder's own bench (encoder_sim, RTL in Icarus) compared 320,749 output words (main, mask and mode_q) with a reference decode written apart from the RTL, over random and PRBS data in both modes, with 30,951 words in the two symbols after a mode change and 97 resets in traffic, with no failure and no unknown output after reset. The taps are the lanes' now, and the tap bench (taps) checks every gate line of the top netlist against the reference tap decode: no mismatch in 80 words with 19 mode switches at tt_27C_1v20 and ff_0C_1v32. Through the model at tt (encoder_far), 800 symbols were decoded back at the far end without error.
 
@@ -192,7 +192,7 @@ The lanes read the enables only at their capturing edge, so an enable may settle
 |---|---|
 | unit array, drawn (layout/unit_array.tcl) | 252.3 um by 132.4 um, 33,405 um² |
 | vreg decoupling, cap_cmim (schematic) | 112,500 um² of capacitor, 168 pF |
-| encoder, routed | 552 um² of cells in a 94.5 um square die |
+| encoder, routed | 519 um² of cells in a 94.5 um square die |
 
 Only the array is drawn. DRC is clean and LVS matches (signoff/unit_array.toml).
 
@@ -202,7 +202,7 @@ Only the array is drawn. DRC is clean and LVS matches (signoff/unit_array.toml).
 
 signoff/pending lists every item that is not met, with its reason. In short:
 - The model's worst-pattern eye in 3-bit mode is 19.9 to 20.5 mV against 25 mV, after three recorded attempts. The taps' strength falls with the level, because every unit on the pad sees the same drain voltage.
-- link_2b takes 1310 s of CPU at ss_0C_1v08 and 1331 s at tt_27C_1v20, over the 1200 s of the plan.
+- The link runs' CPU time depends on the machine: 573 to 729 s in the .ci/run of 2026-12-22 on commit bf49dd2, but up to 1444 s in an earlier .ci/run of the same commit, over the 1200 s of the plan.
 - The lane bench reads its hold time early at the slow corners, so the lane_hold_slow row is passed on an optimistic figure (doc/notes/lane-hold-reading.md).
 - The first 2-bit symbol after a switch from 3-bit mode lies 12 to 37 mV under its level at the far end, because the standing current of the 3-bit taps of groups 5 to 9 leaves with no tap to cancel its tail (doc/notes/link-mode-switch.md). The symbols after it are right.
 - Design targets below the specification's rows: the OTA's offset, the servo's crossover, the rail's output impedance at idle, the mismatch budget lines, the lanes' power lines, and the drawn array's wiring loads.

@@ -106,7 +106,7 @@ The other constraints are:
 | corners | CORNERS = slow fast, sg13g2_stdcell_slow_1p08V_125C and sg13g2_stdcell_fast_1p32V_m40C |
 | repair margins | SETUP_SLACK_MARGIN 0.02 ns, HOLD_SLACK_MARGIN 0.03 ns |
 | floorplan | a die of 94.5 by 94.5 um with the platform's 17.5 um margin, PLACE_DENSITY 0.6 (doc/notes/encoder-flow-core-size.md) |
-| clock tree | CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um, CTS_BUF_LIST sg13g2_buf_2 |
+| clock tree | one sg13g2_buf_2 for the six registers: TritonCTS (CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um, CTS_BUF_LIST sg13g2_buf_2), then flow/clock_root.tcl merges its leaves into the root before the hold repair |
 | tracks | 0.48 um across and 0.42 um up on Metal1 to Metal5 (flow/tracks.tcl) |
 | global routing | layer adjustment 0.3 on Metal2 to Metal5 (flow/fastroute.tcl) |
 | fill | sg13g2_fill_1 and sg13g2_fill_2, no decap |
@@ -121,26 +121,26 @@ The encoder_flow bench (`signoff sim signoff/clomod.toml encoder_flow --corner t
 
 | figure (routed layout, extracted, 5% derate) | slow Liberty | fast Liberty |
 |---|---|---|
-| setup slack (ns) | 0.2191 | 0.5619 |
-| hold slack (ns) | 0.0476 | 0.0660 |
+| setup slack (ns) | 0.2397 | 0.5834 |
+| hold slack (ns) | 0.0833 | 0.0315 |
 | period_ns | 1.25 | |
 | derate_pct | 5.00 | |
 | route_violations | 0 | |
-| cells (fillers left out) | 33 | |
-| cell area (um2) | 552 | |
-| output_settling (ns), latest main or mask after ck | 0.861 | 0.355 |
-| output_latest_slow_ns, latest output after clk | 1.081 (main[5]) | |
-| output_earliest_fast_ns, earliest output after clk | | 0.226 (mode_q) |
+| cells (fillers left out) | 30 | |
+| cell area (um2) | 519 | |
+| output_settling (ns), latest main or mask after ck | 0.769 | 0.317 |
+| output_latest_slow_ns, latest output after clk | 0.989 (main[5]) | |
+| output_earliest_fast_ns, earliest output after clk | | 0.191 (mode_q) |
 
-At the slow corner the worst setup path runs from current[0] through the decode to main[5], and the worst hold path from the mode input through the OR of mode_q's register, 0.048 ns. At the fast corner the worst hold path is the output mode_q, straight from its register, against the lane's hold time with ck_enc leading by up to 0.110 ns.
+At the slow corner the worst setup path runs from the mask register through the OR into mode_q's register, and the worst hold path from the data[2] input to current[2], 0.083 ns. At the fast corner the worst hold path is the output mode_q, straight from its register, against the lane's hold time with ck_enc leading by up to 0.110 ns.
 
 The link benches change the encoder's outputs at the routed encoder's own times. benches/encoder_flow.py has output_window(build), which runs OpenROAD on flow/timing.tcl at both Liberty files for the routed design in the folder build and returns {"latest_slow_ns", "earliest_fast_ns"}, the latest of main, mask and mode_q after clk at the encoder's port at the slow Liberty and the earliest at the fast one, both derated. It exits with a message when the design is missing or stale or a report cannot be read.
 
-The enables settle 0.861 ns after ck at the slow corner, after ck falls at 0.625 ns. With the delay line the lanes' dummies decide from captured states only, so a late enable no longer costs a dummy pulse. Before the taps moved the figure was 0.963 ns (doc/notes/encoder-flow-dummy-pulse.md).
+The enables settle 0.769 ns after ck at the slow corner, after ck falls at 0.625 ns. With the delay line the lanes' dummies decide from captured states only, so a late enable no longer costs a dummy pulse. Before the taps moved the figure was 0.963 ns (doc/notes/encoder-flow-dummy-pulse.md).
 
 ## Power
 
-`make flow` also writes build/flow/encoder_routed.sp, the subcircuit encoder_routed of the routed design on the kit's cells (sg13g2_stdcell.spice), with one grounded capacitor per net holding that net's extracted wire capacitance (117 fF in all, 13 fF on the clock nets). It holds every cell but the fillers, which its header lists, and keeps the pins of encoder_gates in this order:
+`make flow` also writes build/flow/encoder_routed.sp, the subcircuit encoder_routed of the routed design on the kit's cells (sg13g2_stdcell.spice), with one grounded capacitor per net holding that net's extracted wire capacitance (109 fF in all, 7.8 fF on the clock nets). It holds every cell but the fillers, which its header lists, and keeps the pins of encoder_gates in this order:
 
     clk rst_n mode data_2 data_1 data_0 main_9 main_8 ... main_0 mask mode_q vdd vss
 
@@ -149,9 +149,12 @@ We ran a copy of the deck of encoder_deck() in benches/link.py with the new pins
 | netlist | registers | current (mA) | power (mW) |
 |---|---|---|---|
 | routed, taps in the encoder | 13 | 0.519 | 0.623 |
-| routed, taps in the lanes | 6 | 0.228 | 0.273 |
+| routed, taps in the lanes, root and two leaf buffers | 6 | 0.226 | 0.272 |
+| routed, taps in the lanes, one clock buffer | 6 | 0.190 | 0.228 |
 
-The budget gives the encoder 0.22 mW on the kit's cells and 0.10 mW for its tree, hold buffers and wires, 0.32 mW in all, and finding K4 estimated 0.24 mW for the encoder with the delay line. The routed encoder now sits under the sum of its budget lines. The history's flops are now the lanes', whose power is in doc/lane.md.
+The last row is the design that the flow builds. TritonCTS puts a level of leaves below its root whatever the sink count, and the root and its two leaves drew 73 uA of the 226 uA, against 38 uA for the one buffer (doc/notes/power-encoder-clock-port.md). The root stays on the clk port, so the clock buffer's ck_enc stage sees the same load. In the whole-circuit runs ck_enc carries that root's input, the port's 3.7 fF of wire and a 27 fF estimate of the wire from the clock buffer, and the encoder's own run pays the root's switching.
+
+The budget gives the encoder 0.22 mW on the kit's cells and 0.10 mW for its tree, hold buffers and wires, 0.32 mW in all, and finding K4 estimated 0.24 mW for the encoder with the delay line. The routed encoder sits under the sum of its budget lines. The history's flops are now the lanes', whose power is in doc/lane.md.
 
 ## Open
 
