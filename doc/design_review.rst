@@ -364,7 +364,7 @@ edge as its group would.
      - minor
      - ck_enc loaded in the link runs; the encoder's clock tree cut to one buffer.
      - supply_power
-     - Met: 1.572 mW (link_2b, tt_27C_1v20).
+     - Met: 1.572 mW (link_2b, tt_27C_1v20, extracted array, the .ci/run of 2026-12-22 on commit bf49dd2).
    * - N2
      - The datasheet gave no limit on rext's capacitance and no order for vdd and enable.
      - minor

@@ -169,7 +169,7 @@ The lines of the core come from the block benches, run on the same netlists, and
 
 ## Encoder timing
 
-The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. Its output delays come from the lane bench's setup, hold and ck_enc lead at the worst corner (doc/encoder.md). Figures from the encoder_flow bench (routed layout, OpenRCX extraction):
+The encoder goes through the kit's stock OpenROAD flow (flow/, `make flow`) at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate. Its output delays come from the lane bench's setup, hold and ck_enc lead at the worst corner (doc/encoder.md). Figures from the encoder_flow bench (routed layout, OpenRCX extraction) in the .ci/run of 2026-12-22 on commit bf49dd2:
 
 | figure | slow Liberty | fast Liberty | row |
 |---|---|---|---|
@@ -202,7 +202,7 @@ Only the array is drawn. DRC is clean and LVS matches (signoff/unit_array.toml).
 
 signoff/pending lists every item that is not met, with its reason. In short:
 - The model's worst-pattern eye in 3-bit mode is 19.9 to 20.5 mV against 25 mV, after three recorded attempts. The taps' strength falls with the level, because every unit on the pad sees the same drain voltage.
-- The link runs' CPU time depends on the machine: 573 to 729 s in the .ci/run of 2026-12-22 on commit bf49dd2, but up to 1444 s in an earlier .ci/run of the same commit, over the 1200 s of the plan.
+- The link runs' CPU time depends on the machine: 573 to 729 s in the .ci/run of 2026-12-22 on commit bf49dd2, but up to 1444 s, over the 1200 s of the plan, in an earlier .ci/run of the same commit.
 - The lane bench reads its hold time early at the slow corners, so the lane_hold_slow row is passed on an optimistic figure (doc/notes/lane-hold-reading.md).
 - The first 2-bit symbol after a switch from 3-bit mode lies 12 to 37 mV under its level at the far end, because the standing current of the 3-bit taps of groups 5 to 9 leaves with no tap to cancel its tail (doc/notes/link-mode-switch.md). The symbols after it are right.
 - Design targets below the specification's rows: the OTA's offset, the servo's crossover, the rail's output impedance at idle, the mismatch budget lines, the lanes' power lines, and the drawn array's wiring loads.

@@ -117,7 +117,7 @@ run.sh copies 6_final.odb, 6_final.v, 6_final.spef (OpenRCX with the platform's 
 
 ## Results
 
-The encoder_flow bench (`signoff sim signoff/clomod.toml encoder_flow --corner tt_27C_1v20 --samples 0`) reads the routed design that make built and fails if it is older than the RTL, the SDC or the flow's settings. For each Liberty alone it runs OpenROAD on flow/timing.tcl with 6_final.odb, the SPEF of the flow's extraction, the SDC and the derate. The same SPEF serves both corners, since the platform's rules hold one RC corner. It prints the worst path's slack per corner, the derate measured as the ratio of the worst paths' cell delays with and without it, the router's violations, the cells and area of the routed design, and when the outputs change. Any missing report or line that it cannot read fails it.
+The encoder_flow bench (`signoff sim signoff/clomod.toml encoder_flow --corner tt_27C_1v20 --samples 0`; the figures below are from its run in the .ci/run of 2026-12-22 on commit bf49dd2) reads the routed design that make built and fails if it is older than the RTL, the SDC or the flow's settings. For each Liberty alone it runs OpenROAD on flow/timing.tcl with 6_final.odb, the SPEF of the flow's extraction, the SDC and the derate. The same SPEF serves both corners, since the platform's rules hold one RC corner. It prints the worst path's slack per corner, the derate measured as the ratio of the worst paths' cell delays with and without it, the router's violations, the cells and area of the routed design, and when the outputs change. Any missing report or line that it cannot read fails it.
 
 | figure (routed layout, extracted, 5% derate) | slow Liberty | fast Liberty |
 |---|---|---|

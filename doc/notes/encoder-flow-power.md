@@ -15,4 +15,4 @@ The last row is the design that the flow now builds. Removing the port buffers a
 
 With the tap history moved into the lanes, the routed encoder holds six registers, three clock buffers and four hold cells (33 cells, 117 fF of wire). The same deck with the new pins, each output loaded with 5 fF, gave 0.228 mA at tt_27C_1v20, 0.273 mW against 0.623 mW for the routed encoder with 13 registers in the same run.
 
-The clock tree is now one buffer, and the routed encoder draws 0.228 mW (doc/notes/power-encoder-clock-port.md).
+The clock tree is now one buffer, and the routed encoder draws 0.228 mW (link_2b encoder_power_mw at tt_27C_1v20, routed encoder on the kit's cells, the .ci/run of 2026-12-22 on commit bf49dd2; doc/notes/power-encoder-clock-port.md).

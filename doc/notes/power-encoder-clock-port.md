@@ -47,4 +47,4 @@ The tree now draws 37.9 uA in the same split deck. The fast hold slack is the mo
 
 link_2b at tt_27C_1v20 with ck_enc loaded and the tree of one buffer (commit 2d52ad6, outside CI): core 1.343 mW, encoder 0.228 mW, supply_power 1.572 mW, eye 32.69 mV, vreg_symbol_ptp_mv 1.60, no symbol errors.
 
-The change costs no CPU that the runs can show. link_2b at tt_27C_1v20 on commit a65f1d2, run beside the new one on the same machine, took 93,398 Newton iterations at 23,621 accepted time points, against 92,579 and 23,487 in the .ci/run with ck_enc loaded; link_3b at ff_0C_1v32 took 81,001 against 83,049. Its supply_power was 1.5751 mW, as in the CI run of commit 545a73f.
+The change costs no CPU that the runs can show. link_2b at tt_27C_1v20 on commit a65f1d2, run beside the new one on the same machine, took 93,398 Newton iterations at 23,621 accepted time points, against 92,579 and 23,487 with ck_enc loaded and the tree of one buffer (the .ci/run of 2026-12-22 on commit bf49dd2); link_3b at ff_0C_1v32 took 81,001 against 83,049 in the same runs. Its supply_power was 1.5751 mW, as in the CI run of commit 545a73f.
